@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile               Mastertrim build, channel run and tests
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := mt_bias mt_vga mt_ota mt_cmfb mt_integ mt_dac mt_comp
+RTL   := rtl/mt_ctrl.sv rtl/mt_ctrl_cosim.sv
+
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+SIM_NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+# ----------------------------------------------------------------------------
+# Whole channel at typical
+# ----------------------------------------------------------------------------
+
+.PHONY: all
+all: build
+	signoff sim signoff/mastertrim.toml tone --corner tt
+	signoff sim signoff/mastertrim.toml loops --corner tt
+
+.PHONY: build
+build: netlist rtl
+
+.PHONY: test
+test: build
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+.PHONY: rtl
+rtl: build/rtl/mt_ctrl_cosim.vvp
+
+build/rtl/mt_ctrl_cosim.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s mt_ctrl_cosim $(RTL)
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+.PHONY: netlist
+netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(dir $@) -N $(notdir $@) $< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+	    -o $(dir $@) -N $(notdir $@) $< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+build/netlist/%.spice: build/xschem/%.spice tools/wireload.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/wireload.py $< $@
+
+.PHONY: clean
+clean:
+	rm -rf build

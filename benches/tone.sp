@@ -1,0 +1,76 @@
+Mastertrim tone testbench: gain of each code at 1 MHz, servo running
+
+* 15 mV of static input offset with the DAC at the code that cancels it, so
+* that the supply current is that of a trimmed channel
+.param vcm_in       = 0.9
+.param vos          = 15m
+.param amp          = 10m
+.param source_noise = 1
+
+vsp srcp 0 dc {vcm_in + vos/2} sin({vcm_in + vos/2} { amp/2} 1meg)
+vsn srcn 0 dc {vcm_in - vos/2} sin({vcm_in - vos/2} {-amp/2} 1meg)
+
+.include "$ROOT/benches/channel_fixture.spice"
+.include "$ROOT/benches/static_control.spice"
+
+xchan vdd 0 inp inn outp outn
++ gsel_in0 gsel_in1 gsel_in2 gsel_in3
++ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
++ rst_in strobe_in cmp mt_channel
+
+.control
+set num_threads=1
+set gains = ( 0 1 2 3 4 )
+.endc
+
+.include "$ROOT/benches/dac_search.spice"
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter vrst dc = 0
+save outp outn srcp srcn vdd#branch xchan.xcore.int_rst xchan.xcore.gsel0 xchan.xcore.gsel1 xchan.xcore.gsel2 xchan.xcore.gsel3
+
+foreach g 0 1 2 3 4
+  * gain code and its DAC code
+  let index = $g + 1
+  set index = "$&index"
+  let sign = $codes[$index] ge 32
+  let mag = sign * ($codes[$index] - 32) + (1 - sign) * (31 - $codes[$index])
+  foreach k 0 1 2 3
+    let pin = ($k lt $g) * $vhi
+    alter vg$k dc = $&pin
+  end
+  foreach k 0 1 2 3 4
+    let pin = (floor(mag / 2^$k) - 2 * floor(mag / 2^($k + 1))) * $vhi
+    alter vd$k dc = $&pin
+  end
+  let pin = sign * $vhi
+  alter vd5 dc = $&pin
+
+  tran 2n 8u 0 2n
+
+  * read back the gain code and the released servo
+  meas tran level find v(xchan.xcore.int_rst) at=4u
+  let wrong = level gt 0.1 * $vhi
+  foreach k 0 1 2 3
+    meas tran level find v(xchan.xcore.gsel$k) at=4u
+    let wrong = wrong + (abs(level - ($k lt $g) * $vhi) gt 0.1 * $vhi)
+  end
+  if wrong gt 0
+    echo "error: control nets do not read back as gain code $g"
+    quit 1
+  end
+
+  let vout = v(outp) - v(outn)
+  let vsrc = v(srcp) - v(srcn)
+  wrdata tone_g{$g}.txt vout vsrc
+  if $g eq 4
+    meas tran idd avg vdd#branch from=4u to=8u
+    let idd_ua = -idd * 1e6
+    echo "idd_ua = $&idd_ua"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,67 @@
+Mastertrim trim_range testbench: DAC full scale referred to the input at 16 dB
+
+.param vcm_in       = 0.9
+.param source_noise = 1
+
+vsp srcp 0 {vcm_in}
+vsn srcn 0 {vcm_in}
+
+.include "$ROOT/benches/channel_fixture.spice"
+.include "$ROOT/benches/static_control.spice"
+
+xchan vdd 0 inp inn outp outn
++ gsel_in0 gsel_in1 gsel_in2 gsel_in3
++ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
++ rst_in strobe_in cmp mt_channel
+
+.control
+set num_threads=1
+
+* zero magnitude, then 1 mV of input for the gain
+op
+let vhi = v(vdd)
+set vhi = "$&vhi"
+let out_zero = v(outp) - v(outn)
+set out_zero = "$&out_zero"
+alter vsp dc = 0.9005
+alter vsn dc = 0.8995
+op
+let gain = (v(outp) - v(outn) - $out_zero) / 1m
+set gain = "$&gain"
+alter vsp dc = 0.9
+alter vsn dc = 0.9
+
+* full magnitude of each sign
+foreach k 0 1 2 3 4
+  alter vd$k dc = $vhi
+end
+set shifts = ( )
+foreach sign 1 0
+  let pin = $sign * $vhi
+  alter vd5 dc = $&pin
+  op
+  let wrong = abs(v(xchan.xcore.dac5) - $sign * $vhi) gt 0.1 * $vhi
+  let wrong = wrong + (abs(v(xchan.xcore.int_rst) - $vhi) gt 0.1 * $vhi)
+  foreach k 0 1 2 3 4
+    let wrong = wrong + (abs(v(xchan.xcore.dac$k) - $vhi) gt 0.1 * $vhi)
+  end
+  foreach k 0 1 2 3
+    let wrong = wrong + (abs(v(xchan.xcore.gsel$k) - $vhi) gt 0.1 * $vhi)
+  end
+  if wrong gt 0
+    echo "error: control nets do not read back as full magnitude, sign $sign"
+    quit 1
+  end
+  let shift = abs(v(outp) - v(outn) - $out_zero) / $gain * 1e3
+  set shifts = ( $shifts "$&shift" )
+  echo "input-referred shift at sign $sign: $&shift mV"
+end
+let range_mv = $shifts[1]
+if $shifts[2] lt range_mv
+  let range_mv = $shifts[2]
+end
+echo "gain_v_per_v = $gain"
+echo "range_mv = $&range_mv"
+.endc
+
+.end

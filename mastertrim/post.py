@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# post.py                figures from the tone and im3 testbench waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+
+import numpy as np
+import os
+import sys
+from pathlib import Path
+
+from .spectrum import SpectrumError, tone_amplitude, two_tone
+from .waveform import WaveformError, column, read_wrdata
+
+GAIN_CODES = 5
+STEP_DB = 4.0
+
+TONE_HZ = 1.0e6
+TONE_WINDOW = (4e-6, 8e-6)
+
+NOISE_HZ = 1.0e6
+
+IM3_F1 = 1.0e6
+IM3_F2 = 1.2e6
+IM3_WINDOW = (5e-6, 15e-6)
+
+
+def tone_figures(folder):
+    """Gain of each gain code from tone_gN.txt, and the largest error."""
+    figures = {}
+    errors = []
+    for code in range(GAIN_CODES):
+        path = Path(folder) / f"tone_g{code}.txt"
+        waves = read_wrdata(path)
+        time = column(waves, "time", path)
+        out = tone_amplitude(time, column(waves, "vout", path), TONE_HZ, *TONE_WINDOW)
+        source = tone_amplitude(time, column(waves, "vsrc", path), TONE_HZ, *TONE_WINDOW)
+        if source <= 0 or out <= 0:
+            raise SpectrumError(f"{path}: no tone")
+        gain = 20 * math.log10(out / source)
+        figures[f"gain_g{code}_db"] = gain
+        errors.append(abs(gain - STEP_DB * code))
+    figures["gain_error_db"] = max(errors)
+    return figures
+
+
+def im3_figures(folder):
+    """IM3 and the output level of each tone from im3.txt."""
+    path = Path(folder) / "im3.txt"
+    waves = read_wrdata(path)
+    time = column(waves, "time", path)
+    result = two_tone(time, column(waves, "vout", path), IM3_F1, IM3_F2, *IM3_WINDOW)
+    return [("im3_dbc", result["im3_dbc"]),
+            ("tone_vppd", 2 * result["a1"]),
+            ("tone_vppd", 2 * result["a2"])]
+
+
+def noise_contributors(folder, count=8):
+    """Largest input-referred contributors at 1 MHz from noise.txt, in V/rtHz."""
+    path = Path(folder) / "noise.txt"
+    waves = read_wrdata(path)
+    frequency = column(waves, "frequency", path)
+    at = int(np.argmin(np.abs(frequency - NOISE_HZ)))
+    if abs(frequency[at] - NOISE_HZ) > 1e-3 * NOISE_HZ:
+        raise WaveformError(f"{path}: no point at 1 MHz")
+    gain = column(waves, "onoise_spectrum", path)[at] / column(waves, "inoise_spectrum", path)[at]
+    names = [name for name in waves
+             if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"]
+    if not names:
+        raise WaveformError(f"{path}: no contributions (run .noise with a summary count)")
+    # a device's total is a name that extends no other name
+    present = set(names)
+    totals = [name for name in names
+              if not any(name[:cut] in present for cut in range(8, len(name)) if name[cut] in "._")]
+    ranked = sorted(((waves[name][at] / gain, name[len("onoise_"):]) for name in totals), reverse=True)
+    return [(name, density) for density, name in ranked[:count]]
+
+
+def block_of(name):
+    """The channel block of a device path such as m.xchan.xcore.xvga.xm1.msky130..."""
+    parts = name.split(".")
+    if "xcore" in parts and parts.index("xcore") + 1 < len(parts):
+        return parts[parts.index("xcore") + 1]
+    return "bench"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from testbench waveforms")
+    parser.add_argument("bench", choices=["tone", "im3", "noise"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "tone":
+            items = list(tone_figures(args.dir).items())
+        elif args.bench == "im3":
+            items = im3_figures(args.dir)
+        else:
+            items = []
+            everything = noise_contributors(args.dir, count=10 ** 6)
+            total = sum(density ** 2 for _, density in everything)
+            blocks = {}
+            for name, density in everything:
+                block = block_of(name)
+                blocks[block] = blocks.get(block, 0.0) + density ** 2
+            for block, power in sorted(blocks.items(), key=lambda item: -item[1]):
+                print(f"noise at 1 MHz from block {block}: {math.sqrt(power) * 1e9:.3f} nV/rtHz"
+                      f" ({100 * power / total:.1f} % of the power)")
+            for name, density in everything[:8]:
+                print(f"noise at 1 MHz from {name}: {density * 1e9:.3f} nV/rtHz"
+                      f" ({100 * density ** 2 / total:.1f} % of the power)")
+    except (WaveformError, SpectrumError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in items:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

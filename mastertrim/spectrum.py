@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# spectrum.py            tone amplitudes by least-squares fit
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class SpectrumError(Exception):
+    pass
+
+
+def window(time, values, start, stop):
+    """Resample values uniformly on [start, stop) with at least 64 points a period of 100 MHz."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise SpectrumError(f"window {start:g} to {stop:g} s lies outside the run "
+                            f"({time[0]:g} to {time[-1]:g} s)")
+    points = max(4096, int(round((stop - start) * 6.4e9)))
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, values)
+
+
+def amplitudes(time, values, frequencies):
+    """Peak amplitude of each frequency in the fit, with a DC term.
+
+    The frequencies must be whole multiples of 1/(window length) for the fit
+    to be exact; other frequencies leak.
+    """
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return [math.hypot(fit[1 + 2 * k], fit[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Peak amplitude of one tone (with its second and third harmonics fitted too)."""
+    grid, samples = window(time, values, start, stop)
+    return amplitudes(grid, samples, [frequency, 2 * frequency, 3 * frequency])[0]
+
+
+def two_tone(time, values, f1, f2, start, stop):
+    """Tone amplitudes and the worse third-order product, in dB against its nearer tone."""
+    if not f1 < f2:
+        raise SpectrumError("two_tone needs f1 < f2")
+    grid, samples = window(time, values, start, stop)
+    low, high = 2 * f1 - f2, 2 * f2 - f1
+    others = [2 * f1, 2 * f2, f1 + f2, f2 - f1, 3 * f1, 3 * f2, 2 * f1 + f2, 2 * f2 + f1]
+    a1, a2, a_low, a_high, *_ = amplitudes(grid, samples, [f1, f2, low, high] + others)
+    if min(a1, a2) <= 0:
+        raise SpectrumError("a tone has no amplitude")
+    tiny = 1e-30
+    im3_low = 20 * math.log10(max(a_low, tiny) / a1)
+    im3_high = 20 * math.log10(max(a_high, tiny) / a2)
+    return {"a1": a1, "a2": a2, "im3_dbc": max(im3_low, im3_high)}
