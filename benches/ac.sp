@@ -1,4 +1,7 @@
 Mastertrim ac testbench: servo high-pass corner and bandwidth at 16 dB
+* ----------------------------------------------------------------------------
+* ac.sp                  servo corner and bandwidth at 16 dB
+* ----------------------------------------------------------------------------
 
 .param vcm_in       = 0.9
 .param source_noise = 1

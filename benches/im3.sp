@@ -1,4 +1,7 @@
 Mastertrim im3 testbench: two tones at 1.0 and 1.2 MHz, 400 mVppd each at the output
+* ----------------------------------------------------------------------------
+* im3.sp                 two-tone third-order intermodulation
+* ----------------------------------------------------------------------------
 
 .param vcm_in       = 0.9
 .param source_noise = 1

@@ -1,4 +1,7 @@
 Mastertrim loops testbench: OTA, CMFB and servo loop gains by double injection
+* ----------------------------------------------------------------------------
+* loops.sp               loop gains by double injection
+* ----------------------------------------------------------------------------
 
 * Each loop is opened at its port pair of mt_channel_core by a 0 V source
 * (voltage injection) and a current source (current injection) on the load

@@ -1,4 +1,7 @@
 Mastertrim noise testbench: input-referred noise at 16 dB, servo running
+* ----------------------------------------------------------------------------
+* noise.sp               input-referred noise at 1 MHz
+* ----------------------------------------------------------------------------
 
 * A trimmed channel: 15 mV of static input offset with the DAC at the code
 * that cancels it, because the DAC adds noise once it carries current.

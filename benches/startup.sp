@@ -1,19 +1,21 @@
 mt_bias start-up bench
 * ----------------------------------------------------------------------------
-* startup.sp             bias start-up, dead state and supply ramp
+* startup.sp             bias start-up from two dead states and a ramp
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Devices under test
 * ----------------------------------------------------------------------------
-* x1 starts with the supply already up, x2 on a 1 ms ramp from 0 V
-x1 vdd 0 vbn vbp mt_bias
-x2 vramp 0 vbn_ramp vbp_ramp mt_bias
+* x1 and x3 start with the supply already up, x2 on a 1 ms ramp from 0 V
+x1 vdd      0 vbn      vbp      mt_bias
+x2 vramp    0 vbn_ramp vbp_ramp mt_bias
+x3 vdd_zero 0 vbn_zero vbp_zero mt_bias
 
-vsupply  vdd      0  {vdd}
-vload    vdd_load 0  {vdd}
-vramp    vramp    0  pwl(0 0 1m {vdd})
-vrload   vramp_load 0 pwl(0 0 1m {vdd})
+vsupply  vdd        0  {vdd}
+vzero    vdd_zero   0  {vdd}
+vload    vdd_load   0  {vdd}
+vramp    vramp      0  pwl(0 0 1m {vdd})
+vrload   vramp_load 0  pwl(0 0 1m {vdd})
 
 * ----------------------------------------------------------------------------
 * Channel mirror gates as loads
@@ -41,20 +43,26 @@ Xcmfbp  0 vbp supply supply sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2
 
 xload      vdd_load   vbn      vbp      bias_load
 xload_ramp vramp_load vbn_ramp vbp_ramp bias_load
+xload_zero vdd_load   vbn_zero vbp_zero bias_load
 
 * ----------------------------------------------------------------------------
 * Dead state
 * ----------------------------------------------------------------------------
-* Every device starts with zero gate drive. The p-side nodes start at the
-* supply, because 0 V on a p-mirror gate would switch the core on by itself.
-.ic v(x1.nbias)=0 v(x1.rsrc)=0 v(x1.kick)=0 v(vbn)=0
+* In x1 every device starts with zero gate drive, so the p-side nodes start
+* at the supply. A p-mirror gate at 0 V switches the core on by itself, which
+* x3 covers with every bias node at 0 V and the supply already up.
+.ic v(x1.nbias)=0 v(x1.rsrc)=0 v(x1.kick)=0 v(x1.kmid)=0 v(vbn)=0
 .ic v(x1.pbias)={vdd} v(x1.pout)={vdd} v(vbp)={vdd}
-.ic v(x2.nbias)=0 v(x2.rsrc)=0 v(x2.kick)=0 v(vbn_ramp)=0
+.ic v(x2.nbias)=0 v(x2.rsrc)=0 v(x2.kick)=0 v(x2.kmid)=0 v(vbn_ramp)=0
 .ic v(x2.pbias)=0 v(x2.pout)=0 v(vbp_ramp)=0
+.ic v(x3.nbias)=0 v(x3.rsrc)=0 v(x3.kick)=0 v(x3.kmid)=0 v(vbn_zero)=0
+.ic v(x3.pbias)=0 v(x3.pout)=0 v(vbp_zero)=0
 
 .save @m.x1.xmref.msky130_fd_pr__nfet_01v8[id] @m.x2.xmref.msky130_fd_pr__nfet_01v8[id]
+.save @m.x3.xmref.msky130_fd_pr__nfet_01v8[id]
 .save @m.x1.xmsu.msky130_fd_pr__nfet_01v8[id] @m.x2.xmsu.msky130_fd_pr__nfet_01v8[id]
-.save i(vsupply) i(vramp) v(vbn) v(vbp) v(vbn_ramp) v(vbp_ramp)
+.save @m.x3.xmsu.msky130_fd_pr__nfet_01v8[id]
+.save i(vsupply) i(vramp) v(vbn) v(vbp) v(vbn_ramp) v(vbp_ramp) v(vbn_zero) v(vbp_zero)
 
 .control
 set num_threads=1
@@ -63,33 +71,49 @@ tran 1u 1.1m uic
 * ----------------------------------------------------------------------------
 * Settled values
 * ----------------------------------------------------------------------------
-* a failed meas keeps the value set here
+* A failed meas keeps the value set here. The limits sit far outside any
+* real current, so a dead core with a leakage of either sign still reports.
 let iref_dead = -1
 let iref_ramp = -1
+let iref_zero = -1
 let su_dead = 1
 let su_ramp = 1
+let su_zero = 1
 let ibias_dead = 1
 meas tran iref_dead  avg @m.x1.xmref.msky130_fd_pr__nfet_01v8[id] from=1.05m to=1.1m
 meas tran iref_ramp  avg @m.x2.xmref.msky130_fd_pr__nfet_01v8[id] from=1.05m to=1.1m
+meas tran iref_zero  avg @m.x3.xmref.msky130_fd_pr__nfet_01v8[id] from=1.05m to=1.1m
 meas tran su_dead    avg @m.x1.xmsu.msky130_fd_pr__nfet_01v8[id]  from=1.05m to=1.1m
 meas tran su_ramp    avg @m.x2.xmsu.msky130_fd_pr__nfet_01v8[id]  from=1.05m to=1.1m
+meas tran su_zero    avg @m.x3.xmsu.msky130_fd_pr__nfet_01v8[id]  from=1.05m to=1.1m
 meas tran ibias_dead avg i(vsupply) from=1.05m to=1.1m
 
-if iref_dead < 0 | iref_ramp < 0 | su_dead > 0.5 | su_ramp > 0.5 | ibias_dead > 0.5
-  echo startup: measurement failed
+if iref_dead < -0.5 | iref_ramp < -0.5 | iref_zero < -0.5
+  echo startup: reference measurement failed
+  quit 1
+end
+if su_dead > 0.5 | su_ramp > 0.5 | su_zero > 0.5 | ibias_dead > 0.5
+  echo startup: start-up or supply measurement failed
   quit 1
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+* smallest reference and largest start-up leakage of the three cases
 let iref_ua = 1e6 * iref_dead
 if iref_ramp < iref_dead
   let iref_ua = 1e6 * iref_ramp
 end
+if 1e6 * iref_zero < iref_ua
+  let iref_ua = 1e6 * iref_zero
+end
 let startup_off_ua = 1e6 * abs(su_dead)
-if abs(su_ramp) > abs(su_dead)
+if 1e6 * abs(su_ramp) > startup_off_ua
   let startup_off_ua = 1e6 * abs(su_ramp)
+end
+if 1e6 * abs(su_zero) > startup_off_ua
+  let startup_off_ua = 1e6 * abs(su_zero)
 end
 let ibias_ua = -1e6 * ibias_dead
 echo "iref_ua = $&iref_ua"

@@ -1,4 +1,7 @@
 Mastertrim tone testbench: gain of each code at 1 MHz, servo running
+* ----------------------------------------------------------------------------
+* tone.sp                gain of each code at 1 MHz
+* ----------------------------------------------------------------------------
 
 * 15 mV of static input offset with the DAC at the code that cancels it, so
 * that the supply current is that of a trimmed channel

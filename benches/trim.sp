@@ -1,4 +1,7 @@
 Mastertrim trim testbench: SAR trim of a static input offset, mt_ctrl in d_cosim
+* ----------------------------------------------------------------------------
+* trim.sp                SAR trim with mt_ctrl in d_cosim
+* ----------------------------------------------------------------------------
 
 * One transient and no other analysis, because a second analysis leaves the
 * d_cosim outputs at 0 V. rst_n is held low for 50 us so the filtered bias

@@ -1,4 +1,7 @@
 Mastertrim trim_range testbench: DAC full scale referred to the input at 16 dB
+* ----------------------------------------------------------------------------
+* trim_range.sp          DAC range referred to the input
+* ----------------------------------------------------------------------------
 
 .param vcm_in       = 0.9
 .param source_noise = 1

@@ -223,104 +223,243 @@ C {lab_pin.sym} 540 800 0 1 {name=l200 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 580 830 0 0 {name=l201 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 800 0 0 {name=l202 sig_type=std_logic lab=vss}
 T {same unit as input, k = 1/16} 500 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 800 0 0 {name=Mtp W=85.8 L=2 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 770 0 0 {name=l205 sig_type=std_logic lab=sp}
+C {sky130_fd_pr/nfet_01v8.sym} 920 800 0 0 {name=Mb1 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 770 0 0 {name=l205 sig_type=std_logic lab=bs1}
 C {lab_pin.sym} 900 800 0 1 {name=l206 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 940 830 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 800 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {22 x vbn, 220 uA a side} 860 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=Mtn W=85.8 L=2 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l211 sig_type=std_logic lab=sn}
+T {two in series on vbn, 4.4 uA} 860 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 800 0 0 {name=Mb2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 0 {name=l211 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1260 800 0 1 {name=l212 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1300 830 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 830 0 0 {name=l213 sig_type=std_logic lab=bs1}
 C {lab_pin.sym} 1300 800 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {22 x vbn, 220 uA a side} 1220 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 800 0 0 {name=Rlp L=13 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1640 770 0 0 {name=l217 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 830 0 0 {name=l218 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 800 0 1 {name=l219 sig_type=std_logic lab=vss}
-T {3.3 kOhm, gm RL near 13} 1580 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 800 0 0 {name=Rln L=13 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 770 0 0 {name=l222 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 830 0 0 {name=l223 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1980 800 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {3.3 kOhm, gm RL near 13} 1940 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2360 800 0 0 {name=Rcp L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2360 770 0 0 {name=l227 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2360 830 0 0 {name=l228 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2340 800 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {200 kOhm, light on the source} 2300 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2720 800 0 0 {name=Rcn L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 770 0 0 {name=l232 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2720 830 0 0 {name=l233 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2700 800 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {200 kOhm, light on the source} 2660 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1100 0 0 {name=Rd0 L=21.59 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1070 0 0 {name=l237 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 200 1130 0 0 {name=l238 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 180 1100 0 1 {name=l239 sig_type=std_logic lab=vss}
-T {5.2 kOhm alone gives 0 dB} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1100 0 0 {name=Rd1a L=13.47 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 560 1070 0 0 {name=l242 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 560 1130 0 0 {name=l243 sig_type=std_logic lab=d1a}
-C {lab_pin.sym} 540 1100 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {half of section 1, set at 1 MHz} 500 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1100 0 0 {name=Ms1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 1070 0 0 {name=l247 sig_type=std_logic lab=d1a}
-C {lab_pin.sym} 900 1100 0 1 {name=l248 sig_type=std_logic lab=gsel0}
-C {lab_pin.sym} 940 1130 0 0 {name=l249 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 940 1100 0 0 {name=l250 sig_type=std_logic lab=vss}
-T {mid-point switch, no signal swing} 860 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1100 0 0 {name=Rd1b L=13.47 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 1070 0 0 {name=l253 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 1280 1130 0 0 {name=l254 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1260 1100 0 1 {name=l255 sig_type=std_logic lab=vss}
-T {half of section 1, set at 1 MHz} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1100 0 0 {name=Rd2a L=6.62 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1640 1070 0 0 {name=l258 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1640 1130 0 0 {name=l259 sig_type=std_logic lab=d2a}
-C {lab_pin.sym} 1620 1100 0 1 {name=l260 sig_type=std_logic lab=vss}
-T {half of section 2, set at 1 MHz} 1580 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=Ms2 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1070 0 0 {name=l263 sig_type=std_logic lab=d2a}
-C {lab_pin.sym} 1980 1100 0 1 {name=l264 sig_type=std_logic lab=gsel1}
-C {lab_pin.sym} 2020 1130 0 0 {name=l265 sig_type=std_logic lab=d2b}
-C {lab_pin.sym} 2020 1100 0 0 {name=l266 sig_type=std_logic lab=vss}
-T {mid-point switch, no signal swing} 1940 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1100 0 0 {name=Rd2b L=6.62 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2360 1070 0 0 {name=l269 sig_type=std_logic lab=d2b}
-C {lab_pin.sym} 2360 1130 0 0 {name=l270 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2340 1100 0 1 {name=l271 sig_type=std_logic lab=vss}
-T {half of section 2, set at 1 MHz} 2300 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1100 0 0 {name=Rd3a L=2.47 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1070 0 0 {name=l274 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2720 1130 0 0 {name=l275 sig_type=std_logic lab=d3a}
-C {lab_pin.sym} 2700 1100 0 1 {name=l276 sig_type=std_logic lab=vss}
-T {half of section 3, set at 1 MHz} 2660 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=Ms3 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1370 0 0 {name=l279 sig_type=std_logic lab=d3a}
-C {lab_pin.sym} 180 1400 0 1 {name=l280 sig_type=std_logic lab=gsel2}
-C {lab_pin.sym} 220 1430 0 0 {name=l281 sig_type=std_logic lab=d3b}
-C {lab_pin.sym} 220 1400 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {mid-point switch, no signal swing} 140 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1400 0 0 {name=Rd3b L=2.47 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 560 1370 0 0 {name=l285 sig_type=std_logic lab=d3b}
-C {lab_pin.sym} 560 1430 0 0 {name=l286 sig_type=std_logic lab=sn}
+T {two in series on vbn, 4.4 uA} 1220 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 800 0 0 {name=Mpd W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 830 0 0 {name=l217 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1620 800 0 1 {name=l218 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1660 770 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 800 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {vbp density, 4.4 uA} 1580 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=Mpm W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 830 0 0 {name=l223 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1980 800 0 1 {name=l224 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 770 0 0 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 800 0 0 {name=l226 sig_type=std_logic lab=vdd}
+T {1:1 into the local diode} 1940 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 800 0 0 {name=Mr W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 770 0 0 {name=l229 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 2340 800 0 1 {name=l230 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 2380 830 0 0 {name=l231 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 2380 800 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {one tail finger, 4.4 uA} 2300 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 800 0 0 {name=Rr1 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 770 0 0 {name=l235 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 2720 830 0 0 {name=l236 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 2700 800 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 2660 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1100 0 0 {name=Rr2 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1070 0 0 {name=l240 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 200 1130 0 0 {name=l241 sig_type=std_logic lab=rr2}
+C {lab_pin.sym} 180 1100 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 140 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1100 0 0 {name=Rr3 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1070 0 0 {name=l245 sig_type=std_logic lab=rr2}
+C {lab_pin.sym} 560 1130 0 0 {name=l246 sig_type=std_logic lab=rr3}
+C {lab_pin.sym} 540 1100 0 1 {name=l247 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 500 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 1100 0 0 {name=Rr4 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1070 0 0 {name=l250 sig_type=std_logic lab=rr3}
+C {lab_pin.sym} 920 1130 0 0 {name=l251 sig_type=std_logic lab=rr4}
+C {lab_pin.sym} 900 1100 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 860 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1100 0 0 {name=Rr5 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1070 0 0 {name=l255 sig_type=std_logic lab=rr4}
+C {lab_pin.sym} 1280 1130 0 0 {name=l256 sig_type=std_logic lab=rr5}
+C {lab_pin.sym} 1260 1100 0 1 {name=l257 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1100 0 0 {name=Rr6 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 1070 0 0 {name=l260 sig_type=std_logic lab=rr5}
+C {lab_pin.sym} 1640 1130 0 0 {name=l261 sig_type=std_logic lab=rr6}
+C {lab_pin.sym} 1620 1100 0 1 {name=l262 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 1580 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1100 0 0 {name=Rr7 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1070 0 0 {name=l265 sig_type=std_logic lab=rr6}
+C {lab_pin.sym} 2000 1130 0 0 {name=l266 sig_type=std_logic lab=rr7}
+C {lab_pin.sym} 1980 1100 0 1 {name=l267 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 1940 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1100 0 0 {name=Rr8 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 1070 0 0 {name=l270 sig_type=std_logic lab=rr7}
+C {lab_pin.sym} 2360 1130 0 0 {name=l271 sig_type=std_logic lab=rr8}
+C {lab_pin.sym} 2340 1100 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 2300 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1100 0 0 {name=Rr9 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1070 0 0 {name=l275 sig_type=std_logic lab=rr8}
+C {lab_pin.sym} 2720 1130 0 0 {name=l276 sig_type=std_logic lab=rr9}
+C {lab_pin.sym} 2700 1100 0 1 {name=l277 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 2660 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1400 0 0 {name=Rr10 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1370 0 0 {name=l280 sig_type=std_logic lab=rr9}
+C {lab_pin.sym} 200 1430 0 0 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1400 0 1 {name=l282 sig_type=std_logic lab=vss}
+T {tail unit, 10 in series} 140 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 1400 0 0 {name=Rf L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1370 0 0 {name=l285 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 560 1430 0 0 {name=l286 sig_type=std_logic lab=vtf}
 C {lab_pin.sym} 540 1400 0 1 {name=l287 sig_type=std_logic lab=vss}
-T {half of section 3, set at 1 MHz} 500 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 920 1400 0 0 {name=Rd4a L=3.93 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1370 0 0 {name=l290 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 920 1430 0 0 {name=l291 sig_type=std_logic lab=d4a}
-C {lab_pin.sym} 900 1400 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {half of section 4, set at 1 MHz} 860 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=Ms4 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 1370 0 0 {name=l295 sig_type=std_logic lab=d4a}
-C {lab_pin.sym} 1260 1400 0 1 {name=l296 sig_type=std_logic lab=gsel3}
-C {lab_pin.sym} 1300 1430 0 0 {name=l297 sig_type=std_logic lab=d4b}
-C {lab_pin.sym} 1300 1400 0 0 {name=l298 sig_type=std_logic lab=vss}
-T {mid-point switch, no signal swing} 1220 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1640 1400 0 0 {name=Rd4b L=3.93 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1640 1370 0 0 {name=l301 sig_type=std_logic lab=d4b}
-C {lab_pin.sym} 1640 1430 0 0 {name=l302 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1620 1400 0 1 {name=l303 sig_type=std_logic lab=vss}
-T {half of section 4, set at 1 MHz} 1580 1445 0 0 0.2 0.2 {}
+T {200 kOhm, ref noise filter} 500 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1400 0 0 {name=Cf model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=l290 sig_type=std_logic lab=vtf}
+C {lab_pin.sym} 920 1430 0 0 {name=l291 sig_type=std_logic lab=vss}
+T {4 pF, corner near 0.2 MHz} 860 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=Mtp W=200 L=2 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1370 0 0 {name=l294 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1260 1400 0 1 {name=l295 sig_type=std_logic lab=vtf}
+C {lab_pin.sym} 1300 1430 0 0 {name=l296 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1300 1400 0 0 {name=l297 sig_type=std_logic lab=vss}
+T {50 fingers, 217 uA, Vdsat 0.13 V} 1220 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1400 0 0 {name=Mtn W=200 L=2 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1370 0 0 {name=l300 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1620 1400 0 1 {name=l301 sig_type=std_logic lab=vtf}
+C {lab_pin.sym} 1660 1430 0 0 {name=l302 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1660 1400 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {50 fingers, 217 uA, Vdsat 0.13 V} 1580 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rtp1 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1370 0 0 {name=l306 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 2000 1430 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 1400 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 1940 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1400 0 0 {name=Rtp2 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 1370 0 0 {name=l311 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 2360 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 1400 0 1 {name=l313 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 2300 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1400 0 0 {name=Rtp3 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1370 0 0 {name=l316 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 2720 1430 0 0 {name=l317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 1400 0 1 {name=l318 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 2660 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1700 0 0 {name=Rtp4 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1670 0 0 {name=l321 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 200 1730 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1700 0 1 {name=l323 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 140 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1700 0 0 {name=Rtp5 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1670 0 0 {name=l326 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 560 1730 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1700 0 1 {name=l328 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 500 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 1700 0 0 {name=Rtn1 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1670 0 0 {name=l331 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 920 1730 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 1700 0 1 {name=l333 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 860 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1700 0 0 {name=Rtn2 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1670 0 0 {name=l336 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1280 1730 0 0 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1700 0 1 {name=l338 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 1220 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1700 0 0 {name=Rtn3 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 1670 0 0 {name=l341 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1640 1730 0 0 {name=l342 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1700 0 1 {name=l343 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 1580 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1700 0 0 {name=Rtn4 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1670 0 0 {name=l346 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2000 1730 0 0 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 1700 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 1940 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1700 0 0 {name=Rtn5 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 1670 0 0 {name=l351 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2360 1730 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 1700 0 1 {name=l353 sig_type=std_logic lab=vss}
+T {tail unit, 5 in parallel, 0.1 V} 2300 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1700 0 0 {name=Rlp L=14.31 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1670 0 0 {name=l356 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 1730 0 0 {name=l357 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2700 1700 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {3.6 kOhm, I RL sets IM3} 2660 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 2000 0 0 {name=Rln L=14.31 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1970 0 0 {name=l361 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 2030 0 0 {name=l362 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 180 2000 0 1 {name=l363 sig_type=std_logic lab=vss}
+T {3.6 kOhm, I RL sets IM3} 140 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 2000 0 0 {name=Rcp L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 1970 0 0 {name=l366 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 560 2030 0 0 {name=l367 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 540 2000 0 1 {name=l368 sig_type=std_logic lab=vss}
+T {200 kOhm, light on the source} 500 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 2000 0 0 {name=Rcn L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1970 0 0 {name=l371 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 920 2030 0 0 {name=l372 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 900 2000 0 1 {name=l373 sig_type=std_logic lab=vss}
+T {200 kOhm, light on the source} 860 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 2000 0 0 {name=Rd0 L=22.63 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 1970 0 0 {name=l376 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1280 2030 0 0 {name=l377 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1260 2000 0 1 {name=l378 sig_type=std_logic lab=vss}
+T {5.5 kOhm alone gives 0 dB} 1220 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 2000 0 0 {name=Rd1a L=15.52 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 1970 0 0 {name=l381 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1640 2030 0 0 {name=l382 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} 1620 2000 0 1 {name=l383 sig_type=std_logic lab=vss}
+T {half of section 1, set at 1 MHz} 1580 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2000 0 0 {name=Ms1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 0 {name=l386 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} 1980 2000 0 1 {name=l387 sig_type=std_logic lab=gsel0}
+C {lab_pin.sym} 2020 2030 0 0 {name=l388 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 2020 2000 0 0 {name=l389 sig_type=std_logic lab=vss}
+T {mid-point switch, no signal swing} 1940 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 2000 0 0 {name=Rd1b L=15.52 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 1970 0 0 {name=l392 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 2360 2030 0 0 {name=l393 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2340 2000 0 1 {name=l394 sig_type=std_logic lab=vss}
+T {half of section 1, set at 1 MHz} 2300 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 2000 0 0 {name=Rd2a L=7.53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1970 0 0 {name=l397 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2720 2030 0 0 {name=l398 sig_type=std_logic lab=d2a}
+C {lab_pin.sym} 2700 2000 0 1 {name=l399 sig_type=std_logic lab=vss}
+T {half of section 2, set at 1 MHz} 2660 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=Ms2 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2270 0 0 {name=l402 sig_type=std_logic lab=d2a}
+C {lab_pin.sym} 180 2300 0 1 {name=l403 sig_type=std_logic lab=gsel1}
+C {lab_pin.sym} 220 2330 0 0 {name=l404 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} 220 2300 0 0 {name=l405 sig_type=std_logic lab=vss}
+T {mid-point switch, no signal swing} 140 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2300 0 0 {name=Rd2b L=7.53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 2270 0 0 {name=l408 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} 560 2330 0 0 {name=l409 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 540 2300 0 1 {name=l410 sig_type=std_logic lab=vss}
+T {half of section 2, set at 1 MHz} 500 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 2300 0 0 {name=Rd3a L=3.03 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2270 0 0 {name=l413 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 920 2330 0 0 {name=l414 sig_type=std_logic lab=d3a}
+C {lab_pin.sym} 900 2300 0 1 {name=l415 sig_type=std_logic lab=vss}
+T {half of section 3, set at 1 MHz} 860 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2300 0 0 {name=Ms3 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2270 0 0 {name=l418 sig_type=std_logic lab=d3a}
+C {lab_pin.sym} 1260 2300 0 1 {name=l419 sig_type=std_logic lab=gsel2}
+C {lab_pin.sym} 1300 2330 0 0 {name=l420 sig_type=std_logic lab=d3b}
+C {lab_pin.sym} 1300 2300 0 0 {name=l421 sig_type=std_logic lab=vss}
+T {mid-point switch, no signal swing} 1220 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 2300 0 0 {name=Rd3b L=3.03 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 2270 0 0 {name=l424 sig_type=std_logic lab=d3b}
+C {lab_pin.sym} 1640 2330 0 0 {name=l425 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1620 2300 0 1 {name=l426 sig_type=std_logic lab=vss}
+T {half of section 3, set at 1 MHz} 1580 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2000 2300 0 0 {name=Rd4a L=5.1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2270 0 0 {name=l429 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2000 2330 0 0 {name=l430 sig_type=std_logic lab=d4a}
+C {lab_pin.sym} 1980 2300 0 1 {name=l431 sig_type=std_logic lab=vss}
+T {half of section 4, set at 1 MHz} 1940 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 2300 0 0 {name=Ms4 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 2270 0 0 {name=l434 sig_type=std_logic lab=d4a}
+C {lab_pin.sym} 2340 2300 0 1 {name=l435 sig_type=std_logic lab=gsel3}
+C {lab_pin.sym} 2380 2330 0 0 {name=l436 sig_type=std_logic lab=d4b}
+C {lab_pin.sym} 2380 2300 0 0 {name=l437 sig_type=std_logic lab=vss}
+T {mid-point switch, no signal swing} 2300 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2720 2300 0 0 {name=Rd4b L=5.1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2270 0 0 {name=l440 sig_type=std_logic lab=d4b}
+C {lab_pin.sym} 2720 2330 0 0 {name=l441 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2700 2300 0 1 {name=l442 sig_type=std_logic lab=vss}
+T {half of section 4, set at 1 MHz} 2660 2345 0 0 0.2 0.2 {}

@@ -128,3 +128,46 @@ def test_im3_prints_levels(tmp_path, capsys):
     assert lines[0].startswith("im3_dbc = -")
     assert lines[1] == "tone_vppd = 0.4000"
     assert lines[2] == "tone_vppd = 0.2000"
+
+
+# ----------------------------------------------------------------------------
+# Noise contributors
+# ----------------------------------------------------------------------------
+
+def write_noise(path, frequency=1e6):
+    # output-referred densities with a gain of 4 from input to output
+    columns = {
+        "frequency": [frequency],
+        "inoise_spectrum": [2e-9],
+        "onoise_spectrum": [8e-9],
+        "onoise.m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8": [6e-9],
+        "onoise.m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8.id": [5.9e-9],
+        "onoise_r.xchan.xcore.xdac.xr1.x0.rbody": [4e-9],
+        "onoise_r.xchan.xcore.xdac.xr1.x0.rbody_thermal": [4e-9],
+        "onoise_r.xchan.xcore.xvga.xrlp.x0.rbody": [8e-9],
+    }
+    write_wrdata(path, {name: np.array(values) for name, values in columns.items()})
+
+
+def test_noise_contributors_ranked_and_input_referred(tmp_path):
+    write_noise(tmp_path / "noise.txt")
+    ranked = post.noise_contributors(tmp_path)
+    assert [name for name, _ in ranked] == [
+        "r.xchan.xcore.xvga.xrlp.x0.rbody",
+        "m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8",
+        "r.xchan.xcore.xdac.xr1.x0.rbody",
+    ]
+    assert ranked[0][1] == pytest.approx(2e-9)
+    assert ranked[2][1] == pytest.approx(1e-9)
+
+
+def test_noise_blocks_printed(tmp_path, capsys):
+    write_noise(tmp_path / "noise.txt")
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 0
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first.startswith("noise at 1 MHz from block xvga: 2.500 nV/rtHz")
+
+
+def test_noise_without_1mhz_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt", frequency=2e6)
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
