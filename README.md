@@ -34,9 +34,32 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The table gives each figure of the specification with its worst value over the corners and the source it comes from. Every figure here is from the schematic with estimated wire loads, in @RUN@. The layout of mt_vga is not drawn yet, so no figure is extracted.
+The table gives each figure of the specification with its worst value over the corners and the source it comes from. Every figure here is from the schematic with estimated wire loads, in the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19 (SIGNOFF OPEN, 5 min 18 s on 8 cores). The layout of mt_vga is not drawn yet, so no figure is extracted.
 
-@TABLE@
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| input-referred noise at 1 MHz, 16 dB | ≤ 8 nV/√Hz | 7.19 nV/√Hz | ss, 85 C | met |
+| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.05 nV/√Hz | tt | missed |
+| upper -3 dB frequency, 16 dB | ≥ 3 MHz | 13.9 MHz | ss, 85 C | met |
+| high-pass corner, 16 dB | 1.5 to 6 kHz | 2.39 to 4.15 kHz | ss 85 C, ff -40 C | met |
+| IM3, two tones of 400 mVppd at the output | ≤ -45 dBc | -47.6 dBc | ss, -40 C | met |
+| IM3 at -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.6 dBc | ss, -40 C | met |
+| IM3 (stretch) | ≤ -55 dBc | -47.6 dBc | ss, -40 C | missed |
+| level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 Vppd | ss | met |
+| output offset after trim, servo held, ±15 mV, 10 mismatch samples | ≤ 40 mV | 12.6 mV | tt, +15 mV | met |
+| supply current, trimmed against 15 mV | ≤ 600 µA | 558.6 µA | tt | met |
+| DAC range at the input, 16 dB | ≥ 25 mV | 30.6 mV | ss | met |
+| comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.53 mV | ff | met |
+| gain error of the five codes at typical | ≤ 0.5 dB | 0.06 dB | tt | met |
+| gain error of the five codes | ≤ 1.5 dB | 0.91 dB | ff | met |
+| OTA phase margin | ≥ 60° | 92.9° | ss | met |
+| CMFB phase margin | ≥ 45° | 64.5° | ff | met |
+| servo loop phase margin, 16 dB | ≥ 60° | 80.9° | ff | met |
+| bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met |
+| model f_hp against the transistors | ≤ 10 % | | | model not built |
+| logic bench, reset test, routing and slack of mt_ctrl | | | | not built |
+
+At typical the gain codes read 0.01, 3.94, 8.01, 12.01 and 16.00 dB at 1 MHz. The injection gates' common mode lies within 1.5 mV of the input's at every corner, and the OTA tail keeps at least 0.41 V above its saturation voltage. The start-up device carries less than 3 pA once the bias runs.
 
 ## 3 Use
 
@@ -69,7 +92,7 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
-@TIMING@
+The CPU time of one trim run at ss, measured before the rest of CI was written, is 27 s (`signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15`). The whole run named in section 2 took 5 min 18 s of wall time and 39 CPU minutes on 8 cores, with its planted fault.
 
 The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
 
