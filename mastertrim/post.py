@@ -56,8 +56,8 @@ def im3_figures(folder):
             ("tone_vppd", 2 * result["a2"])]
 
 
-def noise_contributors(folder, count=8):
-    """Largest input-referred contributors at 1 MHz from noise.txt, in V/rtHz."""
+def noise_contributors(folder):
+    """Input-referred contributors at 1 MHz from noise.txt, in V/rtHz, largest first."""
     path = Path(folder) / "noise.txt"
     waves = read_wrdata(path)
     frequency = column(waves, "frequency", path)
@@ -74,7 +74,7 @@ def noise_contributors(folder, count=8):
     totals = [name for name in names
               if not any(name[:cut] in present for cut in range(8, len(name)) if name[cut] in "._")]
     ranked = sorted(((waves[name][at] / gain, name[len("onoise_"):]) for name in totals), reverse=True)
-    return [(name, density) for density, name in ranked[:count]]
+    return [(name, density) for density, name in ranked]
 
 
 def block_of(name):
@@ -97,7 +97,7 @@ def main(argv=None):
             items = im3_figures(args.dir)
         else:
             items = []
-            everything = noise_contributors(args.dir, count=10 ** 6)
+            everything = noise_contributors(args.dir)
             total = sum(density ** 2 for _, density in everything)
             blocks = {}
             for name, density in everything:
