@@ -85,6 +85,22 @@ def block_of(name):
     return "bench"
 
 
+def noise_report(folder, devices=8):
+    """Lines naming the noise at 1 MHz of each block and of the largest devices."""
+    everything = noise_contributors(folder)
+    total = sum(density ** 2 for _, density in everything)
+    blocks = {}
+    for name, density in everything:
+        blocks[block_of(name)] = blocks.get(block_of(name), 0.0) + density ** 2
+    lines = [f"noise at 1 MHz from block {block}: {math.sqrt(power) * 1e9:.3f} nV/rtHz"
+             f" ({100 * power / total:.1f} % of the power)"
+             for block, power in sorted(blocks.items(), key=lambda item: -item[1])]
+    lines += [f"noise at 1 MHz from {name}: {density * 1e9:.3f} nV/rtHz"
+              f" ({100 * density ** 2 / total:.1f} % of the power)"
+              for name, density in everything[:devices]]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from testbench waveforms")
     parser.add_argument("bench", choices=["tone", "im3", "noise"])
@@ -97,18 +113,7 @@ def main(argv=None):
             items = im3_figures(args.dir)
         else:
             items = []
-            everything = noise_contributors(args.dir)
-            total = sum(density ** 2 for _, density in everything)
-            blocks = {}
-            for name, density in everything:
-                block = block_of(name)
-                blocks[block] = blocks.get(block, 0.0) + density ** 2
-            for block, power in sorted(blocks.items(), key=lambda item: -item[1]):
-                print(f"noise at 1 MHz from block {block}: {math.sqrt(power) * 1e9:.3f} nV/rtHz"
-                      f" ({100 * power / total:.1f} % of the power)")
-            for name, density in everything[:8]:
-                print(f"noise at 1 MHz from {name}: {density * 1e9:.3f} nV/rtHz"
-                      f" ({100 * density ** 2 / total:.1f} % of the power)")
+            print("\n".join(noise_report(args.dir)))
     except (WaveformError, SpectrumError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
