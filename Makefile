@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := mt_bias mt_vga mt_ota mt_cmfb mt_integ mt_dac mt_comp
+CELLS := mt_bias mt_vga mt_vga_bias mt_ota mt_cmfb mt_integ mt_dac mt_comp
 RTL   := rtl/mt_ctrl.sv rtl/mt_ctrl_cosim.sv
 
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
