@@ -70,3 +70,17 @@ build/netlist/%.spice: build/xschem/%.spice tools/wireload.py
 .PHONY: clean
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layout of mt_vga
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/mt_vga.gds
+
+build/layout/mt_vga.gds: layout/mt_vga.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mt_vga.log 2>&1 || { tail -20 build/layout/mt_vga.log; exit 1; }
+	@grep -q '^mt_vga: ' build/layout/mt_vga.log || { tail -20 build/layout/mt_vga.log; exit 1; }
