@@ -75,12 +75,23 @@ clean:
 # Layout of mt_vga
 # ----------------------------------------------------------------------------
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
 layout: build/layout/mt_vga.gds
 
+# both sign-off configurations simulate the extracted core
+build: layout
+
 build/layout/mt_vga.gds: layout/mt_vga.tcl
 	@mkdir -p $(dir $@)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mt_vga.log 2>&1 || { tail -20 build/layout/mt_vga.log; exit 1; }
 	@grep -q '^mt_vga: ' build/layout/mt_vga.log || { tail -20 build/layout/mt_vga.log; exit 1; }
+
+.PHONY: layout-png
+layout-png: doc/mt_vga_layout.png
+
+doc/mt_vga_layout.png: build/layout/mt_vga.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@

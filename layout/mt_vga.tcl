@@ -24,8 +24,6 @@ set switch_w      {4.0 6.0 10.0 20.0}
 set switch_l      0.15
 set switch_nf     1
 
-set out_dir       [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-
 # ----------------------------------------------------------------------------
 # Drawing rules of this script
 # ----------------------------------------------------------------------------
@@ -37,6 +35,11 @@ set track_half    0.16
 set lane_pitch    1.0
 set lane_half     0.2
 set row_gap       2.4
+
+# Generator geometry: a transistor's outline is nf stripe pitches plus its
+# end diffusion, and each poly resistor type has a fixed outline width.
+set device_ends   0.545
+set res_outline   [dict create sky130_fd_pr__res_high_po_1p41 1.81 sky130_fd_pr__res_high_po_5p73 6.13]
 
 set lvt           sky130_fd_pr__nfet_01v8_lvt
 set nfet          sky130_fd_pr__nfet_01v8
@@ -104,12 +107,15 @@ proc stub {net x y_pin y_track layer} {
     touch $net $y_track $x
 }
 
-# Tracks of a routing channel, from the top down
+# Tracks of a routing channel, from the top down. A pair in braces shares
+# one track, for mirrored nets that never meet at the centre.
 proc channel {nets} {
     set tracks [dict create]
     set y [expr {$::cursor - 0.6}]
-    foreach net $nets {
-        dict set tracks $net $y
+    foreach group $nets {
+        foreach net $group {
+            dict set tracks $net $y
+        }
         set y [expr {$y - $::track_pitch}]
     }
     set ::cursor [expr {$y + $::track_pitch - 0.6}]
@@ -130,7 +136,7 @@ proc transistor_row {centre_y w l slots tracks gate_side gate_y gate_dx} {
     set widths  {}
     foreach slot $slots {
         lassign $slot name device nf
-        lappend widths [expr {$nf * $pitch + 0.545 + $::device_gap}]
+        lappend widths [expr {$nf * $pitch + $::device_ends + $::device_gap}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths] - $::device_gap}]
     set x     [expr {-$total / 2.0}]
@@ -193,7 +199,7 @@ proc switch_row {top_y l nf slots} {
     set widths {}
     foreach slot $slots {
         lassign $slot name w
-        lappend widths [expr {$nf * $pitch + 0.545 + 2.0}]
+        lappend widths [expr {$nf * $pitch + $::device_ends + 2.0}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths] - 2.0}]
     set x     [expr {-$total / 2.0}]
@@ -228,7 +234,7 @@ proc resistor_row {top_y slots} {
     set widths {}
     foreach slot $slots {
         lassign $slot name device
-        lappend widths [expr {($device eq $::res_wide ? 6.13 : 1.81) + $::res_gap}]
+        lappend widths [expr {[dict get $::res_outline $device] + $::res_gap}]
     }
     set total  [expr {[tcl::mathop::+ {*}$widths] - $::res_gap}]
     set x      [expr {-$total / 2.0}]
@@ -305,7 +311,7 @@ lassign [resistor_row $cursor [list \
 set half   [expr {max($half, $width)}]
 set cursor [expr {$low - 0.4}]
 connect $pins up $top_tracks metal1
-set load_tracks [channel {outn outp vss}]
+set load_tracks [channel {{outn outp} vss}]
 connect $pins down $load_tracks metal1
 tap_gap
 
@@ -322,7 +328,7 @@ set row_one  [concat $half_row P [lreverse $half_row]]
 set row_two  [lmap unit $row_one {string map {A B B A P N} $unit}]
 set unit_nf  $input_nf
 set unit_w   [expr {$input_w / $input_nf}]
-set array_tracks {outn outp sp sn vss}
+set array_tracks {sp outn vss outp sn}
 set count(A) 0
 set count(B) 0
 set count(D) 0
@@ -349,7 +355,8 @@ set row_two_y [expr {$cursor - $unit_w / 2.0 - 0.6}]
 
 set gate_y  [dict create inp [dict get $gate_tracks inp] inn [dict get $gate_tracks inn] \
     injp [dict get $gate_tracks inj] injn [dict get $gate_tracks inj]]
-set gate_dx [dict create inp -0.5 inn 0.5 injp -0.5 injn 0.5]
+set gate_offset [expr {(($input_nf - 1) * ($input_l + 0.29) + $input_l) / 4.0}]
+set gate_dx [dict create inp -$gate_offset inn $gate_offset injp -$gate_offset injn $gate_offset]
 set width [transistor_row $row_one_y $unit_w $input_l [unit_slots $row_one] \
     $array_tracks bottom $gate_y $gate_dx]
 set width [transistor_row $row_two_y $unit_w $input_l [unit_slots $row_two] \
@@ -365,7 +372,7 @@ tap_gap
 
 # Mirrored about Rd0, so that the a halves lie on the sp side and the b
 # halves on the sn side at equal distance. Dummies at the ends match Rd4.
-set degeneration_tracks [channel {sp sn vss}]
+set degeneration_tracks [channel {{sp sn} vss}]
 set cursor [expr {$cursor - 0.4}]
 set slots [list [list Rdd1 $res_wide $rd4_l vss vss]]
 foreach k {4 3 2 1} {
@@ -411,7 +418,7 @@ set base         [expr {$tail_nf / 10}]
 set extra        [expr {$tail_nf % 10}]
 set count(A) 0
 set count(B) 0
-set tail_tracks {sp sn tp tn vss}
+set tail_tracks {tp sp vss sn tn}
 set row 0
 foreach pattern $tail_pattern {
     incr row
@@ -561,8 +568,8 @@ foreach k {0 1 2 3} {
 
 select top cell
 puts "mt_vga: [box values]"
-file mkdir $out_dir
-cd $out_dir
+file mkdir build/layout
+cd build/layout
 save mt_vga
 gds write mt_vga.gds
 feedback why
