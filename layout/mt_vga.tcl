@@ -570,7 +570,6 @@ select top cell
 puts "mt_vga: [box values]"
 file mkdir build/layout
 cd build/layout
-save mt_vga
 gds write mt_vga.gds
 feedback why
 quit -noprompt

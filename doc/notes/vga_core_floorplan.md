@@ -36,3 +36,39 @@ Horizontal wiring is metal2 and vertical wiring metal1, except the stubs from th
 ## 5 Sizes
 
 Every size sits in one block at the top of the script (widths, lengths and finger counts of the units, tails, resistors and switches). The rows are built from those values, so a changed tail, resistor length or load needs a one-line edit and `make layout`. The switches are drawn with one finger, because with two fingers at L=0.15 the generator staggers the gate contacts between top and bottom and the gate bar no longer reaches both.
+
+A trial resize in a copy of the project (tails W=240 L=1.5 nf=48, tail resistors L=10.4, loads L=17.2, Rd0 L=26.1, Rd4a/b L=6.3, changed alike in the schematic and in the size block) passed drc and lvs of `signoff run signoff/mt_vga.toml --only drc,lvs` with no other edit.
+
+## 6 Results
+
+The drawn core was checked by `signoff run signoff/mt_vga.toml` at commit 402d4f8 (SIGNOFF PASS). The table gives its figures.
+
+| figure | value |
+|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 |
+| LVS against build/lvs/mt_vga.spice | match |
+| area | 13,388 um² |
+| extracted wiring capacitance | 641 fF |
+| planted layout fault (Mjp gate on injn) | caught by lvs |
+
+The vga testbench gives the input-referred noise of the extracted core at 1 MHz and 16 dB (row vga_noise, limit 8 nV/√Hz) in the same run, as listed below.
+
+| corner | -40 C | 85 C |
+|---|---|---|
+| tt | 4.88 nV/√Hz | 6.38 nV/√Hz |
+| ss | 5.25 nV/√Hz | 6.86 nV/√Hz |
+| ff | 4.48 nV/√Hz | 5.86 nV/√Hz |
+
+With the extracted core in the channel configuration, the channel testbenches at tt give the figures below (`signoff sim signoff/mastertrim.toml ac --corner tt` and `... noise --corner tt` at commit 402d4f8). The schematic column is the same pair of runs on a copy of that commit with the channel configuration as it was before mt_vga got its layout key, so that the core is its simulation netlist with junction areas and estimated wire loads. The other blocks are schematics in both columns.
+
+| figure | extracted core | schematic |
+|---|---|---|
+| bw_mhz at -40 C | 16.50 | 16.63 |
+| bw_mhz at 85 C | 15.45 | 15.54 |
+| hp_khz at -40 C | 3.14 | 3.13 |
+| hp_khz at 85 C | 3.07 | 3.06 |
+| vn_1mhz_nv at 27 C | 6.03 | 6.05 |
+| vn_1mhz_nv at -40 C | 5.26 | 5.28 |
+| vn_1mhz_nv at 85 C | 6.66 | 6.68 |
+
+Note that `--schematic` in the channel configuration now takes the LVS netlist of mt_vga, which has no junction areas and no wire loads, and reads 17.19 and 16.12 MHz for bw_mhz at tt.
