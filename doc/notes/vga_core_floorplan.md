@@ -21,7 +21,7 @@ A substrate ring of p tap surrounds the cell and carries vss. Tap strips run acr
 
 Each unit is an nfet_01v8_lvt of W=16 L=0.8, drawn as two fingers of 8 um with the drain in the middle. The first row reads A B A B A B A B P B A B A B A B A from left to right (A = Mp, B = Mn, P = Mjp), and the second row is its complement with Mjn at the centre. Each side therefore has its centroid at the centre of the array in both directions, and the injection pair sits on that same centroid, one unit above the other. The dummy units at the row ends have gate, drain and source on vss.
 
-Drains and sources reach five metal2 tracks drawn over the fingers in the order sp, outn, vss, outp, sn, so that outn and outp have the same neighbours. The gates of both rows drop into one channel between them, holding the inp track, the split injection track (injp to the left of the centre, injn to the right) and the inn track. Every inp stub sits 0.5 um left of its unit's centre and every inn stub 0.5 um right of it, so the two gate nets have the same number of stubs of the same lengths.
+Drains and sources reach five metal2 tracks drawn over the fingers in the order sp, outn, vss, outp, sn, so that outn and outp have the same neighbours. The gates of both rows drop into one channel between them, holding the inp track, the split injection track (injp to the left of the centre, injn to the right) and the inn track. Every inp stub sits 0.47 um left of its unit's centre and every inn stub 0.47 um right of it, so the two gate nets have the same number of stubs of the same lengths.
 
 ## 3 Tails and resistors
 
