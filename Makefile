@@ -9,8 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := mt_bias mt_vga mt_vga_bias mt_ota mt_cmfb mt_integ mt_dac mt_comp
 RTL   := rtl/mt_ctrl.sv rtl/mt_ctrl_cosim.sv
 
-LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
-SIM_NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEVELS := mt_servo mt_channel_core mt_channel
+
+LVS_NETLISTS   := $(CELLS:%=build/lvs/%.spice)
+SIM_NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+LEVEL_NETLISTS := $(LEVELS:%=build/netlist/%.spice)
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -48,7 +51,7 @@ build/rtl/mt_ctrl_cosim.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 
 .PHONY: netlist
-netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
+netlist: $(SIM_NETLISTS) $(LEVEL_NETLISTS) $(LVS_NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
@@ -63,9 +66,14 @@ build/lvs/%.spice: cells/%.sch
 	    -o $(dir $@) -N $(notdir $@) $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; exit 1; }
 
-build/netlist/%.spice: build/xschem/%.spice tools/wireload.py
+$(SIM_NETLISTS): build/netlist/%.spice: build/xschem/%.spice tools/wireload.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/wireload.py $< $@
+
+# The benches include these copies; LVS and the product keep spice/ as written.
+$(LEVEL_NETLISTS): build/netlist/%.spice: spice/%.spice tools/wireload.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/wireload.py --level $< $@
 
 .PHONY: clean
 clean:
