@@ -12,6 +12,12 @@
 if $?gains eq 0
   set gains = ( 4 )
 end
+
+* A failed operating point must stop the run. ngspice would otherwise fall
+* back to a 10 us transient, which leaves the servo's filter unsettled.
+set strict_errorhandling
+optran 1 1 1 0 10u 0
+
 op
 let vhi = v(vdd)
 set vhi = "$&vhi"

@@ -3,14 +3,18 @@ Mastertrim im3 testbench: two tones at 1.0 and 1.2 MHz, 400 mVppd each at the ou
 * im3.sp                 two-tone third-order intermodulation
 * ----------------------------------------------------------------------------
 
+* A trimmed channel: 15 mV of static input offset with the DAC at the code
+* that cancels it. The DAC current then sits in one load and lowers that
+* output, which takes headroom from the two-tone swing.
 .param vcm_in       = 0.9
+.param vos          = 15m
 .param source_noise = 1
 
 * two tones a side; the amplitudes are set below from the measured gain
-vcmp cmp_ref 0 {vcm_in}
+vcmp cmp_ref 0 {vcm_in + vos/2}
 vsp1 tonep cmp_ref dc 0 ac 0.5     sin(0 0 1meg)
 vsp2 srcp  tonep   dc 0            sin(0 0 1.2meg)
-vcmn cmn_ref 0 {vcm_in}
+vcmn cmn_ref 0 {vcm_in - vos/2}
 vsn1 tonen cmn_ref dc 0 ac 0.5 180 sin(0 0 1meg)
 vsn2 srcn  tonen   dc 0            sin(0 0 1.2meg)
 
@@ -21,6 +25,8 @@ xchan vdd 0 inp inn outp outn
 + gsel_in0 gsel_in1 gsel_in2 gsel_in3
 + dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
 + rst_in strobe_in cmp mt_channel
+
+.nodeset v(xchan.ota_op)={vcm_in} v(xchan.ota_on)={vcm_in}
 
 .include "$ROOT/benches/dac_search.spice"
 

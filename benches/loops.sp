@@ -10,11 +10,14 @@ Mastertrim loops testbench: OTA, CMFB and servo loop gains by double injection
 * differential mode. The servo is running and the gain code is 16 dB.
 * The phase at unity gain is wrapped into (-360, 0] before the margin is
 * taken, because the unwrapped phase can step by a turn near a doublet.
+* The channel is trimmed against 15 mV of static input offset, so the DAC
+* current lowers one output as it does in use.
 .param vcm_in       = 0.9
+.param vos          = 15m
 .param source_noise = 1
 
-vsp srcp 0 {vcm_in}
-vsn srcn 0 {vcm_in}
+vsp srcp 0 {vcm_in + vos/2}
+vsn srcn 0 {vcm_in - vos/2}
 
 .include "$ROOT/benches/channel_fixture.spice"
 .include "$ROOT/benches/static_control.spice"
@@ -52,6 +55,8 @@ vsrv_n inj_n   servo_n dc 0 ac 0
 isrv_p 0       inj_p   dc 0 ac 0
 isrv_n 0       inj_n   dc 0 ac 0
 
+.nodeset v(ota_op)={vcm_in} v(ota_on)={vcm_in} v(int_op)={vcm_in} v(int_on)={vcm_in}
+
 .include "$ROOT/benches/dac_search.spice"
 
 .control
@@ -65,6 +70,15 @@ end
 let tail_vds = @m.xchan.xcore.xservo.xota.xmtail.msky130_fd_pr__nfet_01v8[vds]
 let ota_tail_margin_v = tail_vds - @m.xchan.xcore.xservo.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 echo "ota_tail_margin_v = $&ota_tail_margin_v"
+
+* split VGA tails, the smaller margin of the two
+let margin_p = @m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_n = @m.xchan.xcore.xvga.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xchan.xcore.xvga.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+let vga_tail_margin_v = margin_p
+if margin_n lt margin_p
+  let vga_tail_margin_v = margin_n
+end
+echo "vga_tail_margin_v = $&vga_tail_margin_v"
 
 * ----------------------------------------------------------------------------
 * OTA differential loop

@@ -21,6 +21,8 @@ xchan vdd 0 inp inn outp outn
 + dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
 + rst_in strobe_in cmp mt_channel
 
+.nodeset v(xchan.ota_op)={vcm_in} v(xchan.ota_on)={vcm_in}
+
 .control
 set num_threads=1
 set gains = ( 0 1 2 3 4 )
@@ -74,6 +76,37 @@ foreach g 0 1 2 3 4
     echo "idd_ua = $&idd_ua"
   end
 end
+
+* ----------------------------------------------------------------------------
+* Supply current at full DAC magnitude
+* ----------------------------------------------------------------------------
+* 16 dB stays applied, and the sign is that of the code trimmed there. A
+* larger static offset or mismatch can leave the trim here, where the DAC
+* draws its whole current.
+let sign = $codes[5] ge 32
+set sign = "$&sign"
+foreach k 0 1 2 3 4
+  alter vd$k dc = $vhi
+end
+let pin = $sign * $vhi
+alter vd5 dc = $&pin
+save vdd#branch xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5
+tran 2n 4u 0 2n
+
+meas tran level find v(xchan.xcore.dac5) at=2u
+let wrong = abs(level - $sign * $vhi) gt 0.1 * $vhi
+foreach k 0 1 2 3 4
+  meas tran level find v(xchan.xcore.dac$k) at=2u
+  let wrong = wrong + (abs(level - $vhi) gt 0.1 * $vhi)
+end
+if wrong gt 0
+  echo "error: DAC nets do not read back as full magnitude"
+  quit 1
+end
+
+meas tran idd avg vdd#branch from=2u to=4u
+let idd_full_scale_ua = -idd * 1e6
+echo "idd_full_scale_ua = $&idd_full_scale_ua"
 .endc
 
 .end
