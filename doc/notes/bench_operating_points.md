@@ -10,4 +10,4 @@ Three causes were found by running the deck's operating point with gmin and sour
 
 The channel fixture now gives nodesets on the servo summing nodes and OTA internals, the DAC summing node, the comparator's latch outputs and the VGA outputs, and each deck adds the OTA outputs, whose names differ between the closed and the opened channel. Every channel deck also turns the transient fallback off (`optran 1 1 1 0 10u 0`) and sets `strict_errorhandling`, so an operating point that cannot be found ends the run with exit code 1 instead of leaving an unsettled state.
 
-The runs after the fix hold no "Transient op" line. The R18 crossing itself (ac at ss, 1.98 V, -40 C) converges directly on all ten operating points. Some operating points at other crossings, mostly at -40 C where the outputs sit 0.15 V above their nodeset, still need dynamic or true gmin stepping, which ends in a true DC solution. The nodesets on inner nets of mt_dac (sum) must follow the DAC when it is redrawn, because ngspice only warns about a nodeset on a missing net.
+The runs after the fix hold no "Transient op" line. At the R18 crossing (ss, 1.98 V, -40 C) every operating point of ac, im3, loops, noise and comparator converges directly. Elsewhere, mostly at -40 C, some operating points still need dynamic or true gmin stepping, which ends in a true DC solution. Their last Newton iterations cycle between two states on devices that conduct no current at zero drain-source voltage: the sign inverter of mt_dac and the degeneration switches of mt_vga. A nodeset on the inverter output cures the first operating point but stops the DAC trials of the other sign from converging, so none is given. The nodeset on the inner net sum of mt_dac must follow the DAC when it is redrawn, because ngspice only warns about a nodeset on a missing net.
