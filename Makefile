@@ -67,6 +67,16 @@ build/netlist/%.spice: build/xschem/%.spice tools/wireload.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/wireload.py $< $@
 
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench at the supply, temperature and passive crossings.
+# The table and every log land in build/crossings.
+.PHONY: crossings
+crossings: build
+	$(PYTHON) tools/crossings.py --config crossings/mastertrim_crossings.toml --out build/crossings
+
 .PHONY: clean
 clean:
 	rm -rf build

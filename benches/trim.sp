@@ -14,6 +14,13 @@ vsp srcp 0 {vcm_in + vos_in_mv * 1m / 2}
 vsn srcn 0 {vcm_in - vos_in_mv * 1m / 2}
 
 .include "$ROOT/benches/channel_fixture.spice"
+.include "$ROOT/benches/channel_nodeset.spice"
+
+* d_cosim outputs sit at 0 V at the operating point, and so do the buffers
+.nodeset v(xchan.xcore.gsel0)=0 v(xchan.xcore.gsel1)=0 v(xchan.xcore.gsel2)=0
+.nodeset v(xchan.xcore.gsel3)=0 v(xchan.xcore.dac0)=0 v(xchan.xcore.dac1)=0
+.nodeset v(xchan.xcore.dac2)=0 v(xchan.xcore.dac3)=0 v(xchan.xcore.dac4)=0
+.nodeset v(xchan.xcore.dac5)=0 v(xchan.xcore.int_rst)=0 v(xchan.xcore.strobe)=0
 
 xchan vdd 0 inp inn outp outn
 + gsel_in0 gsel_in1 gsel_in2 gsel_in3
@@ -49,7 +56,7 @@ adac [d_done d_strobe d_rst d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_g3 d_g2 
 
 .control
 set num_threads=1
-save vdd outp outn trim_done xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5 xchan.xcore.gsel0 xchan.xcore.gsel3
+save vdd outp outn trim_done xchan.xcore.vbn xchan.xcore.vdac strobe_in xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5 xchan.xcore.gsel0 xchan.xcore.gsel3
 tran 5n 90u 0 20n
 
 let vhi = v(vdd)
@@ -57,6 +64,12 @@ let vout = v(outp) - v(outn)
 meas tran done_at when v(trim_done)=0.9 rise=1
 meas tran before avg vout from=45u to=49.5u
 meas tran after avg vout from=85u to=90u
+meas tran vbn_rest avg v(xchan.xcore.vbn) from=45u to=49.5u
+meas tran vbn_high max v(xchan.xcore.vbn) from=50u to=84u
+meas tran vbn_low min v(xchan.xcore.vbn) from=50u to=84u
+meas tran vdac_rest avg v(xchan.xcore.vdac) from=45u to=49.5u
+meas tran vdac_high max v(xchan.xcore.vdac) from=50u to=84u
+meas tran vdac_low min v(xchan.xcore.vdac) from=50u to=84u
 meas tran g0 find v(xchan.xcore.gsel0) at=88u
 meas tran g3 find v(xchan.xcore.gsel3) at=88u
 if g0 lt 0.5 * vhi[0] or g3 lt 0.5 * vhi[0]
@@ -82,6 +95,18 @@ echo "trim done at $&done_at s"
 echo "code = $&code"
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
+
+* largest excursion of vbn and of the DAC line during the search
+let vbn_kick_mv = 1e3 * abs(vbn_high - vbn_rest)
+if abs(vbn_low - vbn_rest) gt abs(vbn_high - vbn_rest)
+  let vbn_kick_mv = 1e3 * abs(vbn_low - vbn_rest)
+end
+echo "vbn_kick_mv = $&vbn_kick_mv"
+let vdac_kick_mv = 1e3 * abs(vdac_high - vdac_rest)
+if abs(vdac_low - vdac_rest) gt abs(vdac_high - vdac_rest)
+  let vdac_kick_mv = 1e3 * abs(vdac_low - vdac_rest)
+end
+echo "vdac_kick_mv = $&vdac_kick_mv"
 .endc
 
 .end

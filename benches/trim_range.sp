@@ -10,7 +10,15 @@ vsp srcp 0 {vcm_in}
 vsn srcn 0 {vcm_in}
 
 .include "$ROOT/benches/channel_fixture.spice"
+.include "$ROOT/benches/channel_nodeset.spice"
 .include "$ROOT/benches/static_control.spice"
+
+* buffer outputs at the static code, as a starting point
+.nodeset v(xchan.xcore.gsel0)={vdd} v(xchan.xcore.gsel1)={vdd}
+.nodeset v(xchan.xcore.gsel2)={vdd} v(xchan.xcore.gsel3)={vdd}
+.nodeset v(xchan.xcore.dac0)=0 v(xchan.xcore.dac1)=0 v(xchan.xcore.dac2)=0
+.nodeset v(xchan.xcore.dac3)=0 v(xchan.xcore.dac4)=0 v(xchan.xcore.dac5)={vdd}
+.nodeset v(xchan.xcore.int_rst)={vdd} v(xchan.xcore.strobe)=0
 
 xchan vdd 0 inp inn outp outn
 + gsel_in0 gsel_in1 gsel_in2 gsel_in3

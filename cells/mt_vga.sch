@@ -222,68 +222,68 @@ C {lab_pin.sym} 540 800 0 1 {name=l200 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 580 830 0 0 {name=l201 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 800 0 0 {name=l202 sig_type=std_logic lab=vss}
 T {same unit as input, k = 1/16} 500 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=Mtp W=200 L=2 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=Mtp W=200 L=1 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1370 0 0 {name=l294 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1260 1400 0 1 {name=l295 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1300 1430 0 0 {name=l296 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1300 1400 0 0 {name=l297 sig_type=std_logic lab=vss}
-T {50 fingers, 217 uA, Vdsat 0.13 V} 1220 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1400 0 0 {name=Mtn W=200 L=2 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+T {50 fingers, L=1 keeps 0.1 V above Vdsat} 1220 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1400 0 0 {name=Mtn W=200 L=1 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 1370 0 0 {name=l300 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1620 1400 0 1 {name=l301 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1660 1430 0 0 {name=l302 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1660 1400 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {50 fingers, 217 uA, Vdsat 0.13 V} 1580 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rtp1 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {50 fingers, L=1 keeps 0.1 V above Vdsat} 1580 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rtp1 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1370 0 0 {name=l306 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2000 1430 0 0 {name=l307 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 1400 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 1940 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1400 0 0 {name=Rtp2 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 1940 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1400 0 0 {name=Rtp2 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2360 1370 0 0 {name=l311 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2360 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 1400 0 1 {name=l313 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 2300 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1400 0 0 {name=Rtp3 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 2300 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1400 0 0 {name=Rtp3 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1370 0 0 {name=l316 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2720 1430 0 0 {name=l317 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 1400 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 2660 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1700 0 0 {name=Rtp4 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 2660 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1700 0 0 {name=Rtp4 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1670 0 0 {name=l321 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 200 1730 0 0 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 1700 0 1 {name=l323 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 140 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1700 0 0 {name=Rtp5 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 140 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1700 0 0 {name=Rtp5 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 1670 0 0 {name=l326 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 560 1730 0 0 {name=l327 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1700 0 1 {name=l328 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 500 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 920 1700 0 0 {name=Rtn1 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 500 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 1700 0 0 {name=Rtn1 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1670 0 0 {name=l331 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 920 1730 0 0 {name=l332 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 1700 0 1 {name=l333 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 860 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1700 0 0 {name=Rtn2 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 860 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1700 0 0 {name=Rtn2 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1670 0 0 {name=l336 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1280 1730 0 0 {name=l337 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1700 0 1 {name=l338 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 1220 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1700 0 0 {name=Rtn3 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 1220 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1700 0 0 {name=Rtn3 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 1670 0 0 {name=l341 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1640 1730 0 0 {name=l342 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1700 0 1 {name=l343 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 1580 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1700 0 0 {name=Rtn4 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 1580 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1700 0 0 {name=Rtn4 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1670 0 0 {name=l346 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2000 1730 0 0 {name=l347 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 1700 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 1940 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1700 0 0 {name=Rtn5 L=8.62 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {tail unit, 5 in parallel, 80 mV} 1940 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1700 0 0 {name=Rtn5 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2360 1670 0 0 {name=l351 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2360 1730 0 0 {name=l352 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 1700 0 1 {name=l353 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 0.1 V} 2300 1745 0 0 0.2 0.2 {}
+T {tail unit, 5 in parallel, 80 mV} 2300 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1700 0 0 {name=Rlp L=14.31 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1670 0 0 {name=l356 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 1730 0 0 {name=l357 sig_type=std_logic lab=outp}

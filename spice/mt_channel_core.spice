@@ -18,8 +18,8 @@ xbias   vdd vss vbn vbp mt_bias
 
 * signal path
 xvga    vdd vss inp inn outp outn injp injn gsel0 gsel1 gsel2 gsel3 vtail mt_vga
-xvbias  vdd vss inp inn vbn vtail vcmi mt_vga_bias
-xdac    vdd vss outp outn dac0 dac1 dac2 dac3 dac4 dac5 vbn mt_dac
+xvbias  vdd vss inp inn vbn vtail vcmi vdac mt_vga_bias
+xdac    vdd vss outp outn dac0 dac1 dac2 dac3 dac4 dac5 vdac mt_dac
 
 * offset servo
 xservo  vdd vss outp outn servo_p servo_n int_rst vcmi vbn vbp

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py           short benches at the crossed corners
+# ----------------------------------------------------------------------------
+"""Run each block's shortest bench at the supply, temperature and passive
+crossings that the corners alone never pair, and collect what signoff printed.
+
+The runs go through `signoff sim` on the configuration of crossings, which
+adds the two tt corners with res and cap set apart. The table keeps the
+figure line and the row lines exactly as signoff printed them; nothing here
+judges a figure.
+"""
+import argparse
+import pathlib
+import subprocess
+import sys
+import time
+
+CROSSINGS = [
+    ("ss, 1.62 V, 85 C", ["--corner", "ss", "--at", "temp=85"]),
+    ("ff, 1.98 V, -40 C", ["--corner", "ff", "--at", "temp=-40"]),
+    ("ff, 1.62 V, 85 C", ["--corner", "ff", "--at", "vdd=1.62"]),
+    ("ss, 1.98 V, -40 C", ["--corner", "ss", "--at", "vdd=1.98"]),
+    ("tt, res high, cap low", ["--corner", "tt_rh_cl"]),
+    ("tt, res low, cap high", ["--corner", "tt_rl_ch"]),
+]
+
+BENCHES = [
+    ("mt_bias", "startup", []),
+    ("mt_vga, channel", "ac", []),
+    ("mt_vga, headroom", "im3", []),
+    ("mt_dac", "trim_range", []),
+    ("mt_ota, mt_cmfb, servo", "loops", []),
+    ("mt_comp", "comparator", ["--samples", "30"]),
+]
+
+
+def operating_point_notes(config, bench):
+    """Count the fallbacks that ngspice logged while finding operating points."""
+    folder = pathlib.Path("build/signoff") / (pathlib.Path(config).stem + ".sim." + bench)
+    counts = {"gmin stepping": 0, "source stepping": 0, "transient op": 0}
+    for log in folder.glob("spec/%s/*/run.log" % bench):
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith("Note: Starting dynamic gmin") or line.startswith("Note: Starting true gmin"):
+                counts["gmin stepping"] += 1
+            elif line.startswith("Note: Starting source stepping"):
+                counts["source stepping"] += 1
+            elif line.startswith("Note: Transient op started"):
+                counts["transient op"] += 1
+    return ", ".join("%s %d" % item for item in counts.items())
+
+
+def run_one(config, bench, arguments, log_path):
+    command = ["signoff", "sim", config, bench] + arguments
+    started = time.time()
+    result = subprocess.run(command, capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    lines = result.stdout.splitlines()
+    figures = [line for line in lines if line.startswith(bench + " ")]
+    rows = [line for line in lines if line.startswith("row ")]
+    # signoff sim exits 1 when a row is missed, which the rows below show; only
+    # a run that printed no figure line counts as a failed run here.
+    if not figures:
+        status = "no figure (exit %d, see %s)" % (result.returncode, log_path.name)
+    else:
+        status = ""
+    return {
+        "command": " ".join(command),
+        "figures": figures,
+        "rows": rows,
+        "status": status,
+        "seconds": time.time() - started,
+        "op_notes": operating_point_notes(config, bench),
+    }
+
+
+def cell(text):
+    return text.replace("|", "/")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default="crossings/mastertrim_crossings.toml")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--only", nargs="*", help="bench names to run")
+    args = parser.parse_args()
+
+    out = pathlib.Path(args.out)
+    logs = out / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+
+    table = ["| crossing | block | command | figures | rows | operating points | seconds |",
+             "|---|---|---|---|---|---|---|"]
+    failed = 0
+    for crossing, corner_arguments in CROSSINGS:
+        for block, bench, extra in BENCHES:
+            if args.only and bench not in args.only:
+                continue
+            name = "%s_%s" % (bench, "_".join(a.replace("=", "") for a in corner_arguments[1::2]))
+            result = run_one(args.config, bench, corner_arguments + extra, logs / (name + ".log"))
+            if result["status"]:
+                failed += 1
+            missed = [row for row in result["rows"] if ", missed" in row]
+            figures = "<br>".join(cell(f) for f in result["figures"]) or result["status"]
+            rows = "<br>".join(cell(r) for r in result["rows"])
+            table.append("| %s | %s | `%s` | %s | %s | %s | %.0f |" % (
+                crossing, block, result["command"], figures, rows, result["op_notes"],
+                result["seconds"]))
+            print("%-24s %-12s %s%s" % (crossing, bench,
+                                        "MISSED " if missed else "",
+                                        result["status"] or "done"), flush=True)
+
+    (out / "table.md").write_text("\n".join(table) + "\n")
+    print("table in %s" % (out / "table.md"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
