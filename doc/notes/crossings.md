@@ -30,12 +30,35 @@ Each block is covered by the bench below. The comparator runs its 30 mismatch sa
 
 The first table is the channel of commit 62b07b7, before the VGA tail reference and the DAC line of review findings R11 and R13 (`make crossings` in a copy of that commit, 2026-12-20).
 
-@BEFORE@
+| crossing | startup | ac | im3 | trim_range | loops | comparator |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 9.48 µA | 2.39 kHz, 13.9 MHz | -50.4 dBc | 40 mV | 94°, 65.1°, 81.4° | σ 1.86 mV |
+| ff, 1.98 V, -40 C | 10.2 µA | 4.15 kHz, 19 MHz | -51.4 dBc | 34.4 mV | 92.4°, 64.6°, 81.2° | no figure (11 of 30 runs gave no value) (missed: comparator_offset) |
+| ff, 1.62 V, 85 C | 14.2 µA | 3.98 kHz, 19.2 MHz | -34.1 dBc (missed: im3, im3_temperature_ends) | 29.5 mV | 92.3°, 62.3°, 81.5° | σ 1.96 mV |
+| ss, 1.98 V, -40 C | 6.96 µA | 2.56 kHz, 14.8 MHz | -49.4 dBc | 31.1 mV | 94.9°, 66.6°, 81.3° | σ 2.08 mV |
+| tt, res high, cap low | 8.12 µA | 3.07 kHz, 14.8 MHz | -52.1 dBc | 36.4 mV | 91.7°, 64.7°, 81.3° | σ 2.04 mV |
+| tt, res low, cap high | 13 µA | 3.34 kHz, 19 MHz | -55 dBc | 40.6 mV | 95°, 65.5°, 81° | σ 2.04 mV |
 
 The second table is the channel with the new tail reference, the DAC on its own line and the operating-point starting points (`make crossings`, 2026-12-20, the commit that adds this note).
 
-@AFTER@
+| crossing | startup | ac | im3 | trim_range | loops | comparator |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 9.48 µA | 2.33 kHz, 13.9 MHz | -51.4 dBc | 29.4 mV | 94.1°, 65.3°, 81.6° | σ 1.86 mV |
+| ff, 1.98 V, -40 C | 10.2 µA | 4.29 kHz, 18.8 MHz | -53.2 dBc | 32.3 mV | 92.4°, 64.5°, 80.8° | no figure (11 of 30 runs gave no value) (missed: comparator_offset) |
+| ff, 1.62 V, 85 C | 14.2 µA | 4.11 kHz, 19 MHz | -48 dBc | 28.7 mV | 92.4°, 63°, 81.7° | σ 1.96 mV |
+| ss, 1.98 V, -40 C | 6.96 µA | 2.71 kHz, 14.6 MHz | -52.5 dBc | 31.8 mV | 94.9°, 66.5°, 80.8° | σ 2.08 mV |
+| tt, res high, cap low | 8.12 µA | 3.26 kHz, 14.7 MHz | -52.6 dBc | 30.6 mV | 91.7°, 64.6°, 81.2° | σ 2.04 mV |
+| tt, res low, cap high | 13 µA | 3.43 kHz, 18.9 MHz | -54.4 dBc | 30.9 mV | 95°, 65.6°, 81.2° | σ 2.04 mV |
 
 ## 3 Failures
 
-@FAILURES@
+Before the changes one binding row failed. IM3 at ff, 1.62 V and 85 C read -34.1 dBc against -45 dBc, because the load drop had grown with heat and low resistors until the input pair left saturation at the trough. The new tail reference holds the load drop, and the same run now reads -48.0 dBc. That case is kept as the row im3_supply_temperature_ends, which runs IM3 at 1.62 and 1.98 V and at -40 and 85 C at each corner.
+
+Two failures remain after the changes.
+
+| crossing | bench | failure | cause and state |
+|---|---|---|---|
+| ff, 1.98 V, -40 C | comparator | 11 of the 30 mismatch samples give no value, because the measure tout finds no output edge | mt_comp and the comparator bench are unchanged here, so the table before shows the same. It is left to the repair of the comparator bench. |
+| ss, 1.98 V, -40 C | trim_range | one of its operating points still falls back to a transient solution, and at ff, 1.98 V, -40 C they need gmin and source stepping | the starting points of the note on operating points hold at the locked corners and at the other four crossings, but not at cold with the high supply (R18 stays open there). |
+
+At ss, 1.98 V and -40 C the im3 and loops benches also fall back to a transient operating point once each. The range of the DAC is lowest at ff, 1.62 V and 85 C (28.7 mV against 25 mV), where it was 29.5 mV before, and the high-pass corner, bandwidth, phase margins and start-up current hold with margin at every crossing.

@@ -4,12 +4,21 @@ At tt with +15 mV of input offset the SAR in the trim bench landed on code 43 wh
 
 The DAC now has its own line (vdac) in mt_vga_bias. A diode of two DAC units (Mdd) is fed from the Vgs/R branch of the tail reference, so the full scale follows the same res_high_po as the loads and the input-referred range stays nearly flat. Its kicks now reach neither the VGA tails nor the servo, and vbn stays within 1 µV during the search. The line still needs a filter well below 1 MHz, because the diode's noise reaches every unit that is on. A first line with 40 kΩ and 4 pF settled fast but put 19 % of the output noise power at ss 85 C into the DAC and its line (7.93 nV/√Hz, noise bench). A line cannot both settle within the 0.5 µs before a decision and filter at 1 MHz, so the kick itself was made small, as below.
 
-With the units of W=2 L=4.4 the own line alone was not enough. The trim bench at ss with +15 mV now printed a kick of 8.5 mV on vdac and landed on code 46 where the static search gave 45, and at ff it landed on 47 against 46. The units are therefore W=1 L=2.2, the same W/L with a quarter of the gate area and so a quarter of the charge that each trial moves, and the line diode is two of the same units. Because the diode and the units are the same device, the narrow-width drift of the ratio that first set the unit size (see the note on DAC unit devices) cancels. The kick on vdac fell to 2.5 mV at ss and 3.0 mV at tt (trim bench, +15 mV), which still turned the last decision at tt with +15 mV, where code 47 leaves only 0.7 mV. The line capacitor was therefore raised from 8 pF to 40 pF (cap_mim_m3_1 of 141 by 141 µm, which can sit over other circuits) and its resistor lowered to 100 kΩ, so the corner stays near 30 kHz and the line settles with about 5 µs, well inside the 50 µs that rst_n is held low. The full scale is 59 µA at tt and the range is 30.4 to 30.8 mV at tt, ss and ff (trim_range bench), where it was 30.6 to 38 mV.
+With the units of W=2 L=4.4 the own line alone was not enough. The trim bench at ss with +15 mV now printed a kick of 8.5 mV on vdac and landed on code 46 where the static search gave 45, and at ff it landed on 47 against 46. The units are therefore W=1 L=2.2, the same W/L with a quarter of the gate area and so a quarter of the charge that each trial moves, and the line diode is two of the same units. Because the diode and the units are the same device, the narrow-width drift of the ratio that first set the unit size (see the note on DAC unit devices) cancels. The kick on vdac fell to 2.5 mV at ss and 3.0 mV at tt (trim bench, +15 mV), which still turned the last decision at tt, where the offset lies close to a code boundary. The line capacitor was therefore raised from 8 pF to 40 pF (cap_mim_m3_1 of 141 by 141 µm, which can sit over other circuits) and its resistor lowered to 100 kΩ, so the corner stays near 30 kHz and the line settles with about 5 µs, well inside the 50 µs that rst_n is held low. The full scale is 59 µA at tt and the range is 30.4 to 30.8 mV at tt, ss and ff (trim_range bench), where it was 30.6 to 38 mV.
 
-The SAR code now equals the static search's code at each corner with no mismatch. The table gives both codes and the residual offset.
+As a last step each magnitude bit got an inverter and a compensating nfet (Mc0 to Mc4) whose gate is vdac and whose source and drain follow the inverted bit. When a group of units turns on and gives charge to the line, its compensating device turns on and takes about as much back. Its channel sits at the same Vov as the units, so the cancellation follows the process. The inverters draw no static current, so mid-code still draws nothing. The kick fell to between 0.29 and 0.64 mV at every corner.
 
-| corner | input offset | static search | SAR (trim bench) | offset after trim |
-|---|---|---|---|---|
-@TABLE@
+The table gives the codes of both searches and the residual offset after the SAR, with no mismatch (`signoff sim signoff/mastertrim.toml trim --corner C --samples 0 --at vos_in_mv=V`, 2026-12-20).
 
-The static codes come from benches/dac_search.spice on operating points of the same channel at the same offset, run outside the project's benches. Mid-code still draws nothing, because sign-magnitude steering leaves every unit off at zero magnitude.
+| corner | input offset | static search | SAR (trim bench) | offset after trim | kick on vdac |
+|---|---|---|---|---|---|
+| tt | +15 mV | 47 | 46 | 6.1 mV | 0.50 mV |
+| tt | -15 mV | 15 | 16 | 0.23 mV | 0.36 mV |
+| ss | +15 mV | 47 | 47 | 0.97 mV | 0.36 mV |
+| ss | -15 mV | 15 | 15 | 4.6 mV | 0.29 mV |
+| ff | +15 mV | 47 | 47 | 0.31 mV | 0.64 mV |
+| ff | -15 mV | 15 | 15 | 5.6 mV | 0.46 mV |
+
+At ss and ff both searches agree. At tt they still differ by one code, in both cases towards the smaller magnitude. There the input offset of ±15 mV falls within about 0.2 mV at the output (0.03 mV at the input) of a code boundary, because one step is 6.3 mV at the output and the offset needs 15.0 of them. The static search compares the output with zero exactly, so a shift of a few tenths of a millivolt in the SAR's decision (the residual kick, or the comparator's kickback into outputs that the DAC loads unequally) turns the code. The residual after the SAR stays 6.1 mV or less, within the budget of one step. The finding R13 is therefore closed for the disturbed vbn line, but the equality of the codes at tt is open and is reported with its figures.
+
+The static codes come from benches/dac_search.spice on operating points of the same channel at the same offset, run outside the project's benches.

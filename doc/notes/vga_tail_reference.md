@@ -11,7 +11,7 @@ The tail replica in mt_vga_bias is now fed by the sum of two currents, both take
 | 2.1 µA | Vgs of M1 (nfet_01v8, 1.1 µA from the beta multiplier) forced across R2 by the follower M2 | Vgs of M1, no resistor term | falls about 0.6 mV/K |
 | 2.3 µA | copy of the beta multiplier current (Mpx from pd) | 1/(µ·R) | rises |
 
-R2 is res_high_po like the loads and the tail resistors, so the first share cancels the resistor corner in I·RL. The second share gives back the rise with temperature that noise needs at 85 C, and half of it is enough to hold the input pair's headroom at 1.62 V and 85 C. The replica is mirrored 50 times into each tail as before, 219 µA a side at tt. The p-side devices of the reference are pfet_01v8_lvt, because pfet_01v8 needs about 1.3 V of Vsg and left M2 in triode at 1.62 V and -40 C. Cc (0.5 pF) sets the dominant pole of the M1 and M2 loop, whose second pole lies at vx.
+R2 is res_high_po like the loads and the tail resistors, so the first share cancels the resistor corner in I·RL. The second share gives back the rise with temperature that noise needs at 85 C, and at about half of the total it still leaves the input pair its headroom at 1.62 V and 85 C. The replica is mirrored 50 times into each tail as before, 219 µA a side at tt. The p-side devices of the reference are pfet_01v8_lvt, because pfet_01v8 needs about 1.3 V of Vsg and left M2 in triode at 1.62 V and -40 C. Cc (0.5 pF) sets the dominant pole of the M1 and M2 loop, whose second pole lies at vx. A step of 0.3 µA into vx moves it by 5 mV and settles without ringing at tt, ss and ff (exploratory transient of mt_bias with mt_vga_bias). The DAC line of the note on DAC trial kicks hangs on the same Vgs/R branch.
 
 The tails moved to L=1 (Vdsat near 0.1 V) and their resistors to 7.2 µm (80 mV at tt), and the replica device Mr and its ten resistor units followed so that the ratio stays 50. Before this the tails kept 0.03 to 0.12 V above saturation.
 
