@@ -15,6 +15,6 @@ The table gives the convergence aids that ngspice logged, counted over every run
 | trim | tt and ff, +15 and -15 mV | 0 | 0 | 0 |
 | trim | ss, +15 and -15 mV | 1 (dynamic, completed) | 0 | 0 |
 
-The locked corners come from `signoff sim signoff/mastertrim.toml BENCH --corner C` and the crossings from `make crossings` (2026-12-20). Before the change every operating point of trim_range needed gmin stepping, at tt too. The starting points do not yet hold at cold with the high supply, where one operating point of trim_range at ss still falls back to a transient solution, so R18 stays open at the two cold crossings with 1.98 V. The next step there is to reach each full-magnitude point from the converged zero-magnitude point by a short DC sweep of the pin sources instead of a fresh operating point.
+The locked corners come from `signoff sim signoff/mastertrim.toml BENCH --corner C` and the crossings from `make crossings` (2026-12-20). Before the change every operating point of trim_range needed gmin stepping, at tt too. The starting points do not yet hold at cold with the high supply, where one operating point of trim_range at ss still falls back to a transient solution, so R18 stays open at the two cold crossings with 1.98 V. A DC sweep of the five magnitude pins from zero to full magnitude was tried in place of the fresh operating point. At ss, 1.98 V and -40 C every step of it then needed source stepping and ten steps fell back to a transient solution, so the sweep was dropped and the cause at cold with the high supply is still to be found. A shunt conductance on every node (rshunt) did not help either.
 
 A metastable latch also costs current. With cmp_p and cmp_n at mid-rail the latch and its output buffer conduct from vdd to vss, so an operating point of the channel at tt reads 580.3 µA without the starting points and 537.9 µA with the latch set (exploratory operating-point deck, 16 dB, DAC at zero magnitude, 2026-12-20). Supply currents taken from an operating point must therefore come from a set latch. The supply row itself is taken from the tone bench's transient.
