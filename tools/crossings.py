@@ -2,13 +2,9 @@
 # ----------------------------------------------------------------------------
 # crossings.py           short benches at the crossed corners
 # ----------------------------------------------------------------------------
-"""Run each block's shortest bench at the supply, temperature and passive
-crossings that the corners alone never pair, and collect what signoff printed.
+"""Each block's shortest bench at the crossed corners, through `signoff sim`.
 
-The runs go through `signoff sim` on the configuration of crossings, which
-adds the two tt corners with res and cap set apart. The table keeps the
-figure line and the row lines exactly as signoff printed them; nothing here
-judges a figure.
+The table keeps the lines that signoff printed; nothing here judges a figure.
 """
 import argparse
 import pathlib
