@@ -6,6 +6,8 @@
 * stepping and falls back to a transient solution, which leaves the SR latch
 * of mt_comp metastable. Values are the typical solution, those that ride on
 * the supply written against vdd. The latch starts with cmp_p high.
+* The trim benches include this after the channel fixture, and its values
+* take over where both name a net.
 .option itl1=2000
 
 * outputs and loads

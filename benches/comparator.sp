@@ -4,27 +4,30 @@ mt_comp trip-point bench
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Channel for the common mode
+* VGA for the common mode
 * ----------------------------------------------------------------------------
-* The whole channel at 16 dB with the integrator in reset, as during the
-* trim, sets the common mode of the trip point. It stays in the circuit for
-* every trial, because ngspice's .if cannot drop it here: any .if makes the
-* kit's model files lose their parameters.
-.param vcm_in       = 0.9
-.param source_noise = 1
+* During the trim the comparator sits on the VGA outputs at 16 dB, with the
+* DAC at zero magnitude and the integrator in reset holding the injection
+* gates at the sensed input common mode. The VGA and its bias alone set that
+* common mode (the DAC draws nothing and the integrator's 1 MOhm inputs take
+* about 0.1 uA), so the rest of the channel is left out. The VGA stays in every
+* trial, because ngspice's .if cannot drop it: any .if makes the kit's model
+* files lose their parameters.
+.param vcm_in = 0.9
 
-vsp srcp 0 {vcm_in}
-vsn srcn 0 {vcm_in}
+vdd   vdd  0 {vdd}
+vsp   srcp 0 {vcm_in}
+vsn   srcn 0 {vcm_in}
+rsp   srcp inp 500
+rsn   srcn inn 500
+cip   inp  0 2p
+cin   inn  0 2p
 
-.include "$ROOT/benches/channel_fixture.spice"
-.include "$ROOT/benches/static_control.spice"
-
-xchan vdd 0 inp inn outp outn
-+ gsel_in0 gsel_in1 gsel_in2 gsel_in3
-+ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
-+ rst_in strobe_in cmp mt_channel
-
-.nodeset v(xchan.ota_op)={vcm_in} v(xchan.ota_on)={vcm_in}
+xbias  vdd 0 vbn vbp mt_bias
+xvbias vdd 0 inp inn vbn vtail vcmi vdac mt_vga_bias
+xvga   vdd 0 inp inn outp outn vcmi vcmi vdd vdd vdd vdd vtail mt_vga
+clp   outp 0 2p
+cln   outn 0 2p
 
 * ----------------------------------------------------------------------------
 * Device under test and supplies
@@ -54,13 +57,12 @@ xloadp   latch_p 0 0 vdd_logic vdd_logic latch_p_buf sky130_fd_sc_hd__buf_2
 xloadn   latch_n 0 0 vdd_logic vdd_logic latch_n_buf sky130_fd_sc_hd__buf_2
 
 * The SR latch starts with latch_p low, so every trial begins from one state.
-.nodeset v(latch_p)=0 v(latch_n)={vdd}
+* A nodeset is not enough at ff, 1.98 V and -40 C, where the operating point
+* settles with the latch set, so the state is held with .ic.
+.ic v(latch_p)=0 v(latch_n)={vdd}
 
 .save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
-.save v(vdd) v(outp) v(outn) v(xchan.xcore.int_rst)
-.save v(xchan.xcore.gsel0) v(xchan.xcore.gsel1) v(xchan.xcore.gsel2) v(xchan.xcore.gsel3)
-.save v(xchan.xcore.dac0) v(xchan.xcore.dac1) v(xchan.xcore.dac2) v(xchan.xcore.dac3)
-.save v(xchan.xcore.dac4) v(xchan.xcore.dac5)
+.save v(vdd) v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -71,19 +73,6 @@ optran 1 1 1 0 10u 0
 * Common mode from the channel
 * ----------------------------------------------------------------------------
 op
-let vhi = v(vdd)
-let wrong = abs(v(xchan.xcore.int_rst) - vhi) gt 0.1 * vhi
-foreach k 0 1 2 3
-  let wrong = wrong + (abs(v(xchan.xcore.gsel$k) - vhi) gt 0.1 * vhi)
-end
-foreach k 0 1 2 3 4
-  let wrong = wrong + (v(xchan.xcore.dac$k) gt 0.1 * vhi)
-end
-let wrong = wrong + (abs(v(xchan.xcore.dac5) - vhi) gt 0.1 * vhi)
-if wrong gt 0
-  echo "error: channel control nets do not read back as 16 dB, DAC code 32, integrator in reset"
-  quit 1
-end
 let channel_cm_v = (v(outp) + v(outn)) / 2
 echo "channel_cm_v = $&channel_cm_v"
 alter vcm dc = $&channel_cm_v

@@ -72,8 +72,12 @@ let ota_tail_margin_v = tail_vds - @m.xchan.xcore.xservo.xota.xmtail.msky130_fd_
 echo "ota_tail_margin_v = $&ota_tail_margin_v"
 
 * split VGA tails, the smaller margin of the two
-let margin_p = @m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8[vds] - @m.xchan.xcore.xvga.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_n = @m.xchan.xcore.xvga.xmtn.msky130_fd_pr__nfet_01v8[vds] - @m.xchan.xcore.xvga.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+* The drawn core is extracted and its devices renumbered, so each tail's Vds
+* is read from its nets and Vdsat from the replica finger Mr of mt_vga_bias,
+* which runs at the tails' current density over the same degeneration.
+let tail_vdsat = @m.xchan.xcore.xvbias.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_p = v(xchan.xcore.xvga.sp) - v(xchan.xcore.xvga.tp) - tail_vdsat
+let margin_n = v(xchan.xcore.xvga.sn) - v(xchan.xcore.xvga.tn) - tail_vdsat
 let vga_tail_margin_v = margin_p
 if margin_n lt margin_p
   let vga_tail_margin_v = margin_n

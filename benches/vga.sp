@@ -32,7 +32,7 @@ cin inn 0 2p
 * ----------------------------------------------------------------------------
 
 xvga    vdd 0 inp inn outp outn injp injn gsel0 gsel1 gsel2 gsel3 vtail mt_vga
-xvbias  vdd 0 inp inn vbn vtail vcmi mt_vga_bias
+xvbias  vdd 0 inp inn vbn vtail vcmi vdac mt_vga_bias
 xbias   vdd 0 vbn vbp mt_bias
 
 * ----------------------------------------------------------------------------
@@ -41,7 +41,7 @@ xbias   vdd 0 vbn vbp mt_bias
 
 xservo  vdd 0 outp outn injp injn int_rst vcmi vbn vbp
 +       ota_op ota_on ota_op ota_on cmc cmc mt_servo
-xdac    vdd 0 outp outn dac0 dac1 dac2 dac3 dac4 dac5 vbn mt_dac
+xdac    vdd 0 outp outn dac0 dac1 dac2 dac3 dac4 dac5 vdac mt_dac
 xcomp   vdd 0 outp outn strobe cmp_p cmp_n mt_comp
 clp outp 0 2p
 cln outn 0 2p

@@ -10,9 +10,9 @@ set input_w       16.0
 set input_l       0.8
 set input_nf      2
 set tail_w        200.0
-set tail_l        2.0
+set tail_l        1.0
 set tail_nf       50
-set tail_res_l    8.62
+set tail_res_l    7.2
 set tail_res_n    5
 set load_l        14.31
 set rd0_l         22.63

@@ -21,8 +21,9 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 | cell | contents |
 |---|---|
 | mt_bias | beta multiplier with start-up, 10 µA reference, filtered bias lines |
-| mt_vga | nfet_01v8_lvt input pair of 16 units a side, injection pair of 1 unit a side, split tails, switched degeneration, res_high_po loads, CM sense |
-| mt_dac | 6-bit sign-magnitude current-steering DAC into the VGA loads |
+| mt_vga | drawn core: nfet_01v8_lvt input pair of 16 units a side, injection pair of 1 unit a side, split tails with their source resistors, switched degeneration, res_high_po loads |
+| mt_vga_bias | tail reference (Vgs over res_high_po plus a share of the beta multiplier), DAC reference line, input CM sense |
+| mt_dac | 6-bit sign-magnitude current-steering DAC into the VGA loads, on its own filtered reference line |
 | mt_ota | two-stage fully differential OTA with an nfet_01v8_lvt input |
 | mt_cmfb | continuous-time CMFB of mt_ota |
 | mt_integ | 1 MΩ res_high_po inputs, 21 pF cap_mim_m3_1 integrators, reset switches, filter to the injection gates |
@@ -63,14 +64,17 @@ At typical the gain codes read 0.01, 3.94, 8.01, 12.01 and 16.00 dB at 1 MHz. Th
 
 ## 3 Use
 
-The project needs the tested sign-off command `signoff`, ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tested sign-off command `signoff`, ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands do the set-up and the work:
+The make targets are listed below.
 
 | command | action |
 |---|---|
-| `make` | builds the netlists and the Icarus image from source, then runs the whole channel at typical and prints the gain of each code and the three phase margins |
+| `make` | builds the netlists, the layout of mt_vga and the Icarus image from source, then runs the whole channel at typical and prints the gain of each code and the three phase margins |
 | `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws mt_vga with layout/mt_vga.tcl in Magic into build/layout/mt_vga.gds |
+| `make layout-png` | remakes doc/mt_vga_layout.png from that GDS with layout/plot_layout.py |
+| `make crossings` | runs each block's shortest testbench at the supply, temperature and passive crossings, outside CI, into build/crossings/table.md |
 
 `.ci/run` installs the packages it uses and calls `make test`.
 
@@ -80,15 +84,16 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 
 | testbench | analysis | figures |
 |---|---|---|
-| tone | 1 MHz tone at each gain code, servo running, trimmed against 15 mV of input offset | gain_g0_db to gain_g4_db, gain_error_db, idd_ua |
-| ac | .ac from 10 Hz to 100 MHz | hp_khz, bw_mhz, inj_cm_error_mv |
+| tone | 1 MHz tone at each gain code, servo running, trimmed against 15 mV of input offset, then the DAC at full magnitude | gain_g0_db to gain_g4_db, gain_error_db, idd_ua, idd_full_scale_ua |
+| ac | .ac from 10 Hz to 100 MHz, both corners 3 dB below the gain at 1 MHz, also 10 mismatch samples a corner | hp_khz, bw_mhz, peaking_db, out_cm_v, inj_cm_error_mv |
 | noise | .noise at 1 MHz, source resistors noiseless, trimmed against 15 mV | vn_1mhz_nv, contributors by block and device |
-| im3 | two tones at 1.0 and 1.2 MHz leveled to 400 mVppd each, fitted in Python | im3_dbc, tone_vppd |
-| trim | whole channel with mt_ctrl in d_cosim, ±15 mV of input offset, mismatch | offset_before_mv, offset_after_mv, code |
+| im3 | two tones at 1.0 and 1.2 MHz leveled to 400 mVppd each, trimmed against 15 mV, fitted in Python | im3_dbc, tone_vppd |
+| trim | whole channel with mt_ctrl in d_cosim, ±15 mV of input offset, mismatch | offset_before_mv, offset_after_mv, code, vbn_kick_mv, vdac_kick_mv |
 | trim_range | DAC at full magnitude of each sign | range_mv |
-| comparator | mt_comp trip point against the VGA's output impedance, mismatch | offset_mv |
-| loops | double injection at the port pairs of mt_channel_core | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v |
-| startup | mt_bias from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua |
+| comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, mismatch | offset_mv, channel_cm_v |
+| loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
+| startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
+| vga (signoff/mt_vga.toml) | the drawn core alone at 16 dB with its bias and the next stage as load, .noise at 1 MHz | vn_1mhz_nv |
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 

@@ -12,4 +12,8 @@ The table below gives the common mode found and the trip point's common mode at 
 
 At ss, 1.98 V and -40 C the channel sits at 1.366 V.
 
-The channel cannot be dropped after its operating point. A second pass after `alterparam` and `reset` needs `.if`, and any `.if` in the deck makes ngspice report the kit's resistor and capacitor parameters as undefined, which ends the run. The channel therefore stays in the circuit for every trial transient, and one run of the bench now takes about 60 s at each corner instead of about 3.5 s. The comparator_offset row runs 30 samples at three corners, so the sign-off spends about 90 CPU minutes on it.
+The channel cannot be dropped after its operating point. A second pass after `alterparam` and `reset` needs `.if`, and any `.if` in the deck makes ngspice report the kit's resistor and capacitor parameters as undefined, which ends the run. With the whole channel in every trial transient one run took about 60 s at each corner instead of about 3.5 s, about 90 CPU minutes over the 90 runs of the comparator_offset row.
+
+The bench therefore keeps only what sets that common mode: mt_vga at 16 dB with mt_vga_bias and mt_bias, the source of 500 Ohm and 2 pF a side, and the injection gates on the sensed input common mode, where the servo in reset holds them. The DAC at zero magnitude draws nothing and the integrator's 1 MOhm inputs take about 0.1 uA, so the common mode found this way lies within a few millivolts of the channel's (1.025 V against 1.017 V at tt, `signoff sim signoff/mastertrim.toml comparator --corner tt --samples 2`, 2026-12-20). One run then takes about 45 s with the extracted core, whose tails extract as 100 separate fingers, so the row costs about 68 CPU minutes.
+
+At ff, 1.98 V and -40 C the operating point settles with the SR latch set in spite of its nodeset. A trial that decides high then shows no rising edge on latch_p, so the delay measure found nothing and the run was voided (11 of 30 samples with the old bench, 16 to 21 of 30 with this one, `signoff sim signoff/mastertrim.toml comparator --corner ff --at vdd=1.98 --at temp=-40`). The latch's starting state is now held with `.ic` instead of `.nodeset`, which pins it through the operating point of each trial.
