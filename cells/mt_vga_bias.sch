@@ -65,18 +65,18 @@ C {lab_pin.sym} 180 1100 0 1 {name=l230 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 220 1070 0 0 {name=l231 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1100 0 0 {name=l232 sig_type=std_logic lab=vdd}
 T {short for room above vx} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1100 0 0 {name=Mpm W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1100 0 0 {name=Mpm W=7.4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1130 0 0 {name=l233 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 540 1100 0 1 {name=l234 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 580 1070 0 0 {name=l235 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {1:1 Vgs/R share} 500 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpx W=4.2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {0.93 of the Vgs/R share, trimmed headroom at ff 85 C} 500 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpx W=3.9 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 1130 0 0 {name=l237 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 900 1100 0 1 {name=l238 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 940 1070 0 0 {name=l239 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 1100 0 0 {name=l240 sig_type=std_logic lab=vdd}
-T {beta share, half, more current hot} 860 1145 0 0 0.2 0.2 {}
+T {beta share, 0.93 of half, more current hot} 860 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=Mr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1070 0 0 {name=l241 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1260 1100 0 1 {name=l242 sig_type=std_logic lab=vt}

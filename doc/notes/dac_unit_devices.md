@@ -7,3 +7,5 @@ A unit of W=1.26 L=2 gave the right current at tt but its ratio to the W=4 L=2 r
 The full scale is 74 uA rather than 60 uA because the loads are 3.3 kOhm rather than 3.8 kOhm (see the note on VGA headroom at ss, 85 C) and mt_bias gives only 68 % of its tt current at ss -40 C. The range is 35.4 mV at tt and 28.1 mV at ss -40 C (range deck, VGA at 16 dB, mt_bias).
 
 The VGA loads were later raised to 3.57 kOhm (see the note on VGA tail degeneration), so the full scale now gives more range than the figures above.
+
+The units were later cut to W=1 L=2.2 (1.9 uA, 59 uA full scale) on a reference line of their own, to quarter the gate charge that each trial moves (see the note on DAC trials kicking the shared vbn line).

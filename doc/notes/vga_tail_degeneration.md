@@ -14,3 +14,5 @@ The attempts are compared in the table below (im3 bench at ss and its 85 C end, 
 Attempt 1 cut the tail share of the noise at ss 85 C from about 30 % to 13 % but left IM3 where it was. At a fixed gain, the distortion of the degenerated pair follows the load drop I·RL nearly as its cube in a hand analysis, whatever the split between gm and degeneration, while the input-referred noise follows RL/A through the degeneration that the gain then needs. Attempt 2 spent the noise margin on the load. Attempt 3 raised the tails to the 445 uA budget of the VGA (443 uA at tt with the reference), which buys IM3 without noise. With the 3.66 kOhm load it read -48.2 dBc and 7.29 nV/rtHz, so the load was trimmed back to 3.57 kOhm to keep noise margin. Attempt 3 is the design.
 
 The price is headroom. At ss 85 C the input units keep 0.15 V of Vds above Vdsat at the negative peak of a 0.2 V swing, and at ff 85 C the tail devices keep only 0.04 V of Vds above Vdsat (operating point of the whole channel, ss and ff at 85 C).
+
+The tails later moved to L=1 over 7.2 um resistor units (80 mV at tt), fed from a new tail reference that holds I·RL over the corners (see the note on the VGA tail reference over corners).
