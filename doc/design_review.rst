@@ -9,7 +9,7 @@ Mastertrim plan review record
 1 Findings
 ==========
 
-The plan of the channel was reviewed before design by reviewers who had no part in it, and a second review of the plan followed. Each finding that held is listed below with the fix made in the circuit or the logic, and with the testbench or test that covers it. Figures come from the full sign-off run named in section 2, on the schematic with estimated wire loads.
+The plan of the channel was reviewed before design by reviewers who had no part in it, and a second review of the plan followed. Each finding that held is listed below with the fix made in the circuit or the logic, and with the testbench or test that covers it. Figures come from the first full sign-off run named in section 4, on the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,94 @@ The plan of the channel was reviewed before design by reviewers who had no part 
      - The noise and tone testbenches apply 15 mV of static input offset and search the DAC code that cancels it before they measure.
      - noise with the DAC trimmed: 7.19 nV/√Hz worst (ss, 85 C). tone supply current trimmed: 558.6 µA at tt.
 
-2 Runs
+2 Review of the first channel
+=============================
+
+The first channel was reviewed as a whole, with every testbench also run at the supply, temperature and passive crossings that the specification's ranges allow. Each finding below was seen on the channel before the changes it names. The figures in the last column come from the full sign-off run named in section 4, with the drawn core of mt_vga extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - cover and figure
+   * - R11
+     - serious
+     - IM3 at ff, 1.62 V and 85 C read -34.1 dBc. The tails followed the constant-gm reference, whose current goes as 1/(µ·R²), so the load drop grew by about 40 % over typical and the outputs sat at 0.64 V. The split tails kept only 0.03 to 0.09 V above saturation.
+     - The tail replica in mt_vga_bias is fed by the Vgs of an nfet_01v8 forced across res_high_po plus a copy of the beta multiplier's current. At 1.62 V the load drop then spans 0.67 to 0.87 V over every process, temperature and resistor corner, against 0.59 to 0.98 V before (operating points of the untrimmed channel at 16 dB). The tails moved to L=1 over 80 mV source resistors. Both shares were later scaled to 0.93, so that the trimmed outputs keep headroom at ff, 1.62 V and 85 C (see the note on VGA headroom with the trim applied).
+     - im3_supply_temperature_ends: -47.5 dBc (ff temp=85 vdd=1.62) worst. vga_tail_margin at both supply and temperature ends: 0.134 V (ss temp=-40 vdd=1.98) worst. ac prints out_cm_v, 0.891 to 1.280 V over the corners and temperature ends. noise: 7.68 nV/√Hz (ss temp=85) worst.
+   * - R12
+     - medium
+     - The im3 and loops testbenches ran with no input offset, where the DAC draws nothing and the outputs have the most headroom.
+     - Both apply 15 mV of static input offset and search the DAC code that cancels it, as noise and tone do.
+     - im3: -48.7 dBc (ss) worst over the corners. loops: OTA 92.7°, CMFB 64.5°, servo 81.3° worst.
+   * - R13
+     - medium
+     - The SAR landed one code off the static search at tt with +15 mV (43 against 44). Saving vbn in the trim testbench showed an 11 mV kick at each DAC trial on the line that also biases the VGA tails, with a settling time constant near 2.3 µs against 0.5 µs before each decision.
+     - The DAC has its own reference line (vdac) from mt_vga_bias, filtered by 100 kΩ and 40 pF. Its units are W=1 L=2.2 for a quarter of the gate charge, with charge-compensating devices on each bit. Mid-code still draws nothing.
+     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.64 mV worst). Without mismatch the SAR equals the static search at tt and ff (codes 47 and 15 for +15 and -15 mV). At ss it lands one code higher in magnitude at both signs (47 and 15 against 46 and 16), leaving 0.99 and 4.63 mV. The finding stays open at ss. Runs of 2026-12-20 on commit 9235af1.
+   * - R14
+     - medium
+     - The ac testbench took both -3 dB points from a gain peak 0.8 to 1.1 dB above the 1 MHz gain, so hp_khz was the passband's -2 dB point.
+     - Both corners are taken 3 dB below the gain at 1 MHz, and the peak is printed as peaking_db. The injection filter is left as it is, because the corner row holds. Moving its pole three times higher with a 333 kΩ resistor would cut the peaking to 0.35 dB for 0.01 nV/√Hz of noise (see the note on the injection filter pole).
+     - hp_corner: 1.95 to 3.59 kHz over the corners and temperature ends. hp_corner_mismatch: 1.86 to 3.60 kHz over the 29 samples that found an operating point. The 30th (ss, seed 5) found none and is pending. peaking_db: 0.75 to 0.97 dB.
+   * - R15
+     - minor
+     - The comparator testbench set its input common mode at vdd - 0.8 V, 0.82 V at ss and 1.18 V at ff, where the channel presents about 1.0 V.
+     - The testbench solves the VGA with its bias at 16 dB and puts the comparator's input common mode at the VGA's output common mode, within 8 mV of the whole channel's at tt. The SR latch's starting state is held with .ic.
+     - comparator_offset: sigma 2.17 mV (ff) worst of 30 samples a corner, at a common mode of 0.91 to 1.20 V.
+   * - R16
+     - minor
+     - The supply-current row was measured with the DAC trimmed against 15 mV. At full magnitude the channel drew about 601 µA at tt.
+     - The VGA tails carry 7 % less current after the R11 repair and the DAC's full scale is 59 µA with its new units. The tone testbench also drives the DAC to full magnitude.
+     - supply_current_full_scale: 562.5 µA at tt. supply_current: 530.1 µA at tt.
+   * - R17
+     - minor
+     - Wire loads were estimated inside the leaf cells only, not on the nets joined at the SPICE levels.
+     - tools/wireload.py adds 10 fF for each block pin past the first on every net joined at mt_servo, mt_channel_core and mt_channel, in build copies that the testbenches include. The product SPICE read by LVS is unchanged.
+     - Every channel testbench. tests/test_wireload.py checks a known answer and two garbled netlists.
+   * - R18
+     - minor
+     - At ss, 1.98 V and -40 C one operating point in each of ac, im3, loops and trim_range failed gmin and source stepping and fell back to a transient solution, which left the injection gates at 0.64 V.
+     - Starting points on the servo, the DAC, the bias lines and the comparator latch. Every channel testbench turns the transient fallback off, so an operating point that cannot be found ends the run.
+     - Of the full run's 244 run logs, one holds a transient operating point (trim_range at ff, 1.98 V and -40 C, whose testbench keeps the fallback), and 74 still use gmin stepping, which ends in a true DC solution, mostly at -40 C (see the note on operating points of the channel testbenches). One mismatch sample of the ac testbench at ss (seed 5) finds no operating point at all, so R18 stays partly open and that row is pending.
+
+3 Crossed corners
+=================
+
+Each block's shortest testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, and tt with resistors high and capacitors low and the reverse. `make crossings` runs them, and the note on crossed corners gives the tables and commands. The failures and what became of each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 35 30
+
+   * - crossing
+     - testbench
+     - failure
+     - repair and cover
+   * - ff, 1.62 V, 85 C
+     - im3
+     - -34.1 dBc against -45 dBc
+     - R11. The case is the row im3_supply_temperature_ends, -47.5 dBc there.
+   * - ff, 1.98 V, -40 C
+     - comparator
+     - 11 of 30 mismatch samples gave no value, because the SR latch started set and the delay measure found no edge
+     - The latch state is held with .ic. The crossing reads sigma 2.13 mV over 30 samples (`signoff sim signoff/mastertrim.toml comparator --corner ff --at vdd=1.98 --at temp=-40`, commit 9235af1). No row holds it, because the comparator row at every supply and temperature end would add 360 runs of about 45 s each to CI.
+   * - ss, 1.98 V, -40 C
+     - trim_range, ac, im3, loops
+     - one operating point in each fell back to a transient solution
+     - R18. trim_range is also the row trim_range_supply_temperature_ends, 29.5 mV (ff temp=85 vdd=1.62) worst.
+   * - tt, res high and cap low, and the reverse
+     - every block
+     - none
+     - Listed in the note on crossed corners, because `at` cannot set res and cap apart.
+
+4 Runs
 ======
 
-Every figure above comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut, and the Icarus test from pytest. Nothing is extracted yet, because mt_vga is not drawn.
+Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut, and the Icarus test from pytest. That run had nothing extracted, because mt_vga was not drawn yet.
+
+Every figure of sections 2 and 3 comes from the CI run of commit 0d710ef on 2026-12-20 (SIGNOFF FAIL on one mismatch sample of the ac testbench, now pending), unless the entry names another run. It ran pytest and then `signoff run` on signoff/mastertrim.toml in a fresh clone, with its planted fault, and stopped there, so the figures of signoff/mt_vga.toml come from `signoff run signoff/mt_vga.toml` on the same commit (SIGNOFF PASS, layout fault caught). The channel run took 53.5 minutes of wall time on 8 cores. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. One trim run at tt with the extracted core takes 100 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0d710ef), against the 27 s recorded for the first cut at ss. The same deck with mt_vga as its schematic (`--schematic`) takes 55 CPU seconds, so the extracted core, whose fingers extract as separate devices, nearly doubles the cost. The earlier full run of signoff/mastertrim.toml at commit 9235af1 took 47.5 minutes of wall time and 344 CPU minutes on 8 cores. How those minutes split between the testbenches was not measured.

@@ -35,32 +35,38 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The table gives each figure of the specification with its worst value over the corners and the source it comes from. Every figure here is from the schematic with estimated wire loads, in the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19 (SIGNOFF OPEN, 5 min 18 s on 8 cores). The layout of mt_vga is not drawn yet, so no figure is extracted.
+The table gives each figure of the specification with its worst value over the corners. The channel's figures come from `signoff run signoff/mastertrim.toml` in the CI run of commit 0d710ef on 2026-12-20, which ended SIGNOFF FAIL on one mismatch sample that is now pending (53.5 minutes on 8 cores). That CI run stopped before signoff/mt_vga.toml, so the drawn core's own figures come from `signoff run signoff/mt_vga.toml` on the same commit, which ended SIGNOFF PASS. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The source column names the state of mt_vga, and `extracted core` marks a figure of such a mixed run. The start-up testbench holds no mt_vga.
 
-| figure | limit | worst | where | status |
-|---|---|---|---|---|
-| input-referred noise at 1 MHz, 16 dB | ≤ 8 nV/√Hz | 7.19 nV/√Hz | ss, 85 C | met |
-| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.05 nV/√Hz | tt | missed |
-| upper -3 dB frequency, 16 dB | ≥ 3 MHz | 13.9 MHz | ss, 85 C | met |
-| high-pass corner, 16 dB | 1.5 to 6 kHz | 2.39 to 4.15 kHz | ss 85 C, ff -40 C | met |
-| IM3, two tones of 400 mVppd at the output | ≤ -45 dBc | -47.6 dBc | ss, -40 C | met |
-| IM3 at -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.6 dBc | ss, -40 C | met |
-| IM3 (stretch) | ≤ -55 dBc | -47.6 dBc | ss, -40 C | missed |
-| level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 Vppd | ss | met |
-| output offset after trim, servo held, ±15 mV, 10 mismatch samples | ≤ 40 mV | 12.6 mV | tt, +15 mV | met |
-| supply current, trimmed against 15 mV | ≤ 600 µA | 558.6 µA | tt | met |
-| DAC range at the input, 16 dB | ≥ 25 mV | 30.6 mV | ss | met |
-| comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.53 mV | ff | met |
-| gain error of the five codes at typical | ≤ 0.5 dB | 0.06 dB | tt | met |
-| gain error of the five codes | ≤ 1.5 dB | 0.91 dB | ff | met |
-| OTA phase margin | ≥ 60° | 92.9° | ss | met |
-| CMFB phase margin | ≥ 45° | 64.5° | ff | met |
-| servo loop phase margin, 16 dB | ≥ 60° | 80.9° | ff | met |
-| bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met |
-| model f_hp against the transistors | ≤ 10 % | | | model not built |
-| logic bench, reset test, routing and slack of mt_ctrl | | | | not built |
+| figure | limit | worst | where | status | source |
+|---|---|---|---|---|---|
+| input-referred noise at 1 MHz, 16 dB, -40 and 85 C | ≤ 8 nV/√Hz | 7.68 nV/√Hz | ss, 85 C | met | extracted core |
+| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.39 nV/√Hz | tt | missed | extracted core |
+| noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 7.23 nV/√Hz | ss, 85 C | met | extracted core |
+| upper -3 dB frequency, 16 dB | ≥ 3 MHz | 17.0 MHz | ss, 85 C | met | extracted core |
+| high-pass corner, 16 dB | 1.5 to 6 kHz | 1.95 to 3.59 kHz | ss, 85 C; ff, -40 C | met | extracted core |
+| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 1.86 to 3.60 kHz over 29 samples | ss; ff | pending, one sample at ss finds no operating point | extracted core |
+| IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.7 dBc | ss | met | extracted core |
+| IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.5 dBc | ff, 85 C, 1.62 V | met | extracted core |
+| IM3 (stretch) | ≤ -55 dBc | -48.7 dBc | ss | missed | extracted core |
+| level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 to 0.4000 Vppd | every corner | met | extracted core |
+| output offset after trim, servo held, ±15 mV, 10 mismatch samples | ≤ 40 mV | 6.6 mV | ss, -15 mV input offset, sample 10 | met | extracted core |
+| untrimmed input-referred offset, from the same runs |  | sigma 0.96 mV, largest 2.62 mV | 30 mismatch samples | figure | extracted core |
+| supply current, trimmed against 15 mV | ≤ 600 µA | 530.1 µA | tt | met | extracted core |
+| supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.5 µA | tt | met | extracted core |
+| DAC range at the input, 16 dB | ≥ 25 mV | 31.2 mV | ff | met | extracted core |
+| the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 29.5 mV | ff, 85 C, 1.62 V | met | extracted core |
+| comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.17 mV | ff | met | extracted core |
+| gain error of the five codes at typical | ≤ 0.5 dB | 0.21 dB | tt | met | extracted core |
+| gain error of the five codes | ≤ 1.5 dB | 0.27 dB | ss | met | extracted core |
+| OTA phase margin | ≥ 60° | 92.7° | ss | met | extracted core |
+| CMFB phase margin | ≥ 45° | 64.5° | ss | met | extracted core |
+| servo loop phase margin, 16 dB | ≥ 60° | 81.3° | ss | met | extracted core |
+| VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 0.1 V | 0.134 V | ss, -40 C, 1.98 V | met | extracted core |
+| bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met | schematic |
+| model f_hp against the transistors | ≤ 10 % |  |  | model not built |  |
+| logic bench, reset test, routing and slack of mt_ctrl |  |  |  | not built |  |
 
-At typical the gain codes read 0.01, 3.94, 8.01, 12.01 and 16.00 dB at 1 MHz. The injection gates' common mode lies within 1.5 mV of the input's at every corner, and the OTA tail keeps at least 0.41 V above its saturation voltage. The start-up device carries less than 3 pA once the bias runs.
+The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 0.97 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
 
 ## 3 Use
 
@@ -97,10 +103,12 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
-The CPU time of one trim run at ss, measured before the rest of CI was written, is 27 s (`signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15`). The whole run named in section 2 took 5 min 18 s of wall time and 39 CPU minutes on 8 cores, with its planted fault.
+One trim run at tt with the drawn core extracted takes 100 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes), against 27 s recorded for the first cut at ss. The CI run named in section 2 took 53.5 minutes of wall time on 8 cores with both planted faults, and an earlier full run of the channel configuration alone used 344 CPU minutes. On a machine of 2 cores that run would take close to three hours, longer than CI allows, so the testbench costs must come down before CI runs on such a machine.
 
-The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
+In signoff/mt_vga.toml only mt_vga is a cell. Its bias and the blocks that load it enter the vga testbench as their schematic netlists with estimated wire loads, through that configuration's [spice] include list, because listed as cells with no layout they made signoff judge the row on the schematic although mt_vga itself was extracted.
+
+The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
 
 ## 5 Open items
 
-Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the Verilog-A model and its comparison with the transistors, the logic's self-checking testbench, reset test and OpenROAD flow, the drawn and extracted mt_vga, and the faults that come with those parts.
+Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the Verilog-A model and its comparison with the transistors, the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. The findings of the channel's review that stay partly open (the SAR one code off the static search at ss, and operating points that still need gmin stepping) are listed in section 2 of the plan review record.

@@ -62,3 +62,18 @@ Two failures remain after the changes.
 | ss, 1.98 V, -40 C | trim_range | one of its operating points still falls back to a transient solution, and at ff, 1.98 V, -40 C they need gmin and source stepping | the starting points of the note on operating points hold at the locked corners and at the other four crossings, but not at cold with the high supply (R18 stays open there). |
 
 At ss, 1.98 V and -40 C the im3 and loops benches also fall back to a transient operating point once each. The range of the DAC is lowest at ff, 1.62 V and 85 C (28.7 mV against 25 mV), where it was 29.5 mV before, and the high-pass corner, bandwidth, phase margins and start-up current hold with margin at every crossing.
+
+## 4 Checks on the merged channel
+
+The second table was made before the drawn core of mt_vga was extracted into the channel testbenches and before the testbench repairs (trimmed im3 and loops, corners from the 1 MHz gain, the comparator's common mode). `make crossings` was not run again on the merged channel, because its comparator runs alone cost about 2 CPU hours there. The crossings that had failed were run again with `signoff sim signoff/mastertrim.toml BENCH --corner C --at ...` on 2026-12-20, as the table below gives.
+
+| crossing | testbench | figure | commit |
+|---|---|---|---|
+| ss, 1.98 V, -40 C | ac | 2.30 kHz, 18.2 MHz, no transient operating point | 9235af1 |
+| ss, 1.98 V, -40 C | loops | 94.6°, 66.4°, 80.7°, tails 0.124 V above saturation, no transient operating point | 9235af1 |
+| ss, 1.98 V, -40 C | trim_range | 32.6 mV, no transient operating point | 9235af1 |
+| ss, 1.98 V, -40 C | im3 | -52.1 dBc | 9235af1 |
+| ff, 1.98 V, -40 C | comparator | sigma 2.13 mV over 30 samples, every sample measured | 9235af1 |
+| ff, 1.62 V, 85 C | im3, trimmed | -47.5 dBc | 0d710ef |
+
+The comparator's failure was in the testbench. The SR latch settled set at the operating point in spite of its nodeset, so a trial that decided high showed no edge for the delay measure. The latch state is now held with `.ic`. The supply and temperature crossings of IM3, the DAC range and the tails' margin are own rows of the sign-off, so CI runs them on every landing.

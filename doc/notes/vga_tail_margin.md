@@ -11,3 +11,5 @@ The table below gives the margin at each crossing.
 | ff | 0.035 | 0.125 | 0.114 | 0.048 | 0.035 |
 
 The fix belongs to the VGA tail bias of review R11, which derives the tail current so that I·RL stays in a band. The row stays in the sign-off as it is, so the rework is judged against it.
+
+With the new tail reference of review R11 the row holds at every point. The smallest margin is 0.134 V at ss, 1.98 V and -40 C in the CI run of commit 0d710ef.
