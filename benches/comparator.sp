@@ -70,7 +70,7 @@ set strict_errorhandling
 optran 1 1 1 0 10u 0
 
 * ----------------------------------------------------------------------------
-* Common mode from the channel
+* Common mode from the VGA
 * ----------------------------------------------------------------------------
 op
 let channel_cm_v = (v(outp) + v(outn)) / 2
