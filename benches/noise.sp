@@ -25,8 +25,6 @@ xchan vdd 0 inp inn outp outn
 + dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
 + rst_in strobe_in cmp mt_channel
 
-.nodeset v(xchan.ota_op)={vcm_in} v(xchan.ota_on)={vcm_in}
-
 .include "$ROOT/benches/dac_search.spice"
 
 .control

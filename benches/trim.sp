@@ -14,7 +14,6 @@ vsp srcp 0 {vcm_in + vos_in_mv * 1m / 2}
 vsn srcn 0 {vcm_in - vos_in_mv * 1m / 2}
 
 .include "$ROOT/benches/channel_fixture.spice"
-.include "$ROOT/benches/channel_nodeset.spice"
 
 * d_cosim outputs sit at 0 V at the operating point, and so do the buffers
 .nodeset v(xchan.xcore.gsel0)=0 v(xchan.xcore.gsel1)=0 v(xchan.xcore.gsel2)=0

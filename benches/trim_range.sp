@@ -10,7 +10,6 @@ vsp srcp 0 {vcm_in}
 vsn srcn 0 {vcm_in}
 
 .include "$ROOT/benches/channel_fixture.spice"
-.include "$ROOT/benches/channel_nodeset.spice"
 .include "$ROOT/benches/static_control.spice"
 
 * buffer outputs at the static code, as a starting point
@@ -27,6 +26,11 @@ xchan vdd 0 inp inn outp outn
 
 .control
 set num_threads=1
+
+* An operating point that cannot be found ends the run, as in every other
+* channel deck, instead of falling back to a 10 us transient.
+set strict_errorhandling
+optran 1 1 1 0 10u 0
 
 * zero magnitude, then 1 mV of input for the gain
 op
