@@ -32,8 +32,8 @@ cln outn 0 2p
 * transient fallback, whose 10 us leaves the 8 us injection filter unsettled.
 * The nodesets below are the typical solution with the integrator in reset,
 * written against vdd where a net rides on the supply, and the SR latch of
-* mt_comp starts set (cmp_p high). The names of the OTA outputs belong to the
-* closed channel, so a deck of the opened channel adds its own, and each deck
+* mt_comp starts set (cmp_p high). They name only nets inside
+* mt_channel_core, which the closed and the opened channel share. Each deck
 * adds the levels of the control nets that it applies. The cold corners
 * need up to 2000 DC iterations (itl1).
 *
@@ -66,9 +66,8 @@ cln outn 0 2p
 .nodeset v(xchan.xcore.vcmi)=0.9
 
 * servo
-.nodeset v(xchan.cmc)={vdd-0.79} v(xchan.xcore.xservo.xcmfb.cz)={vdd-0.79}
+.nodeset v(xchan.xcore.xservo.xcmfb.cz)={vdd-0.79}
 .nodeset v(xchan.xcore.xservo.xcmfb.ref)={vdd-0.755}
-.nodeset v(xchan.ota_op)=0.9 v(xchan.ota_on)=0.9 v(xchan.inj_p)=0.9 v(xchan.inj_n)=0.9
 .nodeset v(xchan.xcore.xservo.sump)=0.9 v(xchan.xcore.xservo.sumn)=0.9
 .nodeset v(xchan.xcore.xservo.xota.xp)={vdd-0.585} v(xchan.xcore.xservo.xota.xn)={vdd-0.585}
 .nodeset v(xchan.xcore.xservo.xota.zp)={vdd-0.585} v(xchan.xcore.xservo.xota.zn)={vdd-0.585}

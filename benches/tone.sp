@@ -16,10 +16,7 @@ vsn srcn 0 dc {vcm_in - vos/2} sin({vcm_in - vos/2} {-amp/2} 1meg)
 .include "$ROOT/benches/channel_fixture.spice"
 .include "$ROOT/benches/static_control.spice"
 
-xchan vdd 0 inp inn outp outn
-+ gsel_in0 gsel_in1 gsel_in2 gsel_in3
-+ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
-+ rst_in strobe_in cmp mt_channel
+.include "$ROOT/benches/channel_closed.spice"
 
 .control
 set num_threads=1

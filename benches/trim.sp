@@ -21,10 +21,7 @@ vsn srcn 0 {vcm_in - vos_in_mv * 1m / 2}
 .nodeset v(xchan.xcore.dac2)=0 v(xchan.xcore.dac3)=0 v(xchan.xcore.dac4)=0
 .nodeset v(xchan.xcore.dac5)=0 v(xchan.xcore.int_rst)=0 v(xchan.xcore.strobe)=0
 
-xchan vdd 0 inp inn outp outn
-+ gsel_in0 gsel_in1 gsel_in2 gsel_in3
-+ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
-+ rst_in strobe_in cmp mt_channel
+.include "$ROOT/benches/channel_closed.spice"
 
 * ----------------------------------------------------------------------------
 * Logic pins

@@ -19,10 +19,7 @@ vsn srcn 0 {vcm_in}
 .nodeset v(xchan.xcore.dac3)=0 v(xchan.xcore.dac4)=0 v(xchan.xcore.dac5)={vdd}
 .nodeset v(xchan.xcore.int_rst)={vdd} v(xchan.xcore.strobe)=0
 
-xchan vdd 0 inp inn outp outn
-+ gsel_in0 gsel_in1 gsel_in2 gsel_in3
-+ dac_in0 dac_in1 dac_in2 dac_in3 dac_in4 dac_in5
-+ rst_in strobe_in cmp mt_channel
+.include "$ROOT/benches/channel_closed.spice"
 
 .control
 set num_threads=1
