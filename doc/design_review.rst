@@ -114,12 +114,12 @@ The first channel was reviewed as a whole, with every testbench also run at the 
      - medium
      - The SAR landed one code off the static search at tt with +15 mV (43 against 44). Saving vbn in the trim testbench showed an 11 mV kick at each DAC trial on the line that also biases the VGA tails, with a settling time constant near 2.3 µs against 0.5 µs before each decision.
      - The DAC has its own reference line (vdac) from mt_vga_bias, filtered by 100 kΩ and 40 pF. Its units are W=1 L=2.2 for a quarter of the gate charge, with charge-compensating devices on each bit. Mid-code still draws nothing.
-     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.64 mV worst). Without mismatch the SAR equals the static search at tt and ff (codes 47 and 15 for +15 and -15 mV). At ss it lands one code higher in magnitude at both signs (47 and 15 against 46 and 16), leaving 0.99 and 4.63 mV. The finding stays open at ss. Runs of 2026-12-20 on commit 9235af1.
+     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.63 mV worst). Without mismatch the SAR lands on the static search's code at tt, ss and ff at both signs: 46 for +15 mV and 16 for -15 mV, with the same residual at the output to 0.01 mV (3.90, 4.48 and 4.73 mV for +15 mV, 2.45, 1.79 and 1.59 mV for -15 mV). Runs of 2026-12-20 on commit 0f8853c. At 9235af1, before the tail mirrors were scaled, the SAR was one code off at ss (see the note on the DAC's reference kick).
    * - R14
      - medium
      - The ac testbench took both -3 dB points from a gain peak 0.8 to 1.1 dB above the 1 MHz gain, so hp_khz was the passband's -2 dB point.
      - Both corners are taken 3 dB below the gain at 1 MHz, and the peak is printed as peaking_db. The injection filter is left as it is, because the corner row holds. Moving its pole three times higher with a 333 kΩ resistor would cut the peaking to 0.35 dB for 0.01 nV/√Hz of noise (see the note on the injection filter pole).
-     - hp_corner: 1.95 to 3.59 kHz over the corners and temperature ends. hp_corner_mismatch: 1.86 to 3.60 kHz over the 29 samples that found an operating point. The 30th (ss, seed 5) found none and is pending. peaking_db: 0.75 to 0.97 dB.
+     - hp_corner: 1.95 to 3.59 kHz over the corners and temperature ends. hp_corner_mismatch: 1.86 to 3.60 kHz over all 30 samples. In the CI run of 0d710ef the 30th (ss, seed 5) found no operating point; see R18. peaking_db: 0.75 to 1.02 dB.
    * - R15
      - minor
      - The comparator testbench set its input common mode at vdd - 0.8 V, 0.82 V at ss and 1.18 V at ff, where the channel presents about 1.0 V.
@@ -138,8 +138,8 @@ The first channel was reviewed as a whole, with every testbench also run at the 
    * - R18
      - minor
      - At ss, 1.98 V and -40 C one operating point in each of ac, im3, loops and trim_range failed gmin and source stepping and fell back to a transient solution, which left the injection gates at 0.64 V.
-     - Starting points on the servo, the DAC, the bias lines and the comparator latch. Every channel testbench turns the transient fallback off, so an operating point that cannot be found ends the run.
-     - Of the full run's 244 run logs, one holds a transient operating point (trim_range at ff, 1.98 V and -40 C, whose testbench keeps the fallback), and 74 still use gmin stepping, which ends in a true DC solution, mostly at -40 C (see the note on operating points of the channel testbenches). One mismatch sample of the ac testbench at ss (seed 5) finds no operating point at all, so R18 stays partly open and that row is pending.
+     - Starting points on the servo, the DAC, the bias lines and the comparator latch, in one set in the channel fixture, and a 1 TΩ shunt on every node (rshunt). Every channel testbench, trim_range too, turns the transient fallback off, so an operating point that cannot be found ends the run.
+     - Of the full run's 244 run logs none holds a transient operating point and none ended without one. 71 still use gmin stepping and two (trim_range at tt and ff, 1.98 V, -40 C) also source stepping, which end in a true DC solution (see the notes on operating points of the channel testbenches and on the operating point of one ac mismatch sample). In the CI run of 0d710ef one ac mismatch sample at ss (seed 5) found no operating point; with the shunt it does.
 
 3 Crossed corners
 =================
@@ -165,7 +165,7 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
    * - ss, 1.98 V, -40 C
      - trim_range, ac, im3, loops
      - one operating point in each fell back to a transient solution
-     - R18. trim_range is also the row trim_range_supply_temperature_ends, 29.5 mV (ff temp=85 vdd=1.62) worst.
+     - R18. With the fallback off in each of them, every operating point at every crossing was found: ac 2.24 kHz and 18.1 MHz, im3 -50.7 dBc, trim_range 33.6 mV, loops with the tails 0.134 V above saturation there (`python3 tools/crossings.py --only ac im3 trim_range loops`, commit 0f8853c, see section 5 of the note on crossed corners). trim_range is also the row trim_range_supply_temperature_ends, 29.5 mV (ff temp=85 vdd=1.62) worst.
    * - tt, res high and cap low, and the reverse
      - every block
      - none
@@ -176,4 +176,4 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
 
 Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut, and the Icarus test from pytest. That run had nothing extracted, because mt_vga was not drawn yet.
 
-Every figure of sections 2 and 3 comes from the CI run of commit 0d710ef on 2026-12-20 (SIGNOFF FAIL on one mismatch sample of the ac testbench, now pending), unless the entry names another run. It ran pytest and then `signoff run` on signoff/mastertrim.toml in a fresh clone, with its planted fault, and stopped there, so the figures of signoff/mt_vga.toml come from `signoff run signoff/mt_vga.toml` on the same commit (SIGNOFF PASS, layout fault caught). The channel run took 53.5 minutes of wall time on 8 cores. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. One trim run at tt with the extracted core takes 100 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0d710ef), against the 27 s recorded for the first cut at ss. The same deck with mt_vga as its schematic (`--schematic`) takes 55 CPU seconds, so the extracted core, whose fingers extract as separate devices, nearly doubles the cost. The earlier full run of signoff/mastertrim.toml at commit 9235af1 took 47.5 minutes of wall time and 344 CPU minutes on 8 cores. How those minutes split between the testbenches was not measured.
+Every figure of sections 2 and 3 comes from the full `signoff run signoff/mastertrim.toml` of commit 0f8853c on 2026-12-20, unless the entry names another run. It ended SIGNOFF OPEN, with only the model and the logic on the pending list, and caught its planted fault. It took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The figures of signoff/mt_vga.toml come from `signoff run signoff/mt_vga.toml` on commit 0d710ef (SIGNOFF PASS, layout fault caught); the core, its layout and its testbench have not changed since. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.

@@ -35,7 +35,7 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The table gives each figure of the specification with its worst value over the corners. The channel's figures come from `signoff run signoff/mastertrim.toml` in the CI run of commit 0d710ef on 2026-12-20, which ended SIGNOFF FAIL on one mismatch sample that is now pending (53.5 minutes on 8 cores). That CI run stopped before signoff/mt_vga.toml, so the drawn core's own figures come from `signoff run signoff/mt_vga.toml` on the same commit, which ended SIGNOFF PASS. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The source column names the state of mt_vga, and `extracted core` marks a figure of such a mixed run. The start-up testbench holds no mt_vga.
+The table gives each figure of the specification with its worst value over the corners. The channel's figures come from `signoff run signoff/mastertrim.toml` on commit 0f8853c on 2026-12-20, which ended SIGNOFF OPEN with only the model and the logic on the pending list (24.6 minutes on 8 cores). The drawn core's own figures come from `signoff run signoff/mt_vga.toml` on commit 0d710ef, which ended SIGNOFF PASS; the core, its layout and its testbench have not changed since. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The source column names the state of mt_vga, and `extracted core` marks a figure of such a mixed run. The start-up testbench holds no mt_vga.
 
 | figure | limit | worst | where | status | source |
 |---|---|---|---|---|---|
@@ -44,13 +44,13 @@ The table gives each figure of the specification with its worst value over the c
 | noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 7.23 nV/√Hz | ss, 85 C | met | extracted core |
 | upper -3 dB frequency, 16 dB | ≥ 3 MHz | 17.0 MHz | ss, 85 C | met | extracted core |
 | high-pass corner, 16 dB | 1.5 to 6 kHz | 1.95 to 3.59 kHz | ss, 85 C; ff, -40 C | met | extracted core |
-| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 1.86 to 3.60 kHz over 29 samples | ss; ff | pending, one sample at ss finds no operating point | extracted core |
+| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 1.86 to 3.60 kHz over 30 samples | ss; ff | met | extracted core |
 | IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.7 dBc | ss | met | extracted core |
 | IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.5 dBc | ff, 85 C, 1.62 V | met | extracted core |
 | IM3 (stretch) | ≤ -55 dBc | -48.7 dBc | ss | missed | extracted core |
 | level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 to 0.4000 Vppd | every corner | met | extracted core |
 | output offset after trim, servo held, ±15 mV, 10 mismatch samples | ≤ 40 mV | 6.6 mV | ss, -15 mV input offset, sample 10 | met | extracted core |
-| untrimmed input-referred offset, from the same runs |  | sigma 0.96 mV, largest 2.62 mV | 30 mismatch samples | figure | extracted core |
+| untrimmed input-referred offset, from the same runs |  | sigma 0.96 mV, largest 2.61 mV | 30 mismatch samples | figure | extracted core |
 | supply current, trimmed against 15 mV | ≤ 600 µA | 530.1 µA | tt | met | extracted core |
 | supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.5 µA | tt | met | extracted core |
 | DAC range at the input, 16 dB | ≥ 25 mV | 31.2 mV | ff | met | extracted core |
@@ -66,7 +66,7 @@ The table gives each figure of the specification with its worst value over the c
 | model f_hp against the transistors | ≤ 10 % |  |  | model not built |  |
 | logic bench, reset test, routing and slack of mt_ctrl |  |  |  | not built |  |
 
-The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 0.97 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
+The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 1.02 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
 
 ## 3 Use
 
@@ -103,7 +103,7 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
-One trim run at tt with the drawn core extracted takes 100 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes), against 27 s recorded for the first cut at ss. The CI run named in section 2 took 53.5 minutes of wall time on 8 cores with both planted faults, and an earlier full run of the channel configuration alone used 344 CPU minutes. On a machine of 2 cores that run would take close to three hours, longer than CI allows, so the testbench costs must come down before CI runs on such a machine.
+One trim run at tt with the drawn core extracted takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes at commit 0f8853c), against 100 s at commit 0d710ef, before the node shunt and the merged starting points, and 27 s recorded for the first cut at ss. The full run of the channel configuration named in section 2 took 24.6 minutes of wall time and 177 CPU minutes on 8 cores, where the run at commit 9235af1 used 344. On a machine of 2 cores it would take about 90 minutes, close to what CI allows, so the testbench costs must come down further before CI runs on such a machine.
 
 In signoff/mt_vga.toml only mt_vga is a cell. Its bias and the blocks that load it enter the vga testbench as their schematic netlists with estimated wire loads, through that configuration's [spice] include list, because listed as cells with no layout they made signoff judge the row on the schematic although mt_vga itself was extracted.
 
@@ -111,4 +111,4 @@ The planted fault tests/faults/startup_open.patch moves the start-up device's so
 
 ## 5 Open items
 
-Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the Verilog-A model and its comparison with the transistors, the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. The findings of the channel's review that stay partly open (the SAR one code off the static search at ss, and operating points that still need gmin stepping) are listed in section 2 of the plan review record.
+Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the Verilog-A model and its comparison with the transistors, the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. No finding of the channel's review stays open. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.

@@ -18,3 +18,5 @@ The table gives the convergence aids that ngspice logged, counted over every run
 The locked corners come from `signoff sim signoff/mastertrim.toml BENCH --corner C` and the crossings from `make crossings` (2026-12-20). Before the change every operating point of trim_range needed gmin stepping, at tt too. The starting points do not yet hold at cold with the high supply, where one operating point of trim_range at ss still falls back to a transient solution, so R18 stays open at the two cold crossings with 1.98 V. A DC sweep of the five magnitude pins from zero to full magnitude was tried in place of the fresh operating point. At ss, 1.98 V and -40 C every step of it then needed source stepping and ten steps fell back to a transient solution, so the sweep was dropped and the cause at cold with the high supply is still to be found. A shunt conductance on every node (rshunt) did not help either.
 
 A metastable latch also costs current. With cmp_p and cmp_n at mid-rail the latch and its output buffer conduct from vdd to vss, so an operating point of the channel at tt reads 580.3 µA without the starting points and 537.9 µA with the latch set (exploratory operating-point deck, 16 dB, DAC at zero magnitude, 2026-12-20). Supply currents taken from an operating point must therefore come from a set latch. The supply row itself is taken from the tone bench's transient.
+
+Later, benches/channel_nodeset.spice was merged into the channel fixture, and trim_range turned its fallback off. With a 1 TΩ shunt on every node, trim_range then found every operating point at each corner and crossing. The note on the operating point of one ac mismatch sample gives those runs.

@@ -77,3 +77,18 @@ The second table was made before the drawn core of mt_vga was extracted into the
 | ff, 1.62 V, 85 C | im3, trimmed | -47.5 dBc | 0d710ef |
 
 The comparator's failure was in the testbench. The SR latch settled set at the operating point in spite of its nodeset, so a trial that decided high showed no edge for the delay measure. The latch state is now held with `.ic`. The supply and temperature crossings of IM3, the DAC range and the tails' margin are own rows of the sign-off, so CI runs them on every landing.
+
+## 5 The crossings after the operating-point repair
+
+The channel fixture later got one set of starting points and a 1 TΩ shunt on every node, and trim_range turned its transient fallback off (see the note on the operating point of one ac mismatch sample). The crossings were then run again for the testbenches that include the fixture, with `python3 tools/crossings.py --only ac im3 trim_range loops --out build/crossings` on commit 0f8853c (2026-12-20, 67 minutes of wall time). startup and comparator hold no channel fixture and were not run again; their figures are those of section 4. Each entry is the first figure line at the crossing itself. The loops entry gives the OTA, CMFB and servo phase margins and the VGA tails' margin above saturation.
+
+| crossing | ac | im3 | trim_range | loops |
+|---|---|---|---|---|
+| ss, 1.62 V, 85 C | 1.95 kHz, 17.0 MHz | -50.1 dBc | 30.3 mV | 93.9°, 65.3°, 81.8°, tails 0.151 V |
+| ff, 1.98 V, -40 C | 3.58 kHz, 23.2 MHz | -51.7 dBc | 32.9 mV | 92.0°, 64.4°, 80.9°, tails 0.149 V |
+| ff, 1.62 V, 85 C | 3.45 kHz, 23.2 MHz | -47.5 dBc | 29.5 mV | 92.1°, 62.9°, 81.8°, tails 0.151 V |
+| ss, 1.98 V, -40 C | 2.24 kHz, 18.1 MHz | -50.7 dBc | 33.6 mV | 94.7°, 66.4°, 80.8°, tails 0.134 V |
+| tt, res high, cap low | 2.72 kHz, 18.1 MHz | -50.9 dBc | 31.4 mV | 91.5°, 64.6°, 81.3°, tails 0.167 V |
+| tt, res low, cap high | 2.86 kHz, 23.3 MHz | -52.7 dBc | 31.7 mV | 94.8°, 65.6°, 81.3°, tails 0.128 V |
+
+No binding row was missed at any crossing; only the stretch row of IM3 (-55 dBc) was, as it is at the locked corners. No run logged a transient operating point, and every run found all of its operating points. Gmin stepping still started in many operating points at the cold crossings: 167 times in the ac runs at ff, 1.98 V, -40 C, which include the ten mismatch samples. Source stepping started in trim_range only: 8 times at ff, 1.98 V, -40 C, and 2 and 3 times at tt with res and cap apart.

@@ -22,3 +22,18 @@ The table gives the codes of both searches and the residual offset after the SAR
 At ss and ff both searches agree. At tt they still differ by one code, in both cases towards the smaller magnitude. There the input offset of ±15 mV falls within about 0.2 mV at the output (0.03 mV at the input) of a code boundary, because one step is 6.3 mV at the output and the offset needs 15.0 of them. The static search compares the output with zero exactly, so a shift of a few tenths of a millivolt in the SAR's decision (the residual kick, or the comparator's kickback into outputs that the DAC loads unequally) turns the code. The residual after the SAR stays 6.1 mV or less, within the budget of one step. The finding R13 is therefore closed for the disturbed vbn line, but the equality of the codes at tt is open and is reported with its figures.
 
 The static codes come from benches/dac_search.spice on operating points of the same channel at the same offset, run outside the project's benches.
+
+## Codes after the tail mirrors were scaled
+
+The tail replica's mirrors were later scaled to 0.93 (see the note on VGA headroom with the trim applied), and the channel fixture got one set of starting points with a 1 TΩ shunt on every node. The trim runs and the static searches were repeated without mismatch on commit 0f8853c (2026-12-20). The trim runs used `signoff sim signoff/mastertrim.toml trim --corner C --samples 0 --at vos_in_mv=V`. Each static search was an exploratory deck made of that trim run's header, the channel fixture, static_control and dac_search with the same input offset. It ran outside the project's testbenches, and its residual is the output after the last operating point.
+
+| corner | input offset | static search | residual | SAR (trim bench) | offset after trim | kick on vdac |
+|---|---|---|---|---|---|---|
+| tt | +15 mV | 46 | 3.90 mV | 46 | 3.90 mV | 0.49 mV |
+| tt | -15 mV | 16 | 2.45 mV | 16 | 2.45 mV | 0.36 mV |
+| ss | +15 mV | 46 | 4.50 mV | 46 | 4.48 mV | 0.34 mV |
+| ss | -15 mV | 16 | 1.76 mV | 16 | 1.79 mV | 0.28 mV |
+| ff | +15 mV | 46 | 4.73 mV | 46 | 4.73 mV | 0.63 mV |
+| ff | -15 mV | 16 | 1.60 mV | 16 | 1.59 mV | 0.45 mV |
+
+Both searches now land on the same code at every corner and sign, and the residuals agree to 0.03 mV. Every residual lies about 1.5 mV or more from a code boundary at the output, where one step is about 6.3 mV. In the earlier table the offsets lay within 0.2 mV of one. With the kick below 0.7 mV the decision is no longer the marginal one, so R13 is closed at tt, ss and ff at nominal.

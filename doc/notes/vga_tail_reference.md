@@ -17,7 +17,7 @@ The tails moved to L=1 (Vdsat near 0.1 V) and their resistors to 7.2 µm (80 mV 
 
 ## 2 Operating point
 
-The table gives the operating point of the whole channel at 16 dB with the integrator in reset, the DAC at zero magnitude and mt_comp's latch set, from an exploratory deck built on benches/channel_fixture.spice, benches/static_control.spice and benches/channel_nodeset.spice at each corner (2026-12-20). The margins are Vds less Vdsat of one tail and of one input unit at rest.
+The table gives the operating point of the whole channel at 16 dB with the integrator in reset, the DAC at zero magnitude and mt_comp's latch set, from an exploratory deck built on benches/channel_fixture.spice, benches/static_control.spice and benches/channel_nodeset.spice (since merged into the fixture) at each corner (2026-12-20). The margins are Vds less Vdsat of one tail and of one input unit at rest.
 
 | case | out CM (V) | tail (µA a side) | tail margin (V) | input margin (V) | gm a side (mS) |
 |---|---|---|---|---|---|
