@@ -33,9 +33,9 @@ cln outn 0 2p
 * The nodesets below are the typical solution with the integrator in reset,
 * written against vdd where a net rides on the supply, and the SR latch of
 * mt_comp starts set (cmp_p high). They name only nets inside
-* mt_channel_core, which the closed and the opened channel share. Each deck
-* adds the levels of the control nets that it applies. The cold corners
-* need up to 2000 DC iterations (itl1).
+* mt_channel_core, which the closed and the opened channel share. trim and
+* trim_range add the levels of the control nets that they apply. The cold
+* corners need up to 2000 DC iterations (itl1).
 *
 * A 1 TOhm shunt on every node (ngspice option rshunt) keeps the Newton
 * matrix regular on the high-impedance nodes of the servo (1 MOhm inputs,
@@ -44,7 +44,6 @@ cln outn 0 2p
 * one trial code. At 1 TOhm it moves the output by microvolts and adds a
 * noise current of 0.13 fA/rtHz a node.
 .option itl1=2000 rshunt=1e12
-
 
 * outputs and loads
 .nodeset v(outp)={vdd-0.76} v(outn)={vdd-0.76} v(xchan.xcore.xdac.sum)={vdd-0.76}

@@ -114,7 +114,7 @@ The first channel was reviewed as a whole, with every testbench also run at the 
      - medium
      - The SAR landed one code off the static search at tt with +15 mV (43 against 44). Saving vbn in the trim testbench showed an 11 mV kick at each DAC trial on the line that also biases the VGA tails, with a settling time constant near 2.3 µs against 0.5 µs before each decision.
      - The DAC has its own reference line (vdac) from mt_vga_bias, filtered by 100 kΩ and 40 pF. Its units are W=1 L=2.2 for a quarter of the gate charge, with charge-compensating devices on each bit. Mid-code still draws nothing.
-     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.63 mV worst). Without mismatch the SAR lands on the static search's code at tt, ss and ff at both signs: 46 for +15 mV and 16 for -15 mV, with the same residual at the output to 0.01 mV (3.90, 4.48 and 4.73 mV for +15 mV, 2.45, 1.79 and 1.59 mV for -15 mV). Runs of 2026-12-20 on commit 0f8853c. At 9235af1, before the tail mirrors were scaled, the SAR was one code off at ss (see the note on the DAC's reference kick).
+     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.63 mV worst). Without mismatch the SAR lands on the static search's code at tt, ss and ff at both signs: 46 for +15 mV and 16 for -15 mV, with the same residual at the output to 0.03 mV (3.90, 4.48 and 4.73 mV for +15 mV, 2.45, 1.79 and 1.59 mV for -15 mV). Runs of 2026-12-20 on commit 0f8853c. At 9235af1, before the tail mirrors were scaled, the SAR was one code off at ss (see the note on the DAC's reference kick).
    * - R14
      - medium
      - The ac testbench took both -3 dB points from a gain peak 0.8 to 1.1 dB above the 1 MHz gain, so hp_khz was the passband's -2 dB point.

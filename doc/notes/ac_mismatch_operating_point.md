@@ -6,7 +6,7 @@ The case was reproduced outside signoff by running that sample's deck with only 
 
 - Allowing the fallback, the 10 µs transient ended with the servo OTA's outputs at 12 mV and its input pair off. The same op, started from nodesets at that state with the fallback off, converged to the normal state with the OTA outputs at 0.91 V. So the state the fallback found was an unsettled transient, not a second DC solution. The note on the servo OTA's false state in reset covers the real one, which is repaired.
 - Removing any one of several nodesets, or all of them, let the op converge. Changing the output nodesets from vdd - 0.75 V to 1.0 V did not. Raising itl1 to 2000, gminsteps to 100 or srcsteps to 50 did not either. Newton's path here depends on small changes of its start, so a new nodeset would only move the failure to another sample.
-- `.option rshunt=1e12`, a 1 TΩ resistor from every node to ground, let it converge, at 0.98317 V on outp against 0.98318 V without the shunt. The servo has several high-impedance nodes: the integrator inputs behind 1 MΩ, the injection gates behind 1 MΩ, and the MIM plates. The shunt keeps the Newton matrix regular there. Its noise current, 0.13 fA/√Hz a node, is far below that of the 1 MΩ resistors, 130 fA/√Hz.
+- `.option rshunt=1e12`, a 1 TΩ resistor from every node to ground, let it converge, with 0.983178 V on outp against 0.983175 V in the run without the shunt that converged after a nodeset was removed. The servo has several high-impedance nodes: the integrator inputs behind 1 MΩ, the injection gates behind 1 MΩ, and the MIM plates. The shunt keeps the Newton matrix regular there. Its noise current, 0.13 fA/√Hz a node, is far below that of the 1 MΩ resistors, 130 fA/√Hz.
 
 The channel fixture now sets rshunt. It also holds the one set of starting points that every channel deck uses. Before, there were two sets: the fixture's own, and benches/channel_nodeset.spice, which trim and trim_range included on top of it with other values on six nets. The merged set is the typical solution of the former channel_nodeset.spice, with the SR latch set. trim_range also turns the transient fallback off now, as every other channel deck does. In the first full run after the merge, the loops deck stopped with a nodeset syntax error. Its opened channel has no xchan.cmc, xchan.ota_op or xchan.inj_p, and with strict_errorhandling a nodeset on a missing net ends the run. Those nets now sit with the closed channel's instance in one include, benches/channel_closed.spice, and the fixture names only nets inside mt_channel_core.
 
