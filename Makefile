@@ -90,6 +90,15 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
+# Records too long for CI
+# ----------------------------------------------------------------------------
+
+# Each writes its figures to records/, failures too, with the commit it ran on.
+.PHONY: gain-step
+gain-step: build
+	$(PYTHON) tools/record.py gain_step --out records/gain_step_tt.txt
+
+# ----------------------------------------------------------------------------
 # Layout of mt_vga
 # ----------------------------------------------------------------------------
 

@@ -34,20 +34,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -400 0 0 {name=C2 model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 1280 -430 0 0 {name=l15 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1280 -370 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {matches C1} 1220 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -400 0 0 {name=R3 L=995 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -400 0 0 {name=R3 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 -430 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1640 -370 0 0 {name=l20 sig_type=std_logic lab=injp}
 C {lab_pin.sym} 1620 -400 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {filter, 1 MOhm} 1580 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -400 0 0 {name=R4 L=995 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {filter, 333 kOhm, pole near 60 kHz} 1580 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -400 0 0 {name=R4 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -430 0 0 {name=l24 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 -370 0 0 {name=l25 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 1980 -400 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {filter, 1 MOhm} 1940 -355 0 0 0.2 0.2 {}
+T {matches R3} 1940 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l29 sig_type=std_logic lab=injp}
 C {lab_pin.sym} 200 -70 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {8 pF, pole near 20 kHz} 140 -55 0 0 0.2 0.2 {}
+T {8 pF} 140 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=10 spiceprefix=X}
 C {lab_pin.sym} 560 -130 0 0 {name=l33 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 560 -70 0 0 {name=l34 sig_type=std_logic lab=vss}
@@ -88,3 +88,15 @@ C {lab_pin.sym} 540 200 0 1 {name=l68 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 580 170 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {rst inverter} 500 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 200 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 170 0 0 {name=l73 sig_type=std_logic lab=injp}
+C {lab_pin.sym} 900 200 0 1 {name=l74 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 940 230 0 0 {name=l75 sig_type=std_logic lab=injn}
+C {lab_pin.sym} 940 200 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {filter clear, lvt for mid-rail, long L for leakage} 860 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 200 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 0 {name=l79 sig_type=std_logic lab=injp}
+C {lab_pin.sym} 1260 200 0 1 {name=l80 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1300 170 0 0 {name=l81 sig_type=std_logic lab=injn}
+C {lab_pin.sym} 1300 200 0 0 {name=l82 sig_type=std_logic lab=vdd}
+T {matches M7} 1220 245 0 0 0.2 0.2 {}
