@@ -57,6 +57,9 @@ tran 5n 90u 0 20n
 
 let vhi = v(vdd)
 let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata trim_wave.txt vout v(strobe_in) v(trim_done)
 meas tran done_at when v(trim_done)=0.9 rise=1
 meas tran before avg vout from=45u to=49.5u
 meas tran after avg vout from=85u to=90u
