@@ -25,7 +25,7 @@ all: build
 	signoff sim signoff/mastertrim.toml loops --corner tt
 
 .PHONY: build
-build: netlist rtl
+build: netlist rtl model
 
 .PHONY: test
 test: build
@@ -84,6 +84,33 @@ $(LEVEL_NETLISTS): build/netlist/%.spice: spice/%.spice tools/wireload.py
 .PHONY: crossings
 crossings: build
 	$(PYTHON) tools/crossings.py --config crossings/mastertrim_crossings.toml --out build/crossings
+
+# ----------------------------------------------------------------------------
+# Channel model
+# ----------------------------------------------------------------------------
+
+MODEL_RUNS := $(PYTHON) -m mastertrim.model_runs
+
+.PHONY: model
+model: build/mt_channel.osdi
+
+build/mt_channel.osdi: model/mt_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# The long runs take the parameters that the model testbench printed at tt.
+.PHONY: model-parameters
+model-parameters: build
+	signoff sim signoff/mastertrim.toml model --corner tt --out build/signoff/model_tt
+	$(MODEL_RUNS) parameters build/signoff/model_tt/spec/model/tt/command.log model/parameters_tt.txt
+
+.PHONY: settling
+settling: model
+	$(MODEL_RUNS) settling model/parameters_tt.txt model/results/settling
+
+.PHONY: spectrum
+spectrum: model
+	$(MODEL_RUNS) spectrum model/parameters_tt.txt model/results/spectrum
 
 .PHONY: clean
 clean:
