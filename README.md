@@ -63,14 +63,14 @@ The table gives each figure of the specification with its worst value over the c
 | servo loop phase margin, 16 dB | ≥ 60° | 81.3° | ss | met | extracted core |
 | VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 0.1 V | 0.134 V | ss, -40 C, 1.98 V | met | extracted core |
 | bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met | schematic |
-| model f_hp against the transistors | ≤ 10 % |  |  | model not built |  |
+| model f_hp against the transistors' at the same corner | ≤ 10 % | 0.20 % | ss | met | model against extracted core |
 | logic bench, reset test, routing and slack of mt_ctrl |  |  |  | not built |  |
 
-The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 1.02 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
+The model row comes from `signoff sim signoff/mastertrim.toml model` at each corner at commit c0ce8b5, and doc/model.md gives the model's parameters with their sources and the long runs on the model. The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 1.02 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
 
 ## 3 Use
 
-The project needs the tested sign-off command `signoff`, ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tested sign-off command `signoff`, ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The make targets are listed below.
 
@@ -80,6 +80,10 @@ The make targets are listed below.
 | `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | draws mt_vga with layout/mt_vga.tcl in Magic into build/layout/mt_vga.gds |
 | `make layout-png` | remakes doc/mt_vga_layout.png from that GDS with layout/plot_layout.py |
+| `make model` | compiles model/mt_channel.va with OpenVAF into build/mt_channel.osdi (also part of the build) |
+| `make model-parameters` | runs the model testbench at tt and stores what it printed in model/parameters_tt.txt |
+| `make settling` | servo settling on the model after release and after a gain change, into model/results/settling.txt |
+| `make spectrum` | long two-tone run on the model at 16 dB, into model/results/spectrum.txt and spectrum.csv |
 | `make crossings` | runs each block's shortest testbench at the supply, temperature and passive crossings, outside CI, into build/crossings/table.md |
 
 `.ci/run` installs the packages it uses and calls `make test`.
@@ -99,6 +103,7 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, mismatch | offset_mv, channel_cm_v |
 | loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
 | startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
+| model (command) | block runs of mt_vga and mt_integ for the Verilog-A model's parameters, the model's .ac, and the ac testbench on the channel at the same corner | the parameters, model_hp_khz, transistor_hp_khz, hp_error_pct |
 | vga (signoff/mt_vga.toml) | the drawn core alone at 16 dB with its bias and the next stage as load, .noise at 1 MHz | vn_1mhz_nv |
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
@@ -107,8 +112,8 @@ One trim run at tt with the drawn core extracted takes 69 CPU seconds in ngspice
 
 In signoff/mt_vga.toml only mt_vga is a cell. Its bias and the blocks that load it enter the vga testbench as their schematic netlists with estimated wire loads, through that configuration's [spice] include list, because listed as cells with no layout they made signoff judge the row on the schematic although mt_vga itself was extracted.
 
-The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
+The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/integ_resistor_length.patch draws the integrating resistors of mt_integ at a quarter of their length and must turn the hp_corner row. It also moves the model's f_hp at tt from 2.61 to 7.71 kHz. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
 
 ## 5 Open items
 
-Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the Verilog-A model and its comparison with the transistors, the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. No finding of the channel's review stays open. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.
+Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. No finding of the channel's review stays open. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.
