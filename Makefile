@@ -125,6 +125,17 @@ clean:
 gain-step: build
 	$(PYTHON) tools/record.py gain_step --out records/gain_step_tt.txt
 
+# The datasheet's plots, from testbench runs at tt and the model's settling
+# runs. The runs stay in build/records and build/model_runs.
+RECORD_SIM := signoff sim records/records.toml
+
+.PHONY: plots
+plots: build settling
+	$(RECORD_SIM) curves --corner tt --samples 0 --out build/records/curves
+	$(RECORD_SIM) im3 --corner tt --samples 0 --out build/records/im3
+	$(RECORD_SIM) trim --corner tt --samples 0 --at vos_in_mv=15,-15 --out build/records/trim
+	$(PYTHON) tools/plots.py
+
 # ----------------------------------------------------------------------------
 # Layout of mt_vga
 # ----------------------------------------------------------------------------

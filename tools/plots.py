@@ -115,9 +115,32 @@ def trim_plot(folders, out):
     save(figure, out, ", ".join(str(folder) for _, folder in folders))
 
 
+def settling_plot(folder, out):
+    # event times of mastertrim.model_runs: release at 10 us, gain step at 3 ms
+    cases = [("release, DAC at zero magnitude", "release_untrimmed_plus", 10e-6),
+             ("release, trimmed", "release_trimmed_plus", 10e-6),
+             ("gain code 0 to 4, servo cleared", "gain_step_plus", 3e-3)]
+    figure, axes = plt.subplots(figsize=SIZE)
+    for label, name, event in cases:
+        path = folder / f"{name}.txt"
+        waves = read_wrdata(path)
+        time = column(waves, "time", path)
+        after = time >= event
+        axes.plot((time[after] - event) * 1e6, column(waves, "offset_mv", path)[after], label=label)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("time after the event (µs)")
+    axes.set_ylabel("differential output offset (mV)")
+    axes.set_xlim(0, 500)
+    axes.set_ylim(-20, 100)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out, folder)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=ROOT / "build/records")
+    parser.add_argument("--model-runs", type=Path, default=ROOT / "build/model_runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -129,6 +152,7 @@ def main():
     trim = args.runs / "trim/spec/trim"
     trim_plot([("+15 mV", trim / "tt_vos_in_mv_15.0"), ("-15 mV", trim / "tt_vos_in_mv_-15.0")],
               args.out / "trim.png")
+    settling_plot(args.model_runs / "settling", args.out / "settling.png")
 
 
 if __name__ == "__main__":
