@@ -2,9 +2,10 @@
 # Makefile               Mastertrim build, channel run and tests
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 CELLS := mt_bias mt_vga mt_vga_bias mt_ota mt_cmfb mt_integ mt_dac mt_comp
 RTL   := rtl/mt_ctrl.sv rtl/mt_ctrl_cosim.sv
@@ -45,6 +46,11 @@ rtl: build/rtl/mt_ctrl_cosim.vvp
 build/rtl/mt_ctrl_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s mt_ctrl_cosim $(RTL)
+
+# mt_ctrl through the stock flow at the slow and fast corners, into build/flow
+.PHONY: flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/sar_flow.py
 
 # ----------------------------------------------------------------------------
 # Netlists
