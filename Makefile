@@ -46,6 +46,12 @@ build/rtl/mt_ctrl_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s mt_ctrl_cosim $(RTL)
 
+# Self-checking bench and reset test, each built from source into build/sar
+.PHONY: sar
+sar:
+	$(PYTHON) tools/run_icarus.py sar_bench --strict
+	$(PYTHON) tools/run_icarus.py sar_reset --strict
+
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------

@@ -25,6 +25,8 @@ module mt_ctrl (
     // State
     // ------------------------------------------------------------------------
 
+    logic [1:0] release_sync;
+    logic       rst_sync_n;
     logic [5:0] code;
     logic [5:0] stored [GAIN_CODES];
     logic [2:0] bit_index;
@@ -48,14 +50,28 @@ module mt_ctrl (
     endfunction
 
     // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+
+    // rst_n is asserted at once but released through two flops, so the search
+    // leaves reset on a rising edge. gsel and the trial code then change while
+    // clk is high, half a period ahead of the first strobe (review R19).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) release_sync <= '0;
+        else        release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = release_sync[1];
+
+    // ------------------------------------------------------------------------
     // Search of all five gain codes, then stored codes
     // ------------------------------------------------------------------------
 
     // Every gain code is trimmed once at power-up with the input quiet. A later
     // gain change loads the stored code, because a new search would trim the
     // DAC to whatever signal is present at that moment.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             code         <= MID_CODE;
             bit_index    <= 3'd5;
             trim_gain    <= 3'd0;
@@ -98,11 +114,13 @@ module mt_ctrl (
     // ------------------------------------------------------------------------
 
     // The comparator evaluates while clk is low, half a period after the trial
-    // code was set, and the decision is read on the next rising edge.
-    assign strobe  = searching & rst_n & ~clk;
+    // code was set, and the decision is read on the next rising edge. Every
+    // term beside ~clk changes only just after a rising edge, so each strobe
+    // is a whole low half-period.
+    assign strobe  = searching & rst_sync_n & ~clk;
     assign int_rst = searching | servo_hold | (clear_count != '0);
-    assign gsel    = thermometer(!rst_n    ? gain_index(gain) :
-                                 searching ? trim_gain        : gain_applied);
+    assign gsel    = thermometer(!rst_sync_n ? gain_index(gain) :
+                                 searching   ? trim_gain        : gain_applied);
 
     // Offset-binary search code to sign and magnitude: code 32 and 31 draw nothing.
     assign dac = code[5] ? {1'b1, code[4:0]} : {1'b0, ~code[4:0]};
