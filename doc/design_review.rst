@@ -104,22 +104,22 @@ The first channel was reviewed as a whole, with every testbench also run at the 
      - serious
      - IM3 at ff, 1.62 V and 85 C read -34.1 dBc. The tails followed the constant-gm reference, whose current goes as 1/(µ·R²), so the load drop grew by about 40 % over typical and the outputs sat at 0.64 V. The split tails kept only 0.03 to 0.09 V above saturation.
      - The tail replica in mt_vga_bias is fed by the Vgs of an nfet_01v8 forced across res_high_po plus a copy of the beta multiplier's current. At 1.62 V the load drop then spans 0.67 to 0.87 V over every process, temperature and resistor corner, against 0.59 to 0.98 V before (operating points of the untrimmed channel at 16 dB). The tails moved to L=1 over 80 mV source resistors. Both shares were later scaled to 0.93, so that the trimmed outputs keep headroom at ff, 1.62 V and 85 C (see the note on VGA headroom with the trim applied).
-     - im3_supply_temperature_ends: -47.5 dBc (ff temp=85 vdd=1.62) worst. vga_tail_margin at both supply and temperature ends: 0.134 V (ss temp=-40 vdd=1.98) worst. ac prints out_cm_v, 0.891 to 1.280 V over the corners and temperature ends. noise: 7.68 nV/√Hz (ss temp=85) worst.
+     - im3_supply_temperature_ends: -47.3 dBc (ff temp=85 vdd=1.62) worst. vga_tail_margin at both supply and temperature ends: 0.134 V (ss temp=-40 vdd=1.98) worst. ac prints out_cm_v, 0.891 to 1.280 V over the corners and temperature ends. noise: 7.69 nV/√Hz (ss temp=85) worst.
    * - R12
      - medium
      - The im3 and loops testbenches ran with no input offset, where the DAC draws nothing and the outputs have the most headroom.
      - Both apply 15 mV of static input offset and search the DAC code that cancels it, as noise and tone do.
-     - im3: -48.7 dBc (ss) worst over the corners. loops: OTA 92.7°, CMFB 64.5°, servo 81.3° worst.
+     - im3: -48.6 dBc (ss) worst over the corners. loops: OTA 92.8°, CMFB 64.3°, servo 87.0° worst.
    * - R13
      - medium
      - The SAR landed one code off the static search at tt with +15 mV (43 against 44). Saving vbn in the trim testbench showed an 11 mV kick at each DAC trial on the line that also biases the VGA tails, with a settling time constant near 2.3 µs against 0.5 µs before each decision.
      - The DAC has its own reference line (vdac) from mt_vga_bias, filtered by 100 kΩ and 40 pF. Its units are W=1 L=2.2 for a quarter of the gate charge, with charge-compensating devices on each bit. Mid-code still draws nothing.
-     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.63 mV worst). Without mismatch the SAR lands on the static search's code at tt, ss and ff at both signs: 46 for +15 mV and 16 for -15 mV, with the same residual at the output to 0.03 mV (3.90, 4.48 and 4.73 mV for +15 mV, 2.45, 1.79 and 1.59 mV for -15 mV). Runs of 2026-12-20 on commit 0f8853c. At 9235af1, before the tail mirrors were scaled, the SAR was one code off at ss (see the note on the DAC's reference kick).
+     - trim prints vbn_kick_mv (0.0006 mV worst) and vdac_kick_mv (0.64 mV worst). Without mismatch the SAR lands on the static search's code at tt, ss and ff at both signs: 46 for +15 mV and 16 for -15 mV, with the same residual at the output to 0.03 mV (3.90, 4.48 and 4.73 mV for +15 mV, 2.45, 1.79 and 1.59 mV for -15 mV). Runs of 2026-12-20 on commit 0f8853c. At 9235af1, before the tail mirrors were scaled, the SAR was one code off at ss (see the note on the DAC's reference kick).
    * - R14
      - medium
      - The ac testbench took both -3 dB points from a gain peak 0.8 to 1.1 dB above the 1 MHz gain, so hp_khz was the passband's -2 dB point.
      - Both corners are taken 3 dB below the gain at 1 MHz, and the peak is printed as peaking_db. With the R20 repair the injection filter's resistors were shortened to 333 kΩ, which moves its pole to about 60 kHz and cuts the peaking to about 0.35 dB (see the note on the injection filter pole).
-     - hp_corner: 1.95 to 3.59 kHz over the corners and temperature ends. hp_corner_mismatch: 1.86 to 3.60 kHz over all 30 samples. In the CI run of 0d710ef the 30th (ss, seed 5) found no operating point; see R18. peaking_db: 0.75 to 1.02 dB.
+     - hp_corner: 2.12 to 3.94 kHz over the corners and temperature ends. hp_corner_mismatch: 2.01 to 3.98 kHz over all 30 samples. In the CI run of 0d710ef the 30th (ss, seed 5) found no operating point; see R18. peaking_db: 0.30 to 0.42 dB, and 0.75 to 1.02 dB with the 1 MΩ filter in the run of 0f8853c.
    * - R15
      - minor
      - The comparator testbench set its input common mode at vdd - 0.8 V, 0.82 V at ss and 1.18 V at ff, where the channel presents about 1.0 V.
@@ -139,7 +139,7 @@ The first channel was reviewed as a whole, with every testbench also run at the 
      - minor
      - At ss, 1.98 V and -40 C one operating point in each of ac, im3, loops and trim_range failed gmin and source stepping and fell back to a transient solution, which left the injection gates at 0.64 V.
      - Starting points on the servo, the DAC, the bias lines and the comparator latch, in one set in the channel fixture, and a 1 TΩ shunt on every node (rshunt). Every channel testbench, trim_range too, turns the transient fallback off, so an operating point that cannot be found ends the run.
-     - Of the full run's 244 run logs none holds a transient operating point and none ended without one. 71 still use gmin stepping and two (trim_range at tt and ff, 1.98 V, -40 C) also source stepping, which end in a true DC solution (see the notes on operating points of the channel testbenches and on the operating point of one ac mismatch sample). In the CI run of 0d710ef one ac mismatch sample at ss (seed 5) found no operating point; with the shunt it does.
+     - Of the CI run's 244 testbench run logs none holds a transient operating point and none ended without one. 71 still use gmin stepping and two (trim_range at tt and ff, 1.98 V, -40 C) also source stepping, which end in a true DC solution (see the notes on operating points of the channel testbenches and on the operating point of one ac mismatch sample). In the CI run of 0d710ef one ac mismatch sample at ss (seed 5) found no operating point; with the shunt it does.
    * - R19
      - medium
      - rst_n entered mt_ctrl unsynchronised, and the strobe rose as soon as rst_n was released while clk was low, in the same instant that gsel fell from the pins' code to gain code 0. The comparator judged the sign bit of code 0 on the unsettled 16 dB output. The trim testbench releases rst_n 2 ns after a falling edge, which is this case, and a release just before a rising edge gave a runt strobe. sar_bench counted 105 failures in 253 cases on the unrepaired logic, 16 of them wrong codes at gain code 0 where the output offset changes sign between 16 and 0 dB.
@@ -167,7 +167,7 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
    * - ff, 1.62 V, 85 C
      - im3
      - -34.1 dBc against -45 dBc
-     - R11. The case is the row im3_supply_temperature_ends, -47.5 dBc there.
+     - R11. The case is the row im3_supply_temperature_ends, -47.3 dBc there.
    * - ff, 1.98 V, -40 C
      - comparator
      - 11 of 30 mismatch samples gave no value, because the SR latch started set and the delay measure found no edge
@@ -175,7 +175,7 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
    * - ss, 1.98 V, -40 C
      - trim_range, ac, im3, loops
      - one operating point in each fell back to a transient solution
-     - R18. With the fallback off in each of them, every operating point at every crossing was found: ac 2.24 kHz and 18.1 MHz, im3 -50.7 dBc, trim_range 33.6 mV, loops with the tails 0.134 V above saturation there (`python3 tools/crossings.py --only ac im3 trim_range loops`, commit 0f8853c, see section 5 of the note on crossed corners). trim_range is also the row trim_range_supply_temperature_ends, 29.5 mV (ff temp=85 vdd=1.62) worst.
+     - R18. With the fallback off in each of them, every operating point at every crossing was found: ac 2.24 kHz and 18.1 MHz, im3 -50.7 dBc, trim_range 33.6 mV, loops with the tails 0.134 V above saturation there (`python3 tools/crossings.py --only ac im3 trim_range loops`, commit 0f8853c, see section 5 of the note on crossed corners). trim_range is also the row trim_range_supply_temperature_ends, 29.6 mV (ff temp=85 vdd=1.62) worst.
    * - tt, res high and cap low, and the reverse
      - every block
      - none
@@ -184,6 +184,6 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
 4 Runs
 ======
 
-Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut, and the Icarus test from pytest. That run had nothing extracted, because mt_vga was not drawn yet.
+Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut. R4's cover is now sar_bench, and its result is that of the CI run named below. That run had nothing extracted, because mt_vga was not drawn yet.
 
-Every figure of sections 2 and 3 comes from the full `signoff run signoff/mastertrim.toml` of commit 0f8853c on 2026-12-20, unless the entry names another run. It ended SIGNOFF OPEN, with only the model and the logic on the pending list, and caught its planted fault. It took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The figures of signoff/mt_vga.toml come from `signoff run signoff/mt_vga.toml` on commit 0d710ef (SIGNOFF PASS, layout fault caught); the core, its layout and its testbench have not changed since. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.
+Every figure of sections 2 and 3 comes from the CI run of commit 3fbd43d on 2026-12-20 (`.ci/run` on a clean clone, 32.6 minutes on 8 cores), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS with nothing on the pending list and caught all four planted faults. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. The full `signoff run signoff/mastertrim.toml` of commit 0f8853c took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.

@@ -16,7 +16,7 @@ The signal path and the loops are shown below.
  mt_bias feeds every block.  mt_ctrl runs the trim and holds the integrator in reset.
 ```
 
-The leaf cells are xschem schematics in cells/, the levels above are SPICE in spice/, and the controller is rtl/mt_ctrl.sv.
+The leaf cells are xschem schematics in cells/, the levels above are SPICE in spice/, the controller is rtl/mt_ctrl.sv, and the Verilog-A model of the whole channel is model/mt_channel.va.
 
 | cell | contents |
 |---|---|
@@ -26,51 +26,53 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 | mt_dac | 6-bit sign-magnitude current-steering DAC into the VGA loads, on its own filtered reference line |
 | mt_ota | two-stage fully differential OTA with an nfet_01v8_lvt input |
 | mt_cmfb | continuous-time CMFB of mt_ota |
-| mt_integ | 1 MΩ res_high_po inputs, 21 pF cap_mim_m3_1 integrators, reset switches, filter to the injection gates |
+| mt_integ | 1 MΩ res_high_po inputs, 21 pF cap_mim_m3_1 integrators, reset switches, 333 kΩ and 8 pF filter to the injection gates with its own clear |
 | mt_comp | StrongARM latch with an SR output latch |
 | mt_servo | mt_ota, mt_cmfb and mt_integ |
 | mt_channel_core | every analog block and the control buffers, with each loop brought out as a port pair |
 | mt_channel | mt_channel_core with its loops closed |
-| mt_ctrl | gain decode, SAR trim of all five gain codes, stored codes, integrator reset and comparator strobe |
+| mt_ctrl | reset synchroniser, gain decode, SAR trim of all five gain codes, stored codes, servo reset and comparator strobe |
 
 ## 2 Results
 
-The table gives each figure of the specification with its worst value over the corners. The channel's figures come from `signoff run signoff/mastertrim.toml` on commit 0f8853c on 2026-12-20, which ended SIGNOFF OPEN with only the model and the logic on the pending list (24.6 minutes on 8 cores). The drawn core's own figures come from `signoff run signoff/mt_vga.toml` on commit 0d710ef, which ended SIGNOFF PASS; the core, its layout and its testbench have not changed since. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The source column names the state of mt_vga, and `extracted core` marks a figure of such a mixed run. The start-up testbench holds no mt_vga.
+The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots. The table below gives the worst value of each row over the corners, from the CI run of commit 3fbd43d on 2026-12-20, in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS (32.6 minutes on 8 cores). The source column says what was simulated. `extracted core` marks a channel testbench with the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads.
 
 | figure | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| input-referred noise at 1 MHz, 16 dB, -40 and 85 C | ≤ 8 nV/√Hz | 7.68 nV/√Hz | ss, 85 C | met | extracted core |
-| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.39 nV/√Hz | tt | missed | extracted core |
-| noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 7.23 nV/√Hz | ss, 85 C | met | extracted core |
+| input-referred noise at 1 MHz, 16 dB, -40 and 85 C | ≤ 8 nV/√Hz | 7.69 nV/√Hz | ss, 85 C | met | extracted core |
+| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.40 nV/√Hz | tt | missed | extracted core |
+| noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 7.29 nV/√Hz | ss, 85 C | met | extracted layout |
 | upper -3 dB frequency, 16 dB | ≥ 3 MHz | 17.0 MHz | ss, 85 C | met | extracted core |
-| high-pass corner, 16 dB | 1.5 to 6 kHz | 1.95 to 3.59 kHz | ss, 85 C; ff, -40 C | met | extracted core |
-| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 1.86 to 3.60 kHz over 30 samples | ss; ff | met | extracted core |
-| IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.7 dBc | ss | met | extracted core |
-| IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.5 dBc | ff, 85 C, 1.62 V | met | extracted core |
-| IM3 (stretch) | ≤ -55 dBc | -48.7 dBc | ss | missed | extracted core |
+| high-pass corner, 16 dB | 1.5 to 6 kHz | 2.12 to 3.94 kHz | ss, 85 C; ff, -40 C | met | extracted core |
+| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 2.01 to 3.98 kHz | ss; ff | met | extracted core |
+| IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.6 dBc | ss | met | extracted core |
+| IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.3 dBc | ff, 85 C, 1.62 V | met | extracted core |
+| IM3 (stretch) | ≤ -55 dBc | -48.6 dBc | ss | missed | extracted core |
 | level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 to 0.4000 Vppd | every corner | met | extracted core |
-| output offset after trim, servo held, ±15 mV, 10 mismatch samples | ≤ 40 mV | 6.6 mV | ss, -15 mV input offset, sample 10 | met | extracted core |
-| untrimmed input-referred offset, from the same runs |  | sigma 0.96 mV, largest 2.61 mV | 30 mismatch samples | figure | extracted core |
+| output offset after trim, servo held, ±15 mV, 10 mismatch samples a sign | ≤ 40 mV | 7.1 mV | ss, -15 mV, sample 10 | met | extracted core |
 | supply current, trimmed against 15 mV | ≤ 600 µA | 530.1 µA | tt | met | extracted core |
 | supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.5 µA | tt | met | extracted core |
+| model f_hp against the transistors' at the same corner | ≤ 10 % | 0.13 % | ss | met | model against extracted core |
 | DAC range at the input, 16 dB | ≥ 25 mV | 31.2 mV | ff | met | extracted core |
-| the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 29.5 mV | ff, 85 C, 1.62 V | met | extracted core |
+| the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 29.6 mV | ff, 85 C, 1.62 V | met | extracted core |
 | comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.17 mV | ff | met | extracted core |
 | gain error of the five codes at typical | ≤ 0.5 dB | 0.21 dB | tt | met | extracted core |
 | gain error of the five codes | ≤ 1.5 dB | 0.27 dB | ss | met | extracted core |
-| OTA phase margin | ≥ 60° | 92.7° | ss | met | extracted core |
-| CMFB phase margin | ≥ 45° | 64.5° | ss | met | extracted core |
-| servo loop phase margin, 16 dB | ≥ 60° | 81.3° | ss | met | extracted core |
+| OTA phase margin | ≥ 60° | 92.8° | ss | met | extracted core |
+| CMFB phase margin | ≥ 45° | 64.3° | ss | met | extracted core |
+| servo loop phase margin, 16 dB | ≥ 60° | 87.0° | ss | met | extracted core |
 | VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 0.1 V | 0.134 V | ss, -40 C, 1.98 V | met | extracted core |
 | bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met | schematic |
-| model f_hp against the transistors' at the same corner | ≤ 10 % | 0.20 % | ss | met | model against extracted core |
-| logic bench, reset test, routing and slack of mt_ctrl |  |  |  | not built |  |
+| mt_ctrl testbench failures | 0 | 0 of 253 cases | | met | RTL in Icarus |
+| mt_ctrl unknown outputs after reset | 0 | 0 of 9711 bits | | met | RTL in Icarus |
+| mt_ctrl violations after routing | 0 | 0 | | met | stock OpenROAD flow |
+| mt_ctrl slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.691 and 0.211 ns | | met | stock OpenROAD flow |
 
-The model row comes from `signoff sim signoff/mastertrim.toml model` at each corner at commit c0ce8b5, and doc/model.md gives the model's parameters with their sources and the long runs on the model. The gain at 16 dB reads 15.79 dB at tt, 15.73 dB at ss and 15.85 dB at ff at 1 MHz. The output common mode lies between 0.89 and 1.28 V over the corners, both temperature ends and the mismatch samples of the ac testbench (out_cm_v), and the in-band peaking of the servo loop between 0.75 and 1.02 dB (peaking_db). The untrimmed input-referred offset is the trim testbench's offset before the search, divided by the 16 dB gain of its corner, less the applied ±15 mV, averaged over the two signs of each mismatch sample. The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml).
+The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml). Records too long for CI are kept with the commit that made them: the servo settling and a long two-tone spectrum on the model (model/results/), and the channel's gain step with the servo running (records/gain_step_tt.txt).
 
 ## 3 Use
 
-The project needs the tested sign-off command `signoff`, ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the tested sign-off command `signoff`, ngspice 45, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in FLOW_HOME, Python 3 with NumPy, matplotlib and pytest, and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The make targets are listed below.
 
@@ -84,6 +86,10 @@ The make targets are listed below.
 | `make model-parameters` | runs the model testbench at tt and stores what it printed in model/parameters_tt.txt |
 | `make settling` | servo settling on the model after release and after a gain change, into model/results/settling.txt |
 | `make spectrum` | long two-tone run on the model at 16 dB, into model/results/spectrum.txt and spectrum.csv |
+| `make sar` | builds and runs the Icarus testbench and reset test of mt_ctrl into build/sar |
+| `make flow` | runs mt_ctrl through the stock OpenROAD flow at its slow and fast corners into build/flow |
+| `make gain-step` | the channel's gain step with the servo running at tt, into records/gain_step_tt.txt |
+| `make plots` | runs the curves, im3 and trim testbenches at tt and the model's settling runs, then draws doc/plots/ with tools/plots.py |
 | `make crossings` | runs each block's shortest testbench at the supply, temperature and passive crossings, outside CI, into build/crossings/table.md |
 
 `.ci/run` installs the packages it uses and calls `make test`.
@@ -104,16 +110,21 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
 | startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
 | model (command) | block runs of mt_vga and mt_integ for the Verilog-A model's parameters, the model's .ac, and the ac testbench on the channel at the same corner | the parameters, model_hp_khz, transistor_hp_khz, hp_error_pct |
+| sar_bench (command) | mt_ctrl in Icarus around a behavioural channel with seeded comparator noise, tests/ctrl/sar_bench.sv | failures, cases |
+| sar_reset (command) | mt_ctrl in Icarus, every output bit checked after reset asserted from unknown states, tests/ctrl/sar_reset.sv | unknown_outputs, checked_bits |
+| sar_flow (command) | mt_ctrl through the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast corners, 5 % derate, flow/sar_flow.py | route_violations, slack_slow_ns, slack_fast_ns, derate_pct |
 | vga (signoff/mt_vga.toml) | the drawn core alone at 16 dB with its bias and the next stage as load, .noise at 1 MHz | vn_1mhz_nv |
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
-One trim run at tt with the drawn core extracted takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes at commit 0f8853c), against 100 s at commit 0d710ef, before the node shunt and the merged starting points, and 27 s recorded for the first cut at ss. The full run of the channel configuration named in section 2 took 24.6 minutes of wall time and 177 CPU minutes on 8 cores, where the run at commit 9235af1 used 344. On a machine of 2 cores it would take about 90 minutes, close to what CI allows, so the testbench costs must come down further before CI runs on such a machine.
+One trim run at tt with the drawn core extracted takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes at commit 0f8853c), against 100 s at commit 0d710ef, before the node shunt and the merged starting points, and 27 s recorded for the first cut at ss. The CI run named in section 2 took 32.6 minutes of wall time and 198 CPU minutes on 8 cores, the flow and the model testbench included, while other simulations shared the machine for part of that time. The channel configuration alone took 24.6 minutes and 177 CPU minutes at commit 0f8853c. On a machine of 2 cores CI would take well over 90 minutes, so the testbench costs must come down further before CI runs on such a machine.
+
+Two channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
 
 In signoff/mt_vga.toml only mt_vga is a cell. Its bias and the blocks that load it enter the vga testbench as their schematic netlists with estimated wire loads, through that configuration's [spice] include list, because listed as cells with no layout they made signoff judge the row on the schematic although mt_vga itself was extracted.
 
-The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/integ_resistor_length.patch draws the integrating resistors of mt_integ at a quarter of their length and must turn the hp_corner row. It also moves the model's f_hp at tt from 2.61 to 7.71 kHz. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
+The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/integ_resistor_length.patch draws the integrating resistors of mt_integ at a quarter of their length and must turn the hp_corner row. At tt it lifts hp_khz from 3.00 to 10.3 kHz at -40 C, and the model's f_hp from 2.85 to 9.90 kHz (the model testbench in a patched copy of commit 3fbd43d). The planted fault tests/faults/gain_load_previous.patch makes mt_ctrl load the stored code of the gain it leaves on a gain change and must turn the sar_bench row. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
 
 ## 5 Open items
 
-Every row that is not met and every part that is not built yet is listed in signoff/pending, which CI prints. These are the logic's self-checking testbench, reset test and OpenROAD flow, and the faults that come with those parts. Both stretch rows are missed and printed. No finding of the channel's review stays open. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.
+signoff/pending is empty, so every row of the specification is met and every part of it is built. Both stretch rows are missed and printed: the noise at typical reads 6.40 nV/√Hz against 6 nV/√Hz, and IM3 reads -48.6 dBc at ss against -55 dBc. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.

@@ -10,4 +10,4 @@ Moving the pole up lowers the peaking and adds phase margin to the servo, at the
 | 333 kΩ (L = 330 µm), 8 pF | 60 | 0.35 / 0.36 | 2.92 / 2.85 | 87.0 | 6.057 / 6.690 | 2.7 |
 | 1 MΩ, 2.7 pF (11.55 µm square) | 60 | 0.36 / 0.37 | 2.92 / 2.84 | 86.9 | 6.078 / 6.712 | 2.7 |
 
-The shorter resistor is the better option. It gives the same peaking and margin as the smaller capacitor, costs only 0.01 nV/√Hz at 1 MHz because the filter resistor's own noise falls with its value, and frees two thirds of the resistor's area. Its shorter time constant also lets a 2 µs clear of the servo remove about half of the filtered correction instead of about a fifth, which helps review R20. The servo corner rises by about 9 %, still well inside 1.5 to 6 kHz, and the model's filter pole must follow it. The change is recommended with the next rework of mt_integ.
+The shorter resistor is the better option. It gives the same peaking and margin as the smaller capacitor, costs only 0.01 nV/√Hz at 1 MHz because the filter resistor's own noise falls with its value, and frees two thirds of the resistor's area. Its shorter time constant also lets a 2 µs clear of the servo remove about half of the filtered correction instead of about a fifth, which helps review R20. The servo corner rises by about 9 %, still well inside 1.5 to 6 kHz, and the model's filter pole must follow it. The change was made with the servo clear of review R20 (see the note on the servo clear on a gain change). In the CI run of commit 3fbd43d the peaking reads 0.34 to 0.36 dB at the corners and temperature ends and hp_khz 2.12 to 3.94 kHz.
