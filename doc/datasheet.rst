@@ -399,7 +399,7 @@ mt_ctrl (rtl/mt_ctrl.sv) decodes the gain pins to the thermometer code gsel[3:0]
      - 1, 1
      - search running, search ended
 
-The logic was verified in Icarus and taken through the kit's stock OpenROAD flow on sky130hd. The figures from the CI run named in section 4 are given below.
+The logic was simulated in Icarus by its testbench and reset test and taken through the kit's stock OpenROAD flow on sky130hd. The figures from the CI run named in section 4 are given below.
 
 .. list-table::
    :header-rows: 1

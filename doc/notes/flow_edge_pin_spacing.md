@@ -15,3 +15,5 @@ The table below gives each run of the flow (`make` in $FLOW_HOME with the projec
 | with synchroniser | 4 | 0.1 | 4 | 0 | 0.188 | 0.099 |
 | with synchroniser | 4 | 0.2 | 4 | 0 | 0.526 | 0.210 |
 | as committed | 4 | 0.2 | 4 | 0 | 0.888 | 0.281 |
+
+"As committed" is rtl/mt_ctrl.sv before the synchroniser of review R19 landed. The synchroniser that landed differs from the copy above, and the CI run of commit 3fbd43d gave 0 violations, 0.691 ns at the slow corner and 0.211 ns at the fast corner for it, both from the hold check between the two synchroniser flops.
