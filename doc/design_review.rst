@@ -187,3 +187,33 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
 Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut. R4's cover is now sar_bench, and its result is that of the CI run named below. That run had nothing extracted, because mt_vga was not drawn yet.
 
 Every figure of sections 2 and 3 comes from the CI run of commit 3fbd43d on 2026-12-20 (`.ci/run` on a clean clone, 32.6 minutes on 8 cores), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS with nothing on the pending list and caught all four planted faults. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. The full `signoff run signoff/mastertrim.toml` of commit 0f8853c took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.
+
+5 Planted faults
+================
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in the CI run named in section 4. The table gives the figure each one moves, without and with the patch. The model figures come from `signoff sim` of the ac and model testbenches at tt in a patched clone of commit 3fbd43d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 16 30
+
+   * - patch
+     - slip
+     - caught by
+     - figure without / with the patch
+   * - startup_open.patch
+     - start-up device's source on the wrong rail in mt_bias
+     - startup row
+     - iref_ua 6.60 µA worst / 9.4e-11 µA (ss)
+   * - integ_resistor_length.patch
+     - integrating resistors of mt_integ drawn at L = 249 µm instead of 995 µm
+     - hp_corner row
+     - hp_khz at tt, -40 C: 3.00 / 10.34 kHz. Model testbench at tt: model_hp_khz 2.851 / 9.901 kHz, transistor_hp_khz 2.849 / 9.842 kHz, hp_error_pct 0.10 / 0.60. In CI hp_corner read 7.37 to 13.56 kHz with the patch.
+   * - gain_load_previous.patch
+     - a gain change loads the stored code of the gain being left
+     - sar_bench row
+     - failures 0 / 229 of 253 cases
+   * - vga_injection_gate.patch
+     - gate of the inp side's injection unit wired to injn in the layout script of mt_vga
+     - LVS of mt_vga
+     - match / no match
