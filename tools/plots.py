@@ -22,11 +22,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mastertrim.spectrum import window  # noqa: E402
+from mastertrim.transient import spectrum  # noqa: E402
 from mastertrim.waveform import column, read_wrdata  # noqa: E402
 
 GAIN_CODES = 5
 IM3_WINDOW = (5e-6, 15e-6)
+IM3_STEP = 10e-6 / 64000
 SIZE = (6.0, 3.6)
 DPI = 100
 
@@ -86,11 +87,10 @@ def noise_plot(folder, out):
 def two_tone_plot(folder, out):
     path = folder / "im3.txt"
     waves = read_wrdata(path)
-    grid, samples = window(column(waves, "time", path), column(waves, "vout", path), *IM3_WINDOW)
-    spectrum = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
-    frequency = np.fft.rfftfreq(len(samples), grid[1] - grid[0])
+    frequency, amplitude = spectrum(column(waves, "time", path), column(waves, "vout", path),
+                                    *IM3_WINDOW, IM3_STEP)
     shown = (frequency > 0) & (frequency <= 5e6)
-    level = 20 * np.log10(np.maximum(spectrum[shown], 1e-12) / spectrum[shown].max())
+    level = 20 * np.log10(np.maximum(amplitude[shown], 1e-12) / amplitude[shown].max())
     figure, axes = plt.subplots(figsize=SIZE)
     axes.vlines(frequency[shown] / 1e6, -120, level)
     axes.set_xlabel("frequency (MHz)")
