@@ -18,18 +18,7 @@ from .waveform import WaveformError, column, read_wrdata
 GAIN_CODES = 5
 PROBE_HZ = 10e3
 
-CONTROL_SOURCES = """vg0  gsel_in0  0 {vdd}
-vg1  gsel_in1  0 {vdd}
-vg2  gsel_in2  0 {vdd}
-vg3  gsel_in3  0 {vdd}
-vd0  dac_in0   0 0
-vd1  dac_in1   0 0
-vd2  dac_in2   0 0
-vd3  dac_in3   0 0
-vd4  dac_in4   0 0
-vd5  dac_in5   0 {vdd}
-vrst rst_in    0 {vdd}
-vstb strobe_in 0 0
+CONTROL_SOURCES = f""".include "{ROOT}/benches/static_control.spice"
 
 xbg0  gsel_in0  0 0 vdd vdd gsel0   sky130_fd_sc_hd__buf_2
 xbg1  gsel_in1  0 0 vdd vdd gsel1   sky130_fd_sc_hd__buf_2
