@@ -95,6 +95,17 @@ module sar_reset;
         watch(6 * 2 * HALF, {where, ", gain change"});
     endtask
 
+    // reset asserted while the clock is stopped at level, then restarted
+    task automatic reset_clock_stopped(input logic level, input string where);
+        stop_clock(level);
+        rst_n = 1'b0;
+        unknown_decisions = 1'b0;
+        watch(3000, {"reset with the clock stopped ", where});
+        start_clock();
+        watch(3000, "reset after the clock restarted");
+        release_and_trim({"stopped ", where});
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -118,13 +129,7 @@ module sar_reset;
         repeat (10) @(posedge clk);
         unknown_decisions = 1'b1;
         repeat (8) @(posedge clk);
-        stop_clock(1'b0);
-        rst_n = 1'b0;
-        unknown_decisions = 1'b0;
-        watch(3000, "reset with the clock stopped low");
-        start_clock();
-        watch(3000, "reset after the clock restarted");
-        release_and_trim("stopped low");
+        reset_clock_stopped(1'b0, "low");
 
         // unknown codes stored, reset with the clock stopped high
         rst_n = 1'b0;
@@ -133,13 +138,7 @@ module sar_reset;
         repeat (34) @(posedge clk);
         gain = 3'd3;
         repeat (4) @(posedge clk);
-        stop_clock(1'b1);
-        rst_n = 1'b0;
-        unknown_decisions = 1'b0;
-        watch(3000, "reset with the clock stopped high");
-        start_clock();
-        watch(3000, "reset after the clock restarted");
-        release_and_trim("stopped high");
+        reset_clock_stopped(1'b1, "high");
 
         // reset asserted with the clock running, comparator unknown
         cmp = 1'bx;
