@@ -148,12 +148,12 @@ C {lab_pin.sym} 180 1700 0 1 {name=l281 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 220 1670 0 0 {name=l282 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1700 0 0 {name=l283 sig_type=std_logic lab=vdd}
 T {4 uA, DAC line only} 140 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1700 0 0 {name=Mdd W=2 L=2.2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1700 0 0 {name=Mdd W=4 L=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1670 0 0 {name=l284 sig_type=std_logic lab=dg}
 C {lab_pin.sym} 540 1700 0 1 {name=l285 sig_type=std_logic lab=dg}
 C {lab_pin.sym} 580 1730 0 0 {name=l286 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1700 0 0 {name=l287 sig_type=std_logic lab=vss}
-T {two DAC units as the diode} 500 1745 0 0 0.2 0.2 {}
+T {four sink units as the diode} 500 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 920 1700 0 0 {name=Rfd L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1670 0 0 {name=l288 sig_type=std_logic lab=dg}
 C {lab_pin.sym} 920 1730 0 0 {name=l289 sig_type=std_logic lab=vdac}
