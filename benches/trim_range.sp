@@ -35,6 +35,8 @@ let vhi = v(vdd)
 set vhi = "$&vhi"
 let out_zero = v(outp) - v(outn)
 set out_zero = "$&out_zero"
+let cm_zero = (v(outp) + v(outn)) / 2
+set cm_zero = "$&cm_zero"
 alter vsp dc = 0.9005
 alter vsn dc = 0.8995
 op
@@ -48,6 +50,7 @@ foreach k 0 1 2 3 4
   alter vd$k dc = $vhi
 end
 set shifts = ( )
+set cm_shift = 0
 foreach sign 1 0
   let pin = $sign * $vhi
   alter vd5 dc = $&pin
@@ -67,6 +70,12 @@ foreach sign 1 0
   let shift = abs(v(outp) - v(outn) - $out_zero) / $gain * 1e3
   set shifts = ( $shifts "$&shift" )
   echo "input-referred shift at sign $sign: $&shift mV"
+
+  * push and pull should cancel in the output common mode
+  let cm_move = abs((v(outp) + v(outn)) / 2 - $cm_zero) * 1e3
+  if cm_move gt $cm_shift
+    set cm_shift = "$&cm_move"
+  end
 end
 let range_mv = $shifts[1]
 if $shifts[2] lt range_mv
@@ -74,6 +83,7 @@ if $shifts[2] lt range_mv
 end
 echo "gain_v_per_v = $gain"
 echo "range_mv = $&range_mv"
+echo "cm_shift_mv = $cm_shift"
 .endc
 
 .end
