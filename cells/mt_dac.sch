@@ -604,24 +604,24 @@ C {lab_pin.sym} 540 3200 0 1 {name=l390 sig_type=std_logic lab=vdacp}
 C {lab_pin.sym} 580 3170 0 0 {name=l391 sig_type=std_logic lab=dac4}
 C {lab_pin.sym} 580 3200 0 0 {name=l392 sig_type=std_logic lab=vdd}
 T {takes back the charge bit 4 gives vdacp} 500 3245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 3200 0 0 {name=Mfd W=2 L=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 3200 0 0 {name=Mfd W=4 L=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 3170 0 0 {name=l393 sig_type=std_logic lab=pdg}
 C {lab_pin.sym} 900 3200 0 1 {name=l394 sig_type=std_logic lab=vdac}
 C {lab_pin.sym} 940 3230 0 0 {name=l395 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 3200 0 0 {name=l396 sig_type=std_logic lab=vss}
-T {two sink units feed the source line} 860 3245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 3200 0 0 {name=Mpd W=6 L=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {four sink units feed the source line} 860 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 3200 0 0 {name=Mpd W=12 L=6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 3230 0 0 {name=l397 sig_type=std_logic lab=pdg}
 C {lab_pin.sym} 1260 3200 0 1 {name=l398 sig_type=std_logic lab=pdg}
 C {lab_pin.sym} 1300 3170 0 0 {name=l399 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 3200 0 0 {name=l400 sig_type=std_logic lab=vdd}
-T {two source units as the diode} 1220 3245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 3200 0 0 {name=Rfp L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {four source units as the diode} 1220 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 3200 0 0 {name=Rfp L=75 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 3170 0 0 {name=l401 sig_type=std_logic lab=pdg}
 C {lab_pin.sym} 1640 3230 0 0 {name=l402 sig_type=std_logic lab=vdacp}
 C {lab_pin.sym} 1620 3200 0 1 {name=l403 sig_type=std_logic lab=vss}
-T {100 kOhm, source line filter} 1580 3245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3200 0 0 {name=Cfp model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {75 kOhm, source line filter} 1580 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3200 0 0 {name=Cfp model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 3170 0 0 {name=l404 sig_type=std_logic lab=vdacp}
 C {lab_pin.sym} 2000 3230 0 0 {name=l405 sig_type=std_logic lab=vdd}
-T {20 pF to vdd, source line filter} 1940 3245 0 0 0.2 0.2 {}
+T {40 pF to vdd, source line filter} 1940 3245 0 0 0.2 0.2 {}

@@ -34,21 +34,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -400 0 0 {name=C2 model=cap_mim_m3_1 W=32
 C {lab_pin.sym} 1280 -430 0 0 {name=l15 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1280 -370 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {matches C1} 1220 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -400 0 0 {name=R3 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -400 0 0 {name=R3 L=165 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 -430 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1640 -370 0 0 {name=l20 sig_type=std_logic lab=injp}
 C {lab_pin.sym} 1620 -400 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {filter, 333 kOhm, pole near 60 kHz} 1580 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -400 0 0 {name=R4 L=330 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {filter, 167 kOhm, pole near 60 kHz} 1580 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -400 0 0 {name=R4 L=165 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -430 0 0 {name=l24 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 -370 0 0 {name=l25 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 1980 -400 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {matches R3} 1940 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l29 sig_type=std_logic lab=injp}
 C {lab_pin.sym} 200 -70 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {8 pF} 140 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=10 spiceprefix=X}
+T {16 pF, halves kT/C on the injection gates} 140 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=20 spiceprefix=X}
 C {lab_pin.sym} 560 -130 0 0 {name=l33 sig_type=std_logic lab=injn}
 C {lab_pin.sym} 560 -70 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {matches C3} 500 -55 0 0 0.2 0.2 {}
