@@ -37,3 +37,5 @@ The tail replica's mirrors were later scaled to 0.93 (see the note on VGA headro
 | ff | -15 mV | 16 | 1.60 mV | 16 | 1.59 mV | 0.45 mV |
 
 Both searches now land on the same code at every corner and sign, and the residuals agree to 0.03 mV. Every residual lies about 1.5 mV or more from a code boundary at the output, where one step is about 6.3 mV. In the earlier table the offsets lay within 0.2 mV of one. With the kick below 0.7 mV the decision is no longer the marginal one, so R13 is closed at tt, ss and ff at nominal.
+
+The push-pull DAC has units of about seven times the gate area and a second line, vdacp, made inside mt_dac. Both lines have their own compensation devices, resized for the new units (see the note on the push-pull trim DAC).

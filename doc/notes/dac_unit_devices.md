@@ -9,3 +9,5 @@ The full scale is 74 uA rather than 60 uA because the loads are 3.3 kOhm rather 
 The VGA loads were later raised to 3.57 kOhm (see the note on VGA tail degeneration), so the full scale now gives more range than the figures above.
 
 The units were later cut to W=1 L=2.2 (1.9 uA, 59 uA full scale) on a reference line of their own, to quarter the gate charge that each trial moves (see the note on DAC trials kicking the shared vbn line).
+
+The DAC was later made push-pull, with nfet_01v8_lvt sinks of W=1 L=16 and pfet_01v8_lvt sources of W=3 L=6 at 0.95 uA each, and Mdd became four of those sinks (see the note on the push-pull trim DAC).
