@@ -61,7 +61,7 @@ C {lab_pin.sym} 580 -70 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 540 -100 0 1 {name=l44 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 580 -130 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {15 uA, gm above the pair} 500 -55 0 0 0.2 0.2 {}
+T {10 uA, gm above the pair} 500 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -100 0 0 {name=M6 W=30 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -70 0 0 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -100 0 1 {name=l50 sig_type=std_logic lab=xp}
@@ -80,24 +80,24 @@ C {lab_pin.sym} 1620 -100 0 1 {name=l62 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1660 -130 0 0 {name=l63 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 -100 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {matches M13} 1580 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M7 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M7 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l67 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 -100 0 1 {name=l68 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 -70 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -100 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {15 uA sink from vbn} 1940 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M8 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {10 uA sink from vbn} 1940 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M8 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l73 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 200 0 1 {name=l74 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 230 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {matches M7} 140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 0 0 {name=R1 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 0 0 {name=R1 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 170 0 0 {name=l79 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 560 230 0 0 {name=l80 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 540 200 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {nulling resistor} 500 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 920 200 0 0 {name=R2 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {nulling resistor, above 1/gm of M5} 500 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 200 0 0 {name=R2 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 170 0 0 {name=l84 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 920 230 0 0 {name=l85 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 900 200 0 1 {name=l86 sig_type=std_logic lab=vss}
