@@ -30,11 +30,20 @@ The figures are the worse sign at 85 C from `signoff sim signoff/mastertrim.toml
 | injection filter 167 kΩ and 16 pF, same pole | copy of e1a9ad4 | 11.14 | 11.74 | |
 | and the source line fed by four units through 100 kΩ into 40 pF | not committed | 11.08 | 11.68 | 10.46 |
 | the same with 75 kΩ | bafd735 | 11.09 | 11.70 | 10.47 |
+| servo OTA output stage at 10 µA a side | efc8cf4 | 11.09 | 11.70 | 10.47 |
 
 The source line's resistor went from 100 to 75 kΩ because vdacp at 100 kΩ and 40 pF was 0.18 of a step short 76 µs after the supply came up at ss, 85 C, 1.62 V, against 0.10 at 75 kΩ (see the note on the settling of the DAC lines). Doubling Mpdac and Mdd to 8 µA took a further 0.6 µV² off at tt and was not kept, because it costs 4 µA of supply for 0.03 µV.
 
-The row is met at tt and ff and missed at ss by 0.60 µV. The blocks of this work now give less than a tenth of the total at ss, 85 C. The rest must come from the VGA's white noise and from the tail reference's noise on the off-balance pair. A filter on the tail line well below its 0.2 MHz corner, or a DAC line that carries the same share of the bias noise as the pair's imbalance, would attack the second.
+The row is met at tt and ff and missed at ss by 0.60 µV. The DAC, its reference devices and the servo now give less than a tenth of the total at ss, 85 C (10.3 of 137.8 µV² at -25 mV in the same scratch sweep, commit efc8cf4). The rest must come from the VGA's white noise and from the tail reference's noise on the off-balance pair. A filter on the tail line well below its 0.2 MHz corner, or a DAC line that carries the same share of the bias noise as the pair's imbalance, would attack the second.
 
 ## Full magnitude
 
-At the DAC's full magnitude of each sign (codes 63 and 0, reached with ±35 mV at the input, `signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit e1a9ad4) the noise at 1 MHz is 7.14 nV/√Hz at tt, 7.63 at ss and 6.64 at ff, against 8.10 and 8.12 at ss with the old DAC at ±28 mV. Both signs agree to 0.0001 nV/√Hz, as the push-pull units are symmetric.
+At the DAC's full magnitude of each sign (codes 63 and 0, reached with ±35 mV at the input, `signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit efc8cf4) the noise at 85 C is as follows. About 5 mV of the offset is then left untrimmed. Both signs agree to 0.0001 nV/√Hz, as the push-pull units are symmetric.
+
+| corner | code | vn_1mhz_nv | vn_10khz_nv | vn_band_uv |
+|---|---|---|---|---|
+| tt | 63 and 0 | 7.13 | 39.8 | 12.00 |
+| ss | 63 and 0 | 7.62 | 41.6 | 12.60 |
+| ff | 63 and 0 | 6.63 | 38.0 | 11.36 |
+
+The old DAC read 8.10 and 8.12 nV/√Hz at ss with ±28 mV (codes 60 and 2).
