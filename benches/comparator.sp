@@ -51,7 +51,7 @@ cinn     comp_inn 0  2p
 * ----------------------------------------------------------------------------
 * Clock buffer and output loads
 * ----------------------------------------------------------------------------
-vclk     clk_in 0  pulse(0 {vdd} 3n 1n 1n 499n 1u)
+vclk     clk_in 0  pulse(0 {vdd} 1n 1n 1n 499n 1u)
 xclk     clk_in  0 0 vdd_logic vdd_logic clk        sky130_fd_sc_hd__buf_2
 xloadp   latch_p 0 0 vdd_logic vdd_logic latch_p_buf sky130_fd_sc_hd__buf_2
 xloadn   latch_n 0 0 vdd_logic vdd_logic latch_n_buf sky130_fd_sc_hd__buf_2
@@ -79,71 +79,70 @@ alter vcm dc = $&channel_cm_v
 destroy all
 
 * results that outlive each transient are made before the first one
-* The bracket is uneven so that no trial lands on exactly 0 V, where a
-* comparator without mismatch stays metastable.
-let low = -40e-3
-let high = 41e-3
+let low = -4.5625e-3
+let high = 5.5625e-3
+let low_known = 0
+let high_known = 0
+compose lower_edges values -4.5625e-3 -9.625e-3 -19.75e-3 -40e-3
+compose upper_edges values 5.5625e-3 10.625e-3 20.75e-3 41e-3
+let lower_next = 1
+let upper_next = 1
+let level = 0
+let midpoint = 0
 let side = 0
-let trial = 0
 let idle_ua = -1
-let decision_low = 0
-let decision_high = 0
 let delay = -1
 let trip_cm = -1
 
 * ----------------------------------------------------------------------------
-* Bracket
+* Search to 0.1 mV
 * ----------------------------------------------------------------------------
+* The trials lie on the nodes of a bisection from -40 to +41 mV, uneven so
+* that no trial lands on exactly 0 V, where a comparator without mismatch
+* stays metastable. The search starts inside -4.5625 to +5.5625 mV and tries
+* an edge that no trial has decided once the interval is below 0.1 mV. An
+* edge on the wrong side moves the bracket out to the next node of the full
+* bisection (-9.625, -19.75 and -40 mV, or +10.625, +20.75 and +41 mV), so
+* every sample ends on the figure of the full bisection.
+*
+* The clock edge is at 1 ns and the step cap 20 ps. A 50 ps cap moved trip
+* points by up to 0.32 mV (ff, 30 samples). Each trial first runs to 8.5 ns.
+* A decision near the trip point can regenerate for longer, and a latch_p
+* still low then looks like a decision below, so a trial whose comparator
+* still draws more than 10 uA, or whose latch sits between the rails, at
+* 8 ns runs again to 13.5 ns. A resolved StrongARM draws only leakage.
+
 * decision > 0 means latch_p was set, so the input was above the trip point
-let side = 0.5 * low
-alter vdp dc = $&side
-let side = -0.5 * low
-alter vdn dc = $&side
-tran 0.1n 16n 0 20p
-let decision = 0
-let idle = 1
-let outdiff = v(latch_p) - v(latch_n)
-meas tran decision find outdiff at=15n
-meas tran idle avg i(vsupply) from=1n to=2.8n
-let decision_low = decision
-let idle_ua = -1e6 * idle
-destroy all
-
-let side = 0.5 * high
-alter vdp dc = $&side
-let side = -0.5 * high
-alter vdn dc = $&side
-tran 0.1n 16n 0 20p
-let decision = 0
-let outdiff = v(latch_p) - v(latch_n)
-meas tran decision find outdiff at=15n
-let decision_high = decision
-destroy all
-
-if decision_low > -0.5 | decision_high < 0.5 | idle_ua < -1e5
-  echo comparator: no trip point inside the bracket
-  quit 1
-end
-
-* ----------------------------------------------------------------------------
-* Binary search to 0.1 mV
-* ----------------------------------------------------------------------------
-while high - low > 0.08e-3
-  let trial = 0.5 * (low + high)
-  let side = 0.5 * trial
+while high - low > 0.08e-3 | low_known < 0.5 | high_known < 0.5
+  let midpoint = high - low gt 0.08e-3
+  let level = midpoint * 0.5 * (low + high) + (1 - midpoint) * ((low_known gt 0.5) * high + (low_known lt 0.5) * low)
+  let side = 0.5 * level
   alter vdp dc = $&side
-  let side = -0.5 * trial
+  let side = -0.5 * level
   alter vdn dc = $&side
-  tran 0.1n 16n 0 20p
+  tran 0.1n 8.5n 0 20p
   let decision = 0
+  let current = 1
   let outdiff = v(latch_p) - v(latch_n)
-  meas tran decision find outdiff at=15n
+  meas tran decision find outdiff at=8n
+  meas tran current find i(vsupply) at=8n
+  if abs(decision) < 0.9 * v(vdd_comp)[0] | abs(current) > 10e-6
+    destroy all
+    tran 0.1n 13.5n 0 20p
+    let decision = 0
+    let outdiff = v(latch_p) - v(latch_n)
+    meas tran decision find outdiff at=13n
+  end
   if abs(decision) < 0.5
-    echo comparator: no decision at $&trial V
+    echo comparator: no decision at $&level V
     quit 1
   end
+  if idle_ua lt 0
+    let idle = 1
+    meas tran idle avg i(vsupply) from=0.2n to=0.8n
+    let idle_ua = -1e6 * idle
+  end
   if decision > 0
-    let high = trial
     let tclock = -1
     let tout = -1
     let cm_edge = -1
@@ -154,14 +153,51 @@ while high - low > 0.08e-3
     meas tran cm_edge find insum when v(clk)=$&vmid rise=1
     let delay = tout - tclock
     let trip_cm = 0.5 * cm_edge
+  end
+
+  * move the bracket, or past an edge that decided the other way
+  if midpoint > 0.5
+    if decision > 0
+      let high = level
+      let high_known = 1
+    else
+      let low = level
+      let low_known = 1
+    end
   else
-    let low = trial
+    if low_known < 0.5
+      if decision < 0
+        let low_known = 1
+      else
+        if lower_next > 3
+          echo comparator: no trip point inside the bracket
+          quit 1
+        end
+        let high = low
+        let high_known = 1
+        let low = lower_edges[lower_next]
+        let lower_next = lower_next + 1
+      end
+    else
+      if decision > 0
+        let high_known = 1
+      else
+        if upper_next > 3
+          echo comparator: no trip point inside the bracket
+          quit 1
+        end
+        let low = high
+        let low_known = 1
+        let high = upper_edges[upper_next]
+        let upper_next = upper_next + 1
+      end
+    end
   end
   destroy all
 end
 
-if delay <= 0 | trip_cm <= 0
-  echo comparator: no delay or common mode measured at the trip
+if delay <= 0 | trip_cm <= 0 | idle_ua < -1e5
+  echo comparator: no delay, common mode or idle current measured
   quit 1
 end
 
