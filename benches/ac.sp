@@ -3,11 +3,15 @@ Mastertrim ac testbench: servo high-pass corner and bandwidth at 16 dB
 * ac.sp                  servo corner and bandwidth at 16 dB
 * ----------------------------------------------------------------------------
 
+* A trimmed channel: 15 mV of static input offset with the DAC at the code
+* that cancels it, as in the im3 and loops testbenches, because the current
+* of a trimmed DAC takes output headroom that the untrimmed channel keeps.
 .param vcm_in       = 0.9
+.param vos          = 15m
 .param source_noise = 1
 
-vsp srcp 0 dc {vcm_in} ac 0.5
-vsn srcn 0 dc {vcm_in} ac 0.5 180
+vsp srcp 0 dc {vcm_in + vos/2} ac 0.5
+vsn srcn 0 dc {vcm_in - vos/2} ac 0.5 180
 
 .include "$ROOT/benches/channel_fixture.spice"
 .include "$ROOT/benches/static_control.spice"
