@@ -18,6 +18,10 @@ from .waveform import WaveformError, column, read_wrdata
 GAIN_CODES = 5
 PROBE_HZ = 10e3
 
+# The channel's noise testbench trims the DAC against this input offset, and
+# the DAC's units add noise once they carry current.
+NOISE_OFFSET_V = 15e-3
+
 CONTROL_SOURCES = f""".include "{ROOT}/benches/static_control.spice"
 
 xbg0  gsel_in0  0 0 vdd vdd gsel0   sky130_fd_sc_hd__buf_2
@@ -154,10 +158,66 @@ foreach g 0 1 2 3 4
   wrdata gain_g$g hr hi
 end
 
+* DAC trimmed against the offset of the noise testbench, servo held. Only
+* set variables outlive an operating point, so each trial's bits are strings.
+alter vin dc = {NOISE_OFFSET_V:g}
+set code = 0
+foreach b 32 16 8 4 2 1 0
+  if $b gt 0
+    let trial = $code + $b
+  else
+    let trial = $code
+  end
+  let sign = trial ge 32
+  let mag = sign * (trial - 32) + (1 - sign) * (31 - trial)
+  set sign = "$&sign"
+  set trial = "$&trial"
+  set bits = ( )
+  foreach k 0 1 2 3 4
+    let bit = mag - 2 * floor(mag / 2)
+    let mag = floor(mag / 2)
+    set bits = ( $bits "$&bit" )
+  end
+  foreach k 0 1 2 3 4
+    let index = $k + 1
+    set index = "$&index"
+    let pin = $bits[$index] * $vhi
+    alter vd$k dc = $&pin
+  end
+  let pin = $sign * $vhi
+  alter vd5 dc = $&pin
+  op
+  let wrong = abs(v(dac5) - $sign * $vhi) gt 0.1 * $vhi
+  foreach k 0 1 2 3 4
+    let index = $k + 1
+    set index = "$&index"
+    let wrong = wrong + (abs(v(dac$k) - $bits[$index] * $vhi) gt 0.1 * $vhi)
+  end
+  if wrong gt 0
+    echo "error: DAC pins do not read back as code $trial"
+    quit 1
+  end
+  if $b gt 0
+    if v(outp) - v(outn) gt 0
+      set code = $trial
+    end
+  end
+end
+let noise_residual_mv = 1e3 * (v(outp) - v(outn))
+echo "noise_dac_code = $code"
+echo "noise_residual_mv = $&noise_residual_mv"
+
 * the default sparse solver, because KLU breaks .noise
 noise v(outp, outn) vin dec 10 100 10meg
 setplot previous
 wrdata noise.txt inoise_spectrum
+
+* back to zero input and zero DAC magnitude
+alter vin dc = 0
+foreach k 0 1 2 3 4
+  alter vd$k dc = 0
+end
+alter vd5 dc = $vhi
 
 dc vin -0.07 0.07 0.005
 let vout = v(outp) - v(outn)
@@ -277,7 +337,8 @@ def block_parameters(folder, header, netlist):
     # the DAC's output step about zero magnitude, for the model's trim runs
     extra = {"dac_step_mv": (abs(levels["dac_plus_mv"] - levels["out_offset_mv"])
                              + abs(levels["dac_minus_mv"] - levels["out_offset_mv"])) / 2,
-             "injection_cm_v": (levels["injp_v"] + levels["injn_v"]) / 2}
+             "injection_cm_v": (levels["injp_v"] + levels["injn_v"]) / 2,
+             "noise_1mhz_nv": math.sqrt(white ** 2 + flicker ** 2 / 1e6) * 1e9}
 
     log = ngspice.run(folder, "injection", block_deck("Mastertrim model bench: injection gates of mt_vga",
                                                       header, netlist, (levels["injp_v"], levels["injn_v"]),

@@ -68,13 +68,17 @@ def two_pole_fit(frequency, response, low_hz=1e5):
 # Noise densities
 # ----------------------------------------------------------------------------
 
-def noise_fit(frequency, density, high_hz=2e6):
+def noise_fit(frequency, density, low_hz=1e5, high_hz=2e6):
     """White density and flicker density at 1 Hz (V/rtHz) of S = w^2 + f1^2/f.
 
-    The fit weighs each point by its own size, so both ends count.
+    The fit runs from low_hz to high_hz and weighs each point by its own
+    size, so both ends of that band count. Below about 100 kHz the flicker of
+    a trimmed DAC's reference, shaped by the pole of its filtered line, does
+    not follow 1/f, and a fit that reached down there would pull the white
+    term below the density at 1 MHz.
     """
     frequency, density = _checked(frequency, density)
-    band = frequency <= high_hz
+    band = (frequency >= low_hz) & (frequency <= high_hz)
     if np.count_nonzero(band) < 3:
         raise FitError("fewer than 3 noise points")
     power = density[band] ** 2

@@ -73,6 +73,22 @@ def test_noise_fit_known():
     assert flicker == pytest.approx(1.2e-6, rel=1e-3)
 
 
+def test_noise_fit_ignores_excess_below_band():
+    frequency = sweep(100, 10e6, 10)
+    density = np.sqrt((6.4e-9) ** 2 + (2.2e-6) ** 2 / frequency)
+    density[frequency < 1e5] *= 3
+    white, flicker = noise_fit(frequency, density)
+    assert white == pytest.approx(6.4e-9, rel=1e-3)
+    assert flicker == pytest.approx(2.2e-6, rel=1e-3)
+
+
+def test_noise_fit_needs_points_in_band():
+    frequency = sweep(100, 5e4, 10)
+    density = np.sqrt((6e-9) ** 2 + (1.2e-6) ** 2 / frequency)
+    with pytest.raises(FitError):
+        noise_fit(frequency, density)
+
+
 def test_noise_fit_rejects_zero_density():
     frequency = sweep(100, 10e6, 10)
     with pytest.raises(FitError):
