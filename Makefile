@@ -110,15 +110,23 @@ build/mt_channel.osdi: model/mt_channel.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The long runs take the parameters that the model testbench printed at tt.
+# The long runs take the parameters that the model testbench printed at each
+# corner. The spectrum and the plots use those of tt.
+CORNERS := tt ss ff
+
 .PHONY: model-parameters
 model-parameters: build
-	signoff sim signoff/mastertrim.toml model --corner tt --out build/signoff/model_tt
-	$(MODEL_RUNS) parameters build/signoff/model_tt/spec/model/tt/command.log model/parameters_tt.txt
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/mastertrim.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	    $(MODEL_RUNS) parameters build/signoff/model_$$corner/spec/model/$$corner/command.log \
+	        model/parameters_$$corner.txt || exit 1; \
+	done
 
 .PHONY: settling
 settling: model
 	$(MODEL_RUNS) settling model/parameters_tt.txt model/results/settling
+	$(MODEL_RUNS) settling model/parameters_ss.txt model/results/settling_ss
+	$(MODEL_RUNS) settling model/parameters_ff.txt model/results/settling_ff
 
 .PHONY: spectrum
 spectrum: model

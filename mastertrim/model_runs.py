@@ -98,7 +98,7 @@ def settling_case(folder, name, printed, offset_mv, gain, trim, reset, event, st
 def settling(parameters, out):
     printed = read_parameters(parameters)
     step = printed["dac_step_mv"] * 1e-3
-    folder = ROOT / "build" / "model_runs" / "settling"
+    folder = ROOT / "build" / "model_runs" / Path(out).name
     high = 1.8
     rows = []
 
@@ -216,10 +216,11 @@ def long_spectrum(parameters, out):
 
 def store_parameters(log, out):
     text = Path(log).read_text() if Path(log).is_file() else ""
-    names = PRINTED + ["dac_step_mv", "injection_cm_v", "formula_hp_khz",
-                       "model_hp_khz", "transistor_hp_khz", "hp_error_pct"]
+    names = PRINTED + ["dac_step_mv", "injection_cm_v", "noise_dac_code", "noise_1mhz_nv",
+                       "formula_hp_khz", "model_hp_khz", "transistor_hp_khz", "hp_error_pct"]
     values = figures(text, names)
-    lines = [f"# printed by `signoff sim signoff/mastertrim.toml model --corner tt` at commit {revision()}",
+    corner = Path(log).parent.name
+    lines = [f"# printed by `signoff sim signoff/mastertrim.toml model --corner {corner}` at commit {revision()}",
              f"# stored by `make model-parameters` from {log}"]
     width = max(len(name) for name in names)
     lines += [f"{name:<{width}} = {values[name]:.6g}" for name in names]
