@@ -141,9 +141,11 @@ clean:
 # ----------------------------------------------------------------------------
 
 # Each writes its figures to records/, failures too, with the commit it ran on.
+# The gain step also runs at ss, the corner where the servo settles slowest.
 .PHONY: gain-step
 gain-step: build
-	$(PYTHON) tools/record.py gain_step --out records/gain_step_tt.txt
+	$(PYTHON) tools/record.py gain_step --corner tt --out records/gain_step_tt.txt
+	$(PYTHON) tools/record.py gain_step --corner ss --out records/gain_step_ss.txt
 
 # The datasheet's plots, from testbench runs at tt and the model's settling
 # runs. The runs stay in build/records and build/model_runs.

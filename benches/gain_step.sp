@@ -3,10 +3,11 @@ Mastertrim gain step testbench: output offset after a gain change, servo running
 * gain_step.sp           output offset after a gain change, servo running
 * ----------------------------------------------------------------------------
 
-* 15 mV of static input offset. Both gain codes get their DAC code from the
-* static search, the servo settles at 0 dB in the operating point, and then
-* the pins step to 16 dB as mt_ctrl drives them on a gain change: gain code
-* and stored DAC code on one clock edge, int_rst high for two clock periods.
+* 20 mV of static input offset, so that the servo holds nearly a whole DAC
+* step at 0 dB. Both gain codes get their DAC code from the static search, the
+* servo settles at 0 dB in the operating point, and then the pins step to
+* 16 dB as mt_ctrl drives them on a gain change: gain code and stored DAC
+* code on one clock edge, int_rst high for two clock periods.
 .param vcm_in       = 0.9
 .param vos          = 20m
 .param source_noise = 1
@@ -92,13 +93,23 @@ meas tran level find vinj at=6u
 let level_mv = 1e3 * level
 echo "injection_1us_mv = $&level_mv"
 
-* last time the offset is above 10 mV, from the step
+* last time the offset is above 10 mV and 1 mV, from the step
 let late = time * (abs(vout) gt 10m) * (time gt 5u)
 let settle_10mv_us = vecmax(late) * 1e6 - 5
 if vecmax(late) eq 0
   let settle_10mv_us = 0
 end
 echo "settle_10mv_us = $&settle_10mv_us"
+let late = time * (abs(vout) gt 1m) * (time gt 5u)
+if vecmax(late) ge time[length(time) - 1]
+  echo "error: the offset is still above 1 mV at the end of the run"
+  quit 1
+end
+let settle_1mv_us = vecmax(late) * 1e6 - 5
+if vecmax(late) eq 0
+  let settle_1mv_us = 0
+end
+echo "settle_1mv_us = $&settle_1mv_us"
 .endc
 
 .end
