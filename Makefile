@@ -147,6 +147,20 @@ gain-step: build
 	$(PYTHON) tools/record.py gain_step --corner tt --out records/gain_step_tt.txt
 	$(PYTHON) tools/record.py gain_step --corner ss --out records/gain_step_ss.txt
 
+# The trim from a supply ramp from zero, against the static search's code.
+.PHONY: trim-power-up trim-static
+trim-power-up: trim-static
+	status=0; for corner in $(CORNERS); do \
+	    $(PYTHON) tools/record.py trim_power_up --corner $$corner \
+	        --out records/trim_power_up_$$corner.txt || status=1; \
+	done; exit $$status
+
+trim-static: build
+	status=0; for corner in $(CORNERS); do \
+	    $(PYTHON) tools/record.py trim_static --corner $$corner \
+	        --out records/trim_static_$$corner.txt || status=1; \
+	done; exit $$status
+
 # The datasheet's plots, from testbench runs at tt and the model's settling
 # runs. The runs stay in build/records and build/model_runs.
 RECORD_SIM := signoff sim records/records.toml
