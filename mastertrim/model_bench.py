@@ -312,7 +312,8 @@ def response(path):
 def block_parameters(folder, header, netlist):
     log = ngspice.run(folder, "vga", block_deck("Mastertrim model bench: mt_vga block", header, netlist,
                                                 None, vga_control()))
-    levels = figures(log, ["injp_v", "injn_v", "out_cm_v", "out_offset_mv", "dac_plus_mv", "dac_minus_mv"])
+    levels = figures(log, ["injp_v", "injn_v", "out_cm_v", "out_offset_mv", "dac_plus_mv", "dac_minus_mv",
+                           "noise_dac_code", "noise_residual_mv"])
 
     printed = {}
     poles = None
@@ -338,6 +339,8 @@ def block_parameters(folder, header, netlist):
     extra = {"dac_step_mv": (abs(levels["dac_plus_mv"] - levels["out_offset_mv"])
                              + abs(levels["dac_minus_mv"] - levels["out_offset_mv"])) / 2,
              "injection_cm_v": (levels["injp_v"] + levels["injn_v"]) / 2,
+             "noise_dac_code": levels["noise_dac_code"],
+             "noise_residual_mv": levels["noise_residual_mv"],
              "noise_1mhz_nv": math.sqrt(white ** 2 + flicker ** 2 / 1e6) * 1e9}
 
     log = ngspice.run(folder, "injection", block_deck("Mastertrim model bench: injection gates of mt_vga",
