@@ -114,19 +114,29 @@ build/mt_channel.osdi: model/mt_channel.va
 # corner. The spectrum and the plots use those of tt.
 CORNERS := tt ss ff
 
+# A target that writes several records keeps them in build/records/out until
+# its last run has ended. Each record names the commit that it ran at, and an
+# earlier record of the same target already in the project would mark the
+# tree as changed.
+RECORD_OUT := build/records/out
+
 .PHONY: model-parameters
 model-parameters: build
+	@mkdir -p $(RECORD_OUT)
 	for corner in $(CORNERS); do \
 	    signoff sim signoff/mastertrim.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	    $(MODEL_RUNS) parameters build/signoff/model_$$corner/spec/model/$$corner/command.log \
-	        model/parameters_$$corner.txt || exit 1; \
+	        $(RECORD_OUT)/parameters_$$corner.txt || exit 1; \
 	done
+	for corner in $(CORNERS); do cp $(RECORD_OUT)/parameters_$$corner.txt model/; done
 
 .PHONY: settling
 settling: model
-	$(MODEL_RUNS) settling model/parameters_tt.txt model/results/settling
-	$(MODEL_RUNS) settling model/parameters_ss.txt model/results/settling_ss
-	$(MODEL_RUNS) settling model/parameters_ff.txt model/results/settling_ff
+	@mkdir -p $(RECORD_OUT)
+	$(MODEL_RUNS) settling model/parameters_tt.txt $(RECORD_OUT)/settling
+	$(MODEL_RUNS) settling model/parameters_ss.txt $(RECORD_OUT)/settling_ss
+	$(MODEL_RUNS) settling model/parameters_ff.txt $(RECORD_OUT)/settling_ff
+	cp $(RECORD_OUT)/settling.txt $(RECORD_OUT)/settling_ss.txt $(RECORD_OUT)/settling_ff.txt model/results/
 
 .PHONY: spectrum
 spectrum: model
@@ -144,22 +154,29 @@ clean:
 # The gain step also runs at ss, the corner where the servo settles slowest.
 .PHONY: gain-step
 gain-step: build
-	$(PYTHON) tools/record.py gain_step --corner tt --out records/gain_step_tt.txt
-	$(PYTHON) tools/record.py gain_step --corner ss --out records/gain_step_ss.txt
+	@mkdir -p $(RECORD_OUT)
+	status=0; for corner in tt ss; do \
+	    $(PYTHON) tools/record.py gain_step --corner $$corner \
+	        --out $(RECORD_OUT)/gain_step_$$corner.txt || status=1; \
+	done; cp $(RECORD_OUT)/gain_step_tt.txt $(RECORD_OUT)/gain_step_ss.txt records/; exit $$status
 
 # The trim from a supply ramp from zero, against the static search's code.
 .PHONY: trim-power-up trim-static
 trim-power-up: trim-static
+	@mkdir -p $(RECORD_OUT)
 	status=0; for corner in $(CORNERS); do \
 	    $(PYTHON) tools/record.py trim_power_up --corner $$corner \
-	        --out records/trim_power_up_$$corner.txt || status=1; \
-	done; exit $$status
+	        --out $(RECORD_OUT)/trim_power_up_$$corner.txt || status=1; \
+	done; for corner in $(CORNERS); do cp $(RECORD_OUT)/trim_power_up_$$corner.txt records/; done; \
+	exit $$status
 
 trim-static: build
+	@mkdir -p $(RECORD_OUT)
 	status=0; for corner in $(CORNERS); do \
 	    $(PYTHON) tools/record.py trim_static --corner $$corner \
-	        --out records/trim_static_$$corner.txt || status=1; \
-	done; exit $$status
+	        --out $(RECORD_OUT)/trim_static_$$corner.txt || status=1; \
+	done; for corner in $(CORNERS); do cp $(RECORD_OUT)/trim_static_$$corner.txt records/; done; \
+	exit $$status
 
 # The datasheet's plots, from testbench runs at tt and the model's settling
 # runs. The runs stay in build/records and build/model_runs.
