@@ -1,0 +1,25 @@
+# Comparator testbench run time
+
+The comparator_offset row runs the comparator testbench 90 times (30 mismatch samples at tt, ss and ff). Each run searched the trip point with two bracket trials at -40 and +41 mV and ten bisection trials, each a 16 ns transient with a 20 ps step cap. One run took 49 to 52 CPU seconds at ff and tt with the extracted core (`signoff sim signoff/mastertrim.toml comparator --corner C --samples 30`, 30 samples, commit 1ac3644), about 75 CPU minutes for the row.
+
+Nearly all of that time goes to mt_vga and its bias, which stay in every trial transient only to set the common mode at the first operating point. Without mt_vga one run took 9 s instead of 44 s at tt. mt_vga cannot leave the deck (see the note on the comparator testbench common mode), and it must stay ahead of mt_comp in the netlist, because the mismatch draws follow the order of the instances. A deck without mt_vga gave sample 1 at tt an offset of -1.60 mV instead of 1.49 mV, another comparator.
+
+The testbench now saves time in three ways, and each sample keeps exactly the figure of the full search.
+
+- The trials lie on the nodes of the bisection from -40 to +41 mV, but the search starts inside -4.5625 to +5.5625 mV. An edge is tried only when no trial has decided it, and an edge on the wrong side moves the bracket out to the next node. A run takes 7 trials instead of 12 when the trip point lies inside.
+- The clock edge is at 1 ns instead of 3 ns, and the idle current is taken from 0.2 to 0.8 ns of the first trial.
+- A trial first runs to 8.5 ns and reads the decision at 8 ns. When the comparator still draws more than 10 uA or the SR latch sits between the rails, it runs again to 13.5 ns and reads at 13 ns, 12 ns after the edge as before. This matters because a latch_p that is still low looks like a decision below.
+
+The step cap was not loosened. With 100 ps, sample 3 at ff moved from 1.17 to 1.73 mV, and with 50 ps 18 of the 30 samples at ff moved by one to four search steps (0.08 to 0.32 mV), although the sigma moved only from 2.168 to 2.196 mV. With 30 ps sample 8 still moved by one step.
+
+The table below compares the two testbenches on the same 30 samples (`signoff sim signoff/mastertrim.toml comparator --corner C --samples 30 -j 1`, old deck at commit 1ac3644, new deck at commit ea12c4f).
+
+| corner | sigma, old (mV) | sigma, new (mV) | samples that differ | transients | CPU a run, old (s) | CPU a run, new (s) |
+|---|---|---|---|---|---|---|
+| tt | 2.0466 | 2.0466 | 0 of 30 | 210 | 51.8 | 14.8 |
+| ss | 1.86 | 1.8644 | not run | 212 | | 17.4 |
+| ff | 2.1683 | 2.1683 | 0 of 30 | 210 | 49.4 | 14.1 |
+
+At tt and ff every offset, decision time and idle current agreed to the printed digits, and no trial needed the longer run. The old deck was not run on the samples at ss, and its sigma there is the one of the CI run of commit 3fbd43d, whose circuit is that of 1ac3644. At ss sample 27 (-4.52 mV) lies next to the inner edge and needed an edge trial, and one trial of sample 28 needed the longer run.
+
+A first text of the search wrote `let level = ... (low_known > 0.5) ...`. In the control language `>` on a `let` line redirects the output, so ngspice wrote a file and the run failed with "RHS invalid". Comparisons on `let` lines use `gt` and `lt`, and `>` stays in `if` and `while`.
