@@ -17,9 +17,9 @@ The table below compares the two testbenches on the same 30 samples (`signoff si
 | corner | sigma, old (mV) | sigma, new (mV) | samples that differ | transients | CPU a run, old (s) | CPU a run, new (s) |
 |---|---|---|---|---|---|---|
 | tt | 2.0466 | 2.0466 | 0 of 30 | 210 | 51.8 | 14.8 |
-| ss | 1.86 | 1.8644 | not run | 212 | | 17.4 |
+| ss | 1.86 | 1.8644 | not run | 212 | 46 | 17.4 |
 | ff | 2.1683 | 2.1683 | 0 of 30 | 210 | 49.4 | 14.1 |
 
-At tt and ff every offset, decision time and idle current agreed to the printed digits, and no trial needed the longer run. The old deck was not run on the samples at ss, and its sigma there is the one of the CI run of commit 3fbd43d, whose circuit is that of 1ac3644. At ss sample 27 (-4.52 mV) lies next to the inner edge and needed an edge trial, and one trial of sample 28 needed the longer run.
+At tt and ff every offset, decision time and idle current agreed to the printed digits, and no trial needed the longer run. The old deck was not run on the samples at ss. Its sigma there is the one of the CI run of commit 3fbd43d, whose circuit is that of 1ac3644, and its CPU time is that of one run without mismatch. At ss sample 27 (-4.52 mV) lies next to the inner edge and needed an edge trial, and one trial of sample 28 needed the longer run.
 
 A first text of the search wrote `let level = ... (low_known > 0.5) ...`. In the control language `>` on a `let` line redirects the output, so ngspice wrote a file and the run failed with "RHS invalid". Comparisons on `let` lines use `gt` and `lt`, and `>` stays in `if` and `while`.
