@@ -160,9 +160,11 @@ gain-step: build
 	        --out $(RECORD_OUT)/gain_step_$$corner.txt || status=1; \
 	done; cp $(RECORD_OUT)/gain_step_tt.txt $(RECORD_OUT)/gain_step_ss.txt records/; exit $$status
 
-# The trim from a supply ramp from zero, against the static search's code.
+# The trim from a supply ramp from zero, and the static search's code at the
+# same offset. Each target copies its own records, so run and commit one
+# before the other.
 .PHONY: trim-power-up trim-static
-trim-power-up: trim-static
+trim-power-up: build
 	@mkdir -p $(RECORD_OUT)
 	status=0; for corner in $(CORNERS); do \
 	    $(PYTHON) tools/record.py trim_power_up --corner $$corner \
