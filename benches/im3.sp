@@ -38,7 +38,7 @@ set source1 = "$&source"
 ac lin 1 1.2meg 1.2meg
 let source = 0.2 / mag(v(outp) - v(outn))
 set source2 = "$&source"
-save outp outn xchan.xcore.int_rst
+save outp outn inp inn xchan.xcore.int_rst
 
 * two passes: the second corrects each source for the large-signal gain
 foreach pass 1 2
@@ -67,7 +67,8 @@ foreach pass 1 2
   let source = $source2 * 0.2 / out2
   set source2 = "$&source"
 end
-wrdata im3.txt vout
+let vin = v(inp) - v(inn)
+wrdata im3.txt vout vin
 .endc
 
 .end

@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from .spectrum import SpectrumError, tone_amplitude, two_tone
+from .spectrum import SpectrumError, intercept_dbm, power_dbm, tone_amplitude, tone_pair, two_tone
 from .waveform import WaveformError, column, read_wrdata
 
 GAIN_CODES = 5
@@ -46,14 +46,21 @@ def tone_figures(folder):
 
 
 def im3_figures(folder):
-    """IM3 and the output level of each tone from im3.txt."""
+    """IM3, the output level of each tone, IM2 and IIP2 from im3.txt.
+
+    IIP2 is referred to 50 Ohm at the differential input pins.
+    """
     path = Path(folder) / "im3.txt"
     waves = read_wrdata(path)
     time = column(waves, "time", path)
     result = two_tone(time, column(waves, "vout", path), IM3_F1, IM3_F2, *IM3_WINDOW)
+    inputs = tone_pair(time, column(waves, "vin", path), IM3_F1, IM3_F2, *IM3_WINDOW)
+    input_dbm = power_dbm(math.sqrt(inputs[0] * inputs[1]))
     return [("im3_dbc", result["im3_dbc"]),
             ("tone_vppd", 2 * result["a1"]),
-            ("tone_vppd", 2 * result["a2"])]
+            ("tone_vppd", 2 * result["a2"]),
+            ("im2_dbc", result["im2_dbc"]),
+            ("iip2_dbm", intercept_dbm(input_dbm, result["im2_dbc"], 2))]
 
 
 def noise_contributors(folder):

@@ -43,16 +43,48 @@ def tone_amplitude(time, values, frequency, start, stop):
 
 
 def two_tone(time, values, f1, f2, start, stop):
-    """Tone amplitudes and the worse third-order product, in dB against its nearer tone."""
+    """Tone amplitudes with the worse third-order and second-order products.
+
+    IM3 is in dB against the product's nearer tone. IM2 takes the larger of
+    f2 - f1 and f1 + f2 against the geometric mean of the tones, because
+    each of them grows as the product of both.
+    """
     if not f1 < f2:
         raise SpectrumError("two_tone needs f1 < f2")
     grid, samples = window(time, values, start, stop)
     low, high = 2 * f1 - f2, 2 * f2 - f1
-    others = [2 * f1, 2 * f2, f1 + f2, f2 - f1, 3 * f1, 3 * f2, 2 * f1 + f2, 2 * f2 + f1]
-    a1, a2, a_low, a_high, *_ = amplitudes(grid, samples, [f1, f2, low, high] + others)
+    others = [2 * f1, 2 * f2, 3 * f1, 3 * f2, 2 * f1 + f2, 2 * f2 + f1]
+    a1, a2, a_low, a_high, a_diff, a_sum, *_ = amplitudes(
+        grid, samples, [f1, f2, low, high, f2 - f1, f1 + f2] + others)
     if min(a1, a2) <= 0:
         raise SpectrumError("a tone has no amplitude")
     tiny = 1e-30
     im3_low = 20 * math.log10(max(a_low, tiny) / a1)
     im3_high = 20 * math.log10(max(a_high, tiny) / a2)
-    return {"a1": a1, "a2": a2, "im3_dbc": max(im3_low, im3_high)}
+    im2 = 20 * math.log10(max(a_diff, a_sum, tiny) / math.sqrt(a1 * a2))
+    return {"a1": a1, "a2": a2, "im3_dbc": max(im3_low, im3_high), "im2_dbc": im2}
+
+
+def tone_pair(time, values, f1, f2, start, stop):
+    """Amplitudes of two tones, fitted with the products of two_tone beside them."""
+    grid, samples = window(time, values, start, stop)
+    products = [2 * f1 - f2, 2 * f2 - f1, f2 - f1, f1 + f2]
+    b1, b2, *_ = amplitudes(grid, samples, [f1, f2] + products)
+    if min(b1, b2) <= 0:
+        raise SpectrumError("a tone has no amplitude")
+    return b1, b2
+
+
+def power_dbm(amplitude, resistance=50.0):
+    """Power of a sine of this peak amplitude into resistance, in dBm."""
+    if amplitude <= 0 or resistance <= 0:
+        raise SpectrumError("power of a tone needs a positive amplitude and resistance")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+def intercept_dbm(input_dbm, product_dbc, order):
+    """Input intercept of an order-n product from one tone's input power and
+    the product's level against the output tone."""
+    if order < 2:
+        raise SpectrumError("an intercept needs order 2 or more")
+    return input_dbm - product_dbc / (order - 1)

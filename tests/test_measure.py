@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from mastertrim import post
-from mastertrim.spectrum import SpectrumError, tone_amplitude, two_tone
+from mastertrim.spectrum import (SpectrumError, intercept_dbm, power_dbm, tone_amplitude,
+                                 two_tone)
 from mastertrim.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -71,6 +72,31 @@ def test_two_tone_takes_worse_product(a_low, a_high, expected):
     assert result["im3_dbc"] == pytest.approx(expected, abs=0.1)
 
 
+@pytest.mark.parametrize("a_diff, a_sum, expected", [
+    (math.sqrt(0.02) * 10 ** (-40 / 20), math.sqrt(0.02) * 10 ** (-55 / 20), -40.0),
+    (math.sqrt(0.02) * 10 ** (-55 / 20), math.sqrt(0.02) * 10 ** (-40 / 20), -40.0),
+])
+def test_two_tone_takes_worse_second_order(a_diff, a_sum, expected):
+    time = uneven_time(15e-6)
+    w = 2 * math.pi
+    values = (two_tone_signal(0, 0, time) + a_diff * np.sin(w * 0.2e6 * time + 0.7)
+              + a_sum * np.cos(w * 2.2e6 * time))
+    result = two_tone(time, values, 1.0e6, 1.2e6, 5e-6, 15e-6)
+    assert result["im2_dbc"] == pytest.approx(expected, abs=0.05)
+    assert result["im3_dbc"] < -100
+
+
+def test_power_and_intercept():
+    assert power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert power_dbm(0.1, resistance=500) == pytest.approx(-20.0, abs=1e-9)
+    assert intercept_dbm(-20.0, -46.0, 2) == pytest.approx(26.0)
+    assert intercept_dbm(-20.0, -50.0, 3) == pytest.approx(5.0)
+    with pytest.raises(SpectrumError):
+        power_dbm(0.0)
+    with pytest.raises(SpectrumError):
+        intercept_dbm(-20.0, -46.0, 1)
+
+
 def test_two_tone_needs_ordered_tones():
     time = uneven_time(15e-6)
     with pytest.raises(SpectrumError):
@@ -122,12 +148,27 @@ def test_short_columns_fail():
 
 def test_im3_prints_levels(tmp_path, capsys):
     time = uneven_time(15e-6)
-    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time)})
+    w = 2 * math.pi
+    # 20 mVpk a tone at the input is -23.98 dBm in 50 Ohm
+    vin = 0.02 * np.sin(w * 1.0e6 * time) + 0.02 * np.sin(w * 1.2e6 * time)
+    vout = two_tone_signal(2e-4, 1e-4, time) + math.sqrt(0.02) * 1e-2 * np.sin(w * 0.2e6 * time)
+    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": vout, "vin": vin})
     assert post.main(["im3", "--dir", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert lines[0].startswith("im3_dbc = -")
     assert lines[1] == "tone_vppd = 0.4000"
     assert lines[2] == "tone_vppd = 0.2000"
+    name, value = lines[3].split(" = ")
+    assert name == "im2_dbc" and float(value) == pytest.approx(-40.0, abs=0.01)
+    name, value = lines[4].split(" = ")
+    assert name == "iip2_dbm" and float(value) == pytest.approx(-23.98 + 40.0, abs=0.01)
+
+
+def test_im3_without_input_fails(tmp_path, capsys):
+    time = uneven_time(15e-6)
+    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time)})
+    assert post.main(["im3", "--dir", str(tmp_path)]) == 1
+    assert "no column vin" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
