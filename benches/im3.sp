@@ -1,20 +1,20 @@
 Mastertrim im3 testbench: two tones at 1.0 and 1.2 MHz, 400 mVppd each at the output
 * ----------------------------------------------------------------------------
-* im3.sp                 two-tone third-order intermodulation
+* im3.sp                 two-tone intermodulation and output headroom
 * ----------------------------------------------------------------------------
 
-* A trimmed channel: 15 mV of static input offset with the DAC at the code
-* that cancels it. The DAC current then sits in one load and lowers that
-* output, which takes headroom from the two-tone swing.
+* A trimmed channel: vos_in_mv of static input offset with the DAC at the
+* code that cancels it, and the input common mode at vcm_in. The DAC current
+* moves the outputs, which takes headroom from the two-tone swing.
 .param vcm_in       = 0.9
-.param vos          = 15m
+.param vos_in_mv    = 15
 .param source_noise = 1
 
 * two tones a side; the amplitudes are set below from the measured gain
-vcmp cmp_ref 0 {vcm_in + vos/2}
+vcmp cmp_ref 0 {vcm_in + vos_in_mv / 2000}
 vsp1 tonep cmp_ref dc 0 ac 0.5     sin(0 0 1meg)
 vsp2 srcp  tonep   dc 0            sin(0 0 1.2meg)
-vcmn cmn_ref 0 {vcm_in - vos/2}
+vcmn cmn_ref 0 {vcm_in - vos_in_mv / 2000}
 vsn1 tonen cmn_ref dc 0 ac 0.5 180 sin(0 0 1meg)
 vsn2 srcn  tonen   dc 0            sin(0 0 1.2meg)
 
@@ -31,17 +31,49 @@ set wr_singlescale
 set wr_vecnames
 alter vrst dc = 0
 
+* ----------------------------------------------------------------------------
+* Operating point with the servo closed
+* ----------------------------------------------------------------------------
+
+op
+if v(xchan.xcore.int_rst) gt 0.1 * $vhi
+  echo "error: integrator reset does not read back low"
+  quit 1
+end
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm_v"
+
+* The drawn core is extracted and its devices renumbered, so each tail's Vds
+* is read from its nets and Vdsat from the replica finger Mr of mt_vga_bias,
+* which runs at the tails' current density over the same degeneration.
+let tail_vdsat = @m.xchan.xcore.xvbias.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_p = v(xchan.xcore.xvga.sp) - v(xchan.xcore.xvga.tp) - tail_vdsat
+let margin_n = v(xchan.xcore.xvga.sn) - v(xchan.xcore.xvga.tn) - tail_vdsat
+let vga_tail_margin_v = margin_p
+if margin_n lt margin_p
+  let vga_tail_margin_v = margin_n
+end
+echo "vga_tail_margin_v = $&vga_tail_margin_v"
+
+* ----------------------------------------------------------------------------
+* Leveled two-tone run
+* ----------------------------------------------------------------------------
+
 * small-signal gain at each tone
 ac lin 1 1meg 1meg
 let source = 0.2 / mag(v(outp) - v(outn))
+set small1 = "$&source"
 set source1 = "$&source"
 ac lin 1 1.2meg 1.2meg
 let source = 0.2 / mag(v(outp) - v(outn))
+set small2 = "$&source"
 set source2 = "$&source"
 save outp outn inp inn xchan.xcore.int_rst
 
 * two passes: the second corrects each source for the large-signal gain
 foreach pass 1 2
+  set applied1 = $source1
+  set applied2 = $source2
   let half = $source1 / 2
   alter @vsp1[sin] = [ 0 $&half 1meg ]
   let half = -$source1 / 2
@@ -51,7 +83,7 @@ foreach pass 1 2
   let half = -$source2 / 2
   alter @vsn2[sin] = [ 0 $&half 1.2meg ]
   tran 1n 15u 5u 1n
-  meas tran level find v(xchan.xcore.int_rst) at=10u
+  meas tran level find v(xchan.xcore.int_rst) at=8u
   if level gt 0.1 * $vhi
     echo "error: integrator reset does not read back low"
     quit 1
@@ -67,6 +99,17 @@ foreach pass 1 2
   let source = $source2 * 0.2 / out2
   set source2 = "$&source"
 end
+
+* how far the leveling moved each source from the small-signal gain, the
+* larger of the two
+let moved1 = 20 * log10($applied1 / $small1)
+let moved2 = 20 * log10($applied2 / $small2)
+let compression_db = moved1
+if abs(moved2) gt abs(moved1)
+  let compression_db = moved2
+end
+echo "compression_db = $&compression_db"
+
 let vin = v(inp) - v(inn)
 wrdata im3.txt vout vin
 .endc
