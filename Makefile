@@ -91,11 +91,14 @@ $(LEVEL_NETLISTS): build/netlist/%.spice: spice/%.spice tools/wireload.py
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------------
 
-# Each block's shortest bench at the supply, temperature and passive crossings.
-# The table and every log land in build/crossings.
+# Each block's shortest bench at the supply, temperature and passive crossings,
+# and IM3 at the ends of the input common mode and of the trim. The table and
+# every log land in build/crossings.
+CROSSINGS_JOBS ?= 2
+
 .PHONY: crossings
 crossings: build
-	$(PYTHON) tools/crossings.py --config crossings/mastertrim_crossings.toml --out build/crossings
+	$(PYTHON) tools/crossings.py --config crossings/mastertrim_crossings.toml --out build/crossings -j $(CROSSINGS_JOBS)
 
 # ----------------------------------------------------------------------------
 # Channel model

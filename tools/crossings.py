@@ -30,10 +30,24 @@ BENCHES = [
     ("mt_comp", "comparator", ["--samples", "30"]),
 ]
 
+# The input common mode and the trimmed offset at the ends of their ranges,
+# at the low supply and both temperature ends of each corner. One call of
+# signoff sim holds the eight combinations of a corner.
+INPUT_ENDS = ["--at", "vdd=1.62", "--at", "temp=-40,85",
+              "--at", "vcm_in=0.85,0.95", "--at", "vos_in_mv=25,-25"]
 
-def operating_point_notes(config, bench):
+INPUT_CROSSINGS = [
+    ("%s, 1.62 V, input ends" % corner, ["--corner", corner] + INPUT_ENDS)
+    for corner in ("tt", "ss", "ff")
+]
+
+INPUT_BENCHES = [
+    ("mt_vga, headroom", "im3", []),
+]
+
+
+def operating_point_notes(folder, bench):
     """Count the fallbacks that ngspice logged while finding operating points."""
-    folder = pathlib.Path("build/signoff") / (pathlib.Path(config).stem + ".sim." + bench)
     counts = {"gmin stepping": 0, "source stepping": 0, "transient op": 0}
     for log in folder.glob("spec/%s/*/run.log" % bench):
         for line in log.read_text(errors="replace").splitlines():
@@ -46,8 +60,8 @@ def operating_point_notes(config, bench):
     return ", ".join("%s %d" % item for item in counts.items())
 
 
-def run_one(config, bench, arguments, log_path):
-    command = ["signoff", "sim", config, bench] + arguments
+def run_one(config, bench, arguments, jobs, folder, log_path):
+    command = ["signoff", "sim", config, bench, "-j", str(jobs), "--out", str(folder)] + arguments
     started = time.time()
     result = subprocess.run(command, capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
@@ -66,7 +80,7 @@ def run_one(config, bench, arguments, log_path):
         "rows": rows,
         "status": status,
         "seconds": time.time() - started,
-        "op_notes": operating_point_notes(config, bench),
+        "op_notes": operating_point_notes(folder, bench),
     }
 
 
@@ -74,37 +88,55 @@ def cell(text):
     return text.replace("|", "/")
 
 
+def point_name(bench, arguments):
+    values = [a.replace("=", "").replace(",", "_") for a in arguments[1::2]]
+    return "%s_%s" % (bench, "_".join(values))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="crossings/mastertrim_crossings.toml")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--only", nargs="*", help="bench names to run")
+    parser.add_argument("--sets", nargs="*", choices=["corners", "inputs"],
+                        default=["corners", "inputs"],
+                        help="the corner crossings, the input ends, or both")
+    parser.add_argument("-j", "--jobs", type=int, default=1,
+                        help="cores that each call of signoff sim may use")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("-j needs at least one core")
 
     out = pathlib.Path(args.out)
     logs = out / "logs"
     logs.mkdir(parents=True, exist_ok=True)
 
+    plan = []
+    if "corners" in args.sets:
+        plan += [(c, b) for c in CROSSINGS for b in BENCHES]
+    if "inputs" in args.sets:
+        plan += [(c, b) for c in INPUT_CROSSINGS for b in INPUT_BENCHES]
+
     table = ["| crossing | block | command | figures | rows | operating points | seconds |",
              "|---|---|---|---|---|---|---|"]
     failed = 0
-    for crossing, corner_arguments in CROSSINGS:
-        for block, bench, extra in BENCHES:
-            if args.only and bench not in args.only:
-                continue
-            name = "%s_%s" % (bench, "_".join(a.replace("=", "") for a in corner_arguments[1::2]))
-            result = run_one(args.config, bench, corner_arguments + extra, logs / (name + ".log"))
-            if result["status"]:
-                failed += 1
-            missed = [row for row in result["rows"] if ", missed" in row]
-            figures = "<br>".join(cell(f) for f in result["figures"]) or result["status"]
-            rows = "<br>".join(cell(r) for r in result["rows"])
-            table.append("| %s | %s | `%s` | %s | %s | %s | %.0f |" % (
-                crossing, block, result["command"], figures, rows, result["op_notes"],
-                result["seconds"]))
-            print("%-24s %-12s %s%s" % (crossing, bench,
-                                        "MISSED " if missed else "",
-                                        result["status"] or "done"), flush=True)
+    for (crossing, corner_arguments), (block, bench, extra) in plan:
+        if args.only and bench not in args.only:
+            continue
+        name = point_name(bench, corner_arguments)
+        result = run_one(args.config, bench, corner_arguments + extra, args.jobs,
+                         out / "runs" / name, logs / (name + ".log"))
+        if result["status"]:
+            failed += 1
+        missed = [row for row in result["rows"] if ", missed" in row]
+        figures = "<br>".join(cell(f) for f in result["figures"]) or result["status"]
+        rows = "<br>".join(cell(r) for r in result["rows"])
+        table.append("| %s | %s | `%s` | %s | %s | %s | %.0f |" % (
+            crossing, block, result["command"], figures, rows, result["op_notes"],
+            result["seconds"]))
+        print("%-30s %-12s %s%s" % (crossing, bench,
+                                    "MISSED " if missed else "",
+                                    result["status"] or "done"), flush=True)
 
     (out / "table.md").write_text("\n".join(table) + "\n")
     print("table in %s" % (out / "table.md"))
