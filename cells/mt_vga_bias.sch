@@ -65,70 +65,70 @@ C {lab_pin.sym} 180 1100 0 1 {name=l230 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 220 1070 0 0 {name=l231 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1100 0 0 {name=l232 sig_type=std_logic lab=vdd}
 T {short for room above vx} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1100 0 0 {name=Mpm W=7.4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1100 0 0 {name=Mpm W=8.46 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1130 0 0 {name=l233 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 540 1100 0 1 {name=l234 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 580 1070 0 0 {name=l235 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {0.93 of the Vgs/R share, trimmed headroom at ff 85 C} 500 1145 0 0 0.2 0.2 {}
+T {1.06 of the Vgs/R share, the extra falls hot} 500 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpx W=3.9 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 1130 0 0 {name=l237 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 900 1100 0 1 {name=l238 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 940 1070 0 0 {name=l239 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 1100 0 0 {name=l240 sig_type=std_logic lab=vdd}
 T {beta share, 0.93 of half, more current hot} 860 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=Mr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=Mr W=12 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1070 0 0 {name=l241 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1260 1100 0 1 {name=l242 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1300 1130 0 0 {name=l243 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1300 1100 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {one tail finger, 4.4 uA} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1100 0 0 {name=Rr1 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {one tail finger, 4.5 uA} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1100 0 0 {name=Rr1 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 1070 0 0 {name=l245 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1640 1130 0 0 {name=l246 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 1620 1100 0 1 {name=l247 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 1580 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1100 0 0 {name=Rr2 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1100 0 0 {name=Rr2 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1070 0 0 {name=l248 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 2000 1130 0 0 {name=l249 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 1980 1100 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 1940 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1100 0 0 {name=Rr3 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1100 0 0 {name=Rr3 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2360 1070 0 0 {name=l251 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 2360 1130 0 0 {name=l252 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 2340 1100 0 1 {name=l253 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 2300 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1100 0 0 {name=Rr4 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1100 0 0 {name=Rr4 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l254 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 2720 1130 0 0 {name=l255 sig_type=std_logic lab=rr4}
 C {lab_pin.sym} 2700 1100 0 1 {name=l256 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 2660 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1400 0 0 {name=Rr5 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1400 0 0 {name=Rr5 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1370 0 0 {name=l257 sig_type=std_logic lab=rr4}
 C {lab_pin.sym} 200 1430 0 0 {name=l258 sig_type=std_logic lab=rr5}
 C {lab_pin.sym} 180 1400 0 1 {name=l259 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 140 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1400 0 0 {name=Rr6 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 1400 0 0 {name=Rr6 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 1370 0 0 {name=l260 sig_type=std_logic lab=rr5}
 C {lab_pin.sym} 560 1430 0 0 {name=l261 sig_type=std_logic lab=rr6}
 C {lab_pin.sym} 540 1400 0 1 {name=l262 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 500 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 920 1400 0 0 {name=Rr7 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 1400 0 0 {name=Rr7 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1370 0 0 {name=l263 sig_type=std_logic lab=rr6}
 C {lab_pin.sym} 920 1430 0 0 {name=l264 sig_type=std_logic lab=rr7}
 C {lab_pin.sym} 900 1400 0 1 {name=l265 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 860 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1400 0 0 {name=Rr8 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1400 0 0 {name=Rr8 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1370 0 0 {name=l266 sig_type=std_logic lab=rr7}
 C {lab_pin.sym} 1280 1430 0 0 {name=l267 sig_type=std_logic lab=rr8}
 C {lab_pin.sym} 1260 1400 0 1 {name=l268 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 1220 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1400 0 0 {name=Rr9 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1400 0 0 {name=Rr9 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1640 1370 0 0 {name=l269 sig_type=std_logic lab=rr8}
 C {lab_pin.sym} 1640 1430 0 0 {name=l270 sig_type=std_logic lab=rr9}
 C {lab_pin.sym} 1620 1400 0 1 {name=l271 sig_type=std_logic lab=vss}
 T {tail unit, 10 in series} 1580 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rr10 L=7.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rr10 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1370 0 0 {name=l272 sig_type=std_logic lab=rr9}
 C {lab_pin.sym} 2000 1430 0 0 {name=l273 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 1400 0 1 {name=l274 sig_type=std_logic lab=vss}

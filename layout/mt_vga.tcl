@@ -6,20 +6,20 @@
 # Sizes (um), one line each so that a resize is a one-line change
 # ----------------------------------------------------------------------------
 
-set input_w       16.0
+set input_w       17.0
 set input_l       0.8
 set input_nf      2
-set tail_w        200.0
-set tail_l        1.0
+set tail_w        600.0
+set tail_l        1.5
 set tail_nf       50
-set tail_res_l    7.2
+set tail_res_l    6.0
 set tail_res_n    5
-set load_l        14.31
-set rd0_l         22.63
-set rd1_l         15.52
-set rd2_l         7.53
-set rd3_l         3.03
-set rd4_l         5.1
+set load_l        12.83
+set rd0_l         19.98
+set rd1_l         13.44
+set rd2_l         6.53
+set rd3_l         2.43
+set rd4_l         3.81
 set switch_w      {4.0 6.0 10.0 20.0}
 set switch_l      0.15
 set switch_nf     1
