@@ -1,6 +1,6 @@
 # VGA core floorplan
 
-The drawn mt_vga is one cell of about 83 by 161 um, placed by layout/mt_vga.tcl from the kit's device generators. Every device row is centred on one vertical axis. The inp side of the pair (Mp, Mjp, outn, sp, tp) lies to the left of that axis in its wiring and the inn side mirrors it to the right, so that each matched net has a twin of the same length, layer and crossings.
+The drawn mt_vga is one cell of about 76 by 188 um, placed by layout/mt_vga.tcl from the kit's device generators. Every device row is centred on one vertical axis. The inp side of the pair (Mp, Mjp, outn, sp, tp) lies to the left of that axis in its wiring and the inn side mirrors it to the right, so that each matched net has a twin of the same length, layer and crossings.
 
 ## 1 Floorplan
 
@@ -25,7 +25,7 @@ Drains and sources reach five metal2 tracks drawn over the fingers in the order 
 
 ## 3 Tails and resistors
 
-The split tails must match, because the degeneration between sp and sn turns any tail current difference into output offset. Each tail is cut into ten segments of five fingers (W=4 L=2 a finger), arranged over four rows as A B A B A, B A B A B, B A B A B, A B A B A (A = Mtp). Both sides then share the centroid in x and y. An uneven finger count is spread over the segments by the script.
+The split tails must match, because the degeneration between sp and sn turns any tail current difference into output offset. Each tail is cut into ten segments of five fingers (W=12 L=1.5 a finger), arranged over four rows as A B A B A, B A B A B, B A B A B, A B A B A (A = Mtp). Both sides then share the centroid in x and y. An uneven finger count is spread over the segments by the script.
 
 The load, degeneration and tail resistors are res_high_po bars standing side by side with their top heads level. The loads are grouped between two dummies. The degeneration halves of each gain step sit at equal distances either side of Rd0, and the tail resistors alternate A B B A between the two sides with a dummy at each end. Dummy resistors have both heads on vss.
 
@@ -41,25 +41,25 @@ A trial resize in a copy of the project (tails W=240 L=1.5 nf=48, tail resistors
 
 ## 6 Results
 
-The drawn core was checked by `signoff run signoff/mt_vga.toml` at commit 402d4f8 (SIGNOFF PASS). The table gives its figures.
+The drawn core was checked by `signoff run signoff/mt_vga.toml` at commit 1b41949 (SIGNOFF PASS), after the resize for the input common-mode and trim ends. The table gives its figures.
 
 | figure | value |
 |---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 |
 | LVS against build/lvs/mt_vga.spice | match |
-| area | 13,388 um² |
-| extracted wiring capacitance | 641 fF |
+| area | 14,311 um² |
+| extracted wiring capacitance | 750 fF |
 | planted layout fault (Mjp gate on injn) | caught by lvs |
 
 The vga testbench gives the input-referred noise of the extracted core at 1 MHz and 16 dB (row vga_noise, limit 8 nV/√Hz) in the same run, as listed below.
 
 | corner | -40 C | 85 C |
 |---|---|---|
-| tt | 4.88 nV/√Hz | 6.38 nV/√Hz |
-| ss | 5.25 nV/√Hz | 6.86 nV/√Hz |
-| ff | 4.48 nV/√Hz | 5.86 nV/√Hz |
+| tt | 4.55 nV/√Hz | 6.24 nV/√Hz |
+| ss | 4.92 nV/√Hz | 6.72 nV/√Hz |
+| ff | 4.19 nV/√Hz | 5.77 nV/√Hz |
 
-With the extracted core in the channel configuration, the channel testbenches at tt give the figures below (`signoff sim signoff/mastertrim.toml ac --corner tt` and `... noise --corner tt` at commit 402d4f8). The schematic column is the same pair of runs on a copy of that commit with the channel configuration as it was before mt_vga got its layout key, so that the core is its simulation netlist with junction areas and estimated wire loads. The other blocks are schematics in both columns.
+Before the resize, with the extracted core in the channel configuration, the channel testbenches at tt gave the figures below (`signoff sim signoff/mastertrim.toml ac --corner tt` and `... noise --corner tt` at commit 402d4f8). The schematic column is the same pair of runs on a copy of that commit with the channel configuration as it was before mt_vga got its layout key, so that the core is its simulation netlist with junction areas and estimated wire loads. The other blocks are schematics in both columns.
 
 | figure | extracted core | schematic |
 |---|---|---|
