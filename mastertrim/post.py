@@ -10,7 +10,8 @@ import os
 import sys
 from pathlib import Path
 
-from .spectrum import SpectrumError, intercept_dbm, power_dbm, tone_amplitude, tone_pair, two_tone
+from .spectrum import (SpectrumError, compression_point, intercept_dbm, power_dbm, tone_amplitude,
+                       tone_pair, two_tone)
 from .waveform import WaveformError, column, read_wrdata
 
 GAIN_CODES = 5
@@ -24,6 +25,8 @@ NOISE_HZ = 1.0e6
 IM3_F1 = 1.0e6
 IM3_F2 = 1.2e6
 IM3_WINDOW = (5e-6, 15e-6)
+
+COMPRESSION_WINDOW = (2e-6, 6e-6)
 
 
 def tone_figures(folder):
@@ -45,12 +48,12 @@ def tone_figures(folder):
     return figures
 
 
-def im3_figures(folder):
+def im3_figures(folder, name="im3.txt"):
     """IM3, the output level of each tone, IM2 and IIP2 from im3.txt.
 
     IIP2 is referred to 50 Ohm at the differential input pins.
     """
-    path = Path(folder) / "im3.txt"
+    path = Path(folder) / name
     waves = read_wrdata(path)
     time = column(waves, "time", path)
     result = two_tone(time, column(waves, "vout", path), IM3_F1, IM3_F2, *IM3_WINDOW)
@@ -61,6 +64,31 @@ def im3_figures(folder):
             ("tone_vppd", 2 * result["a2"]),
             ("im2_dbc", result["im2_dbc"]),
             ("iip2_dbm", intercept_dbm(input_dbm, result["im2_dbc"], 2))]
+
+
+def gain_code_figures(folder):
+    """IM3 at 400 mVppd a tone and the 1 dB compression point of each gain code.
+
+    The compression point is given as the differential output amplitude and
+    as the input power in 50 Ohm.
+    """
+    items = []
+    for code in range(GAIN_CODES):
+        for name, value in im3_figures(folder, f"im3_g{code}.txt"):
+            items.append((name.replace("_", f"_g{code}_", 1), value))
+        paths = sorted(Path(folder).glob(f"compression_g{code}_*.txt"),
+                       key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+        inputs, outputs = [], []
+        for path in paths:
+            waves = read_wrdata(path)
+            time = column(waves, "time", path)
+            outputs.append(tone_amplitude(time, column(waves, "vout", path), TONE_HZ, *COMPRESSION_WINDOW))
+            inputs.append(tone_amplitude(time, column(waves, "vin", path), TONE_HZ, *COMPRESSION_WINDOW))
+        if not paths:
+            raise WaveformError(f"{folder}: no compression runs of gain code {code}")
+        level_in, level_out = compression_point(inputs, outputs)
+        items += [(f"p1db_g{code}_vpk", level_out), (f"ip1db_g{code}_dbm", power_dbm(level_in))]
+    return items
 
 
 def noise_contributors(folder):
@@ -110,7 +138,7 @@ def noise_report(folder, devices=8):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from testbench waveforms")
-    parser.add_argument("bench", choices=["tone", "im3", "noise"])
+    parser.add_argument("bench", choices=["tone", "im3", "noise", "codes"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -118,6 +146,8 @@ def main(argv=None):
             items = list(tone_figures(args.dir).items())
         elif args.bench == "im3":
             items = im3_figures(args.dir)
+        elif args.bench == "codes":
+            items = gain_code_figures(args.dir)
         else:
             items = []
             print("\n".join(noise_report(args.dir)))

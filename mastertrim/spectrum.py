@@ -88,3 +88,21 @@ def intercept_dbm(input_dbm, product_dbc, order):
     if order < 2:
         raise SpectrumError("an intercept needs order 2 or more")
     return input_dbm - product_dbc / (order - 1)
+
+
+def compression_point(inputs, outputs, drop_db=1.0):
+    """Input and output amplitude where the gain has fallen drop_db below the
+    gain at the smallest input, interpolated between the stepped levels."""
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise SpectrumError("compression needs three or more levels of input and output")
+    pairs = sorted(zip(inputs, outputs))
+    if min(value for pair in pairs for value in pair) <= 0:
+        raise SpectrumError("a level has no amplitude")
+    small = 20 * math.log10(pairs[0][1] / pairs[0][0])
+    drops = [small - 20 * math.log10(out / inp) for inp, out in pairs]
+    for k in range(1, len(pairs)):
+        if drops[k] >= drop_db:
+            share = (drop_db - drops[k - 1]) / (drops[k] - drops[k - 1])
+            level = pairs[k - 1][0] + share * (pairs[k][0] - pairs[k - 1][0])
+            return level, level * 10 ** ((small - drop_db) / 20)
+    raise SpectrumError(f"the gain falls only {max(drops):.2f} dB over the levels")

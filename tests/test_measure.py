@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from mastertrim import post
-from mastertrim.spectrum import (SpectrumError, intercept_dbm, power_dbm, tone_amplitude,
-                                 two_tone)
+from mastertrim.spectrum import (SpectrumError, compression_point, intercept_dbm, power_dbm,
+                                 tone_amplitude, two_tone)
 from mastertrim.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -97,6 +97,42 @@ def test_power_and_intercept():
         intercept_dbm(-20.0, -46.0, 1)
 
 
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+# y = x - x^3 has a fundamental gain of 1 - 0.75 X^2, 1 dB down at X = 0.38079
+CUBIC_1DB = math.sqrt((1 - 10 ** (-1 / 20)) / 0.75)
+
+
+def cubic_levels(gain=1.0, scale=1.0):
+    inputs = [scale * 0.025 * k for k in range(1, 25)]
+    outputs = [gain * (x - 0.75 * x ** 3 / scale ** 2) for x in inputs]
+    return inputs, outputs
+
+
+def test_compression_point_of_cubic():
+    level_in, level_out = compression_point(*cubic_levels(gain=4.0, scale=0.5))
+    assert level_in == pytest.approx(0.5 * CUBIC_1DB, rel=5e-3)
+    assert level_out == pytest.approx(4.0 * 0.5 * CUBIC_1DB * 10 ** (-1 / 20), rel=5e-3)
+
+
+def test_compression_point_any_order():
+    inputs, outputs = cubic_levels()
+    forward = compression_point(inputs, outputs)
+    assert compression_point(inputs[::-1], outputs[::-1]) == pytest.approx(forward)
+
+
+def test_compression_not_reached_fails():
+    inputs, outputs = cubic_levels()
+    with pytest.raises(SpectrumError):
+        compression_point(inputs[:6], outputs[:6])
+    with pytest.raises(SpectrumError):
+        compression_point(inputs[:2], outputs[:2])
+    with pytest.raises(SpectrumError):
+        compression_point([0.0] + inputs[1:], outputs)
+
+
 def test_two_tone_needs_ordered_tones():
     time = uneven_time(15e-6)
     with pytest.raises(SpectrumError):
@@ -169,6 +205,44 @@ def test_im3_without_input_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time)})
     assert post.main(["im3", "--dir", str(tmp_path)]) == 1
     assert "no column vin" in capsys.readouterr().err
+
+
+def write_gain_code_runs(folder, codes=5):
+    time = uneven_time(15e-6)
+    short = uneven_time(6e-6)
+    w = 2 * math.pi
+    vin = 0.02 * np.sin(w * 1.0e6 * time) + 0.02 * np.sin(w * 1.2e6 * time)
+    for code in range(codes):
+        write_wrdata(folder / f"im3_g{code}.txt",
+                     {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time), "vin": vin})
+        # each code compresses at its own input level
+        scale = 0.1 * (code + 1)
+        for step, (x, y) in enumerate(zip(*cubic_levels(gain=2.0, scale=scale)), start=1):
+            write_wrdata(folder / f"compression_g{code}_{step}.txt",
+                         {"time": short, "vout": y * np.sin(w * 1e6 * short),
+                          "vin": x * np.sin(w * 1e6 * short)})
+
+
+def test_gain_codes_print_each_code(tmp_path, capsys):
+    write_gain_code_runs(tmp_path)
+    assert post.main(["codes", "--dir", str(tmp_path)]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    figures = {}
+    for name, value in lines:
+        figures.setdefault(name, []).append(float(value))
+    for code in range(5):
+        expected = 2.0 * 0.1 * (code + 1) * CUBIC_1DB * 10 ** (-1 / 20)
+        assert figures[f"p1db_g{code}_vpk"][0] == pytest.approx(expected, rel=5e-3)
+        assert figures[f"tone_g{code}_vppd"] == pytest.approx([0.4, 0.2], abs=1e-3)
+        assert figures[f"im3_g{code}_dbc"][0] < -40
+
+
+def test_gain_codes_missing_level_fails(tmp_path, capsys):
+    write_gain_code_runs(tmp_path)
+    for path in tmp_path.glob("compression_g3_*.txt"):
+        path.unlink()
+    assert post.main(["codes", "--dir", str(tmp_path)]) == 1
+    assert "gain code 3" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
