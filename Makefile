@@ -140,6 +140,45 @@ clean:
 gain-step: build
 	$(PYTHON) tools/record.py gain_step --out records/gain_step_tt.txt
 
+# Second-order figures, compression and headroom of the channel at each corner,
+# through tools/sweep_record.py. The runs stay in build/records.
+RECORD_JOBS ?= 2
+SWEEP       := $(PYTHON) tools/sweep_record.py -j $(RECORD_JOBS)
+CORNER_TT   := --corner tt --at vdd=1.8 --at temp=27
+CORNER_SS   := --corner ss --at vdd=1.62 --at temp=-40
+CORNER_FF   := --corner ff --at vdd=1.98 --at temp=85
+
+# IIP2 from the im3 testbench, CMRR and PSRR at 1 MHz with and without offset
+# and over mismatch
+.PHONY: rejection
+rejection: build
+	$(SWEEP) im3 --config signoff/mastertrim.toml --make rejection \
+	    --figures im3_dbc im2_dbc iip2_dbm \
+	    --call "$(CORNER_TT) --at vos_in_mv=0,15" \
+	    --call "$(CORNER_SS) --at vos_in_mv=0,15" \
+	    --call "$(CORNER_FF) --at vos_in_mv=0,15" \
+	    --out records/iip2.txt
+	$(SWEEP) rejection --make rejection --figures gain_db cmrr_db psrr_db \
+	    --call "--corner tt,ss,ff --samples 0 --at vos_in_mv=0,15" \
+	    --call "--corner tt,ss,ff --samples 10 --at vos_in_mv=15" \
+	    --out records/rejection.txt
+
+# IM3 at 400 mVppd a tone and the 1 dB compression point of each gain code
+.PHONY: gain-codes
+gain-codes: build
+	$(SWEEP) gain_codes --make gain-codes \
+	    --figures $(foreach g,0 1 2 3 4,im3_g$(g)_dbc p1db_g$(g)_vpk) \
+	    --call "--corner tt,ss,ff --samples 0" \
+	    --out records/gain_codes.txt
+
+# Output common mode and the tails' margin at both supply ends
+.PHONY: headroom
+headroom: build
+	$(SWEEP) im3 --config signoff/mastertrim.toml --make headroom \
+	    --figures out_cm_v vga_tail_margin_v im3_dbc compression_db --slope out_cm_v \
+	    --call "--corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,85" \
+	    --out records/headroom.txt
+
 # The datasheet's plots, from testbench runs at tt and the model's settling
 # runs. The runs stay in build/records and build/model_runs.
 RECORD_SIM := signoff sim records/records.toml
