@@ -92,3 +92,60 @@ The channel fixture later got one set of starting points and a 1 TΩ shunt on ev
 | tt, res low, cap high | 2.86 kHz, 23.3 MHz | -52.7 dBc | 31.7 mV | 94.8°, 65.6°, 81.3°, tails 0.128 V |
 
 No binding row was missed at any crossing; only the stretch row of IM3 (-55 dBc) was, as it is at the locked corners. No run logged a transient operating point, and every run found all of its operating points. Gmin stepping still started in many operating points at the cold crossings: 167 times in the ac runs at ff, 1.98 V, -40 C, which include the ten mismatch samples. Source stepping started in trim_range only: 8 times at ff, 1.98 V, -40 C, and 2 and 3 times at tt with res and cap apart.
+
+## 6 Ends of the input common mode and of the trim
+
+The pin table allows an input common mode of 0.9 ± 0.05 V and the trim covers ±25 mV, and both move the headroom of the VGA. `make crossings` therefore also runs the im3 testbench at 1.62 V and at -40 and 85 C at each corner, with vcm_in at 0.85 and 0.95 V and vos_in_mv at +25 and -25 (`python3 tools/crossings.py --sets inputs`). The high supply was left out, because it gives the input pair 0.36 V more headroom and IM3 at 1.98 V reads 1.9 dB and more below 1.62 V at each corner and temperature in the runs of im3_supply_temperature_ends.
+
+The table gives each point before the repair (commit cacb5b3, sink-only DAC, `-j 3`) and after it (commit 1b41949, push-pull DAC and the resized VGA, `-j 2`). The output common mode and the tails' margin come from the im3 testbench's own operating point.
+
+| point | IM3 before | IM3 after | output CM after | tails' margin before | tails' margin after |
+|---|---|---|---|---|---|
+| tt, -40 C, 0.85 V, -25 mV | -48.9 dBc | -48.6 dBc | 1.004 V | 0.108 V | 0.125 V |
+| tt, -40 C, 0.85 V, +25 mV | -48.5 dBc | -48.3 dBc | 1.004 V | 0.108 V | 0.125 V |
+| tt, -40 C, 0.95 V, -25 mV | -48.8 dBc | -48.6 dBc | 0.999 V | 0.192 V | 0.209 V |
+| tt, -40 C, 0.95 V, +25 mV | -48.4 dBc | -48.3 dBc | 1.000 V | 0.193 V | 0.210 V |
+| tt, 85 C, 0.85 V, -25 mV | -49.8 dBc | -50.8 dBc | 0.885 V | 0.110 V | 0.137 V |
+| tt, 85 C, 0.85 V, +25 mV | -49.7 dBc | -50.6 dBc | 0.885 V | 0.110 V | 0.137 V |
+| tt, 85 C, 0.95 V, -25 mV | -45.6 dBc | -49.7 dBc | 0.881 V | 0.195 V | 0.222 V |
+| tt, 85 C, 0.95 V, +25 mV | -45.7 dBc | -49.5 dBc | 0.881 V | 0.195 V | 0.222 V |
+| ss, -40 C, 0.85 V, -25 mV | -48.4 dBc | -48.2 dBc | 1.016 V | 0.099 V | 0.114 V |
+| ss, -40 C, 0.85 V, +25 mV | -48.2 dBc | -48.0 dBc | 1.016 V | 0.099 V | 0.115 V |
+| ss, -40 C, 0.95 V, -25 mV | -48.4 dBc | -48.2 dBc | 1.012 V | 0.183 V | 0.199 V |
+| ss, -40 C, 0.95 V, +25 mV | -48.2 dBc | -48.0 dBc | 1.012 V | 0.183 V | 0.199 V |
+| ss, 85 C, 0.85 V, -25 mV | -50.0 dBc | -50.5 dBc | 0.909 V | 0.106 V | 0.131 V |
+| ss, 85 C, 0.85 V, +25 mV | -49.9 dBc | -50.3 dBc | 0.909 V | 0.107 V | 0.132 V |
+| ss, 85 C, 0.95 V, -25 mV | -47.9 dBc | -49.8 dBc | 0.905 V | 0.191 V | 0.217 V |
+| ss, 85 C, 0.95 V, +25 mV | -47.9 dBc | -49.7 dBc | 0.905 V | 0.191 V | 0.217 V |
+| ff, -40 C, 0.85 V, -25 mV | -49.4 dBc | -49.1 dBc | 0.985 V | 0.113 V | 0.132 V |
+| ff, -40 C, 0.85 V, +25 mV | -48.9 dBc | -48.7 dBc | 0.985 V | 0.113 V | 0.132 V |
+| ff, -40 C, 0.95 V, -25 mV | -49.1 dBc | -49.0 dBc | 0.981 V | 0.198 V | 0.217 V |
+| ff, -40 C, 0.95 V, +25 mV | -48.7 dBc | -48.6 dBc | 0.981 V | 0.198 V | 0.217 V |
+| ff, 85 C, 0.85 V, -25 mV | -48.1 dBc | -51.1 dBc | 0.845 V | 0.106 V | 0.136 V |
+| ff, 85 C, 0.85 V, +25 mV | -48.1 dBc | -50.8 dBc | 0.845 V | 0.107 V | 0.136 V |
+| ff, 85 C, 0.95 V, -25 mV | -38.1 dBc | -48.4 dBc | 0.840 V | 0.191 V | 0.221 V |
+| ff, 85 C, 0.95 V, +25 mV | -38.6 dBc | -48.2 dBc | 0.840 V | 0.191 V | 0.221 V |
+
+Before the repair IM3 failed at 85 C with the input at 0.95 V at tt and ff (-38.1 dBc at ff), and the tails' margin failed at ss, -40 C with the input at 0.85 V (0.099 V). After it every point meets both limits. The least IM3 is -48.0 dBc at ss, -40 C, 0.95 V, +25 mV, the least at 85 C is -48.2 dBc at ff, 0.95 V, +25 mV, and the least tails' margin is 0.114 V at ss, -40 C, 0.85 V, -25 mV.
+
+The own rows take the points below from this table.
+
+| row | corners | points | reason |
+|---|---|---|---|
+| im3_input_ends_hot | ss, ff | 1.62 V, 85 C, 0.95 V, ±25 mV | least headroom (ff), and the corner where the trimmed DAC adds most noise (ss) |
+| im3_input_ends_cold | ss | 1.62 V, -40 C, 0.85 and 0.95 V, ±25 mV | least linear range, and the worst point found |
+| vga_tail_margin_input_ends | ss | 1.62 V, -40 C, 0.85 V, ±25 mV | least tails' margin |
+
+The combinations left out are listed below with the margin they keep over the chosen ones in the table.
+
+| left out | reason |
+|---|---|
+| tt at both temperatures | IM3 at 85 C is 1.2 dB below ff, at -40 C 0.28 dB below ss, and the tails' margin 10 mV above ss |
+| ff at -40 C | IM3 0.6 dB below ss at -40 C, tails' margin 17 mV above ss |
+| the input at 0.85 V at 85 C | IM3 0.6 dB and more below 0.95 V at each corner, because the input pair has 50 mV more headroom |
+| the input at 0.95 V for the tails' margin | 84 mV and more above 0.85 V at every point |
+| 1.98 V | see above |
+
+The two failing cases of the plan review that these rows cover are inside the chosen points. IM3 at ff, 1.62 V, 85 C with +28 mV trimmed at 0.9 V, and with 15 mV trimmed at 0.95 V, each take less headroom than 0.95 V with 25 mV trimmed now that the push-pull DAC leaves the output common mode where it is (0.840 V with either sign). The noise case at ss, 85 C with the trim near full magnitude is left to the noise testbench, and the hot IM3 row runs the same corner and temperature.
+
+The cold points cost several times the hot ones, because most of their operating points need gmin or source stepping (5 or more notes a run, none at 85 C). The three rows add four runs at 85 C and four at -40 C to CI.
