@@ -34,6 +34,8 @@ Each step below was run on an uncommitted state between commits 552d8fd and 1b41
 
 The tails' Vdsat sets their margin once the input common mode is low, so wider tails of longer fingers help twice: the Vdsat falls from 96 to 78 mV at tt (202 and 219 µA a side) and the flicker of the tails falls with 4.5 times the gate area. The current that the push-pull DAC saves at full scale (about 30 µA) went into the tails through the Vgs/R mirror Mpm alone, because that share falls with temperature and so adds least to the hot load drop. The loads were cut by the same 7 %, so I·RL held, and by 4 % more in step 4. That lowers gm·RL, so less degeneration is needed for the same gain, which lowers its noise, and it buys 1.3 dB of hot IM3 for 0.8 dB of cold IM3, which balances the two. The tail resistors were cut to 73 mV at tt to give the cold point its margin. Step 5 is the design (commit 1b41949).
 
+With `--schematic` the DAC search of step 3 failed to find an operating point at ss, 1.98 V, -40 C (gmin and source stepping both failed on the fifth trial). The schematic netlist that `--schematic` takes for mt_vga has no junction areas, and the same point converged with the drawn core extracted, so the later steps were run extracted.
+
 ## 4 Result
 
 The channel of commit 1b41949 meets every row that the testbenches tone, ac, noise, im3, trim_range and loops judge, at every corner and at the rows' supply and temperature points (`signoff sim signoff/mastertrim.toml tone ac noise im3 trim_range loops --samples 0 -j 3` on the same state). The figures that moved are given below.
@@ -49,5 +51,7 @@ The channel of commit 1b41949 meets every row that the testbenches tone, ac, noi
 | IM3 at the supply and temperature ends (worst of twelve) | | -48.4 dBc |
 | DAC range at ff, 1.62 V, 85 C | 29.0 mV (estimate) | 26.3 mV |
 | mt_vga alone, noise at ss, 85 C | 7.29 nV/√Hz | 6.72 nV/√Hz |
+
+After the later work on the DAC lines and the servo filter was merged (commit 1e6c14f), `signoff sim signoff/mastertrim.toml im3 -j 3` and the same six testbenches met every row again, including the new rows on the input ends and the noise rows at ±25 mV. The noise at tt read 5.54 nV/√Hz with a VGA share of 29.6 nV²/Hz (`--schematic`), and the supply current at tt 556.8 and 571.1 µA.
 
 The DAC range follows RL/A, so the 10 % lower loads cost it 10 %. It still meets the 25 mV limit at every point of trim_range_supply_temperature_ends, with the least margin at ff, 1.62 V, 85 C. A DAC full scale 5 % higher would restore the range at about 1 µA of supply at full magnitude.
