@@ -141,12 +141,15 @@ gain-step: build
 	$(PYTHON) tools/record.py gain_step --out records/gain_step_tt.txt
 
 # Second-order figures, compression and headroom of the channel at each corner,
-# through tools/sweep_record.py. The runs stay in build/records.
+# through tools/sweep_record.py. The runs stay in build/records. Every point is
+# given in full, because a row's own list stays in force for each parameter
+# that --at leaves out.
 RECORD_JOBS ?= 2
 SWEEP       := $(PYTHON) tools/sweep_record.py -j $(RECORD_JOBS)
-CORNER_TT   := --corner tt --at vdd=1.8 --at temp=27
-CORNER_SS   := --corner ss --at vdd=1.62 --at temp=-40
-CORNER_FF   := --corner ff --at vdd=1.98 --at temp=85
+INPUT_MID   := --at vcm_in=0.9
+CORNER_TT   := --corner tt --at vdd=1.8 --at temp=27 $(INPUT_MID)
+CORNER_SS   := --corner ss --at vdd=1.62 --at temp=-40 $(INPUT_MID)
+CORNER_FF   := --corner ff --at vdd=1.98 --at temp=85 $(INPUT_MID)
 
 # IIP2 from the im3 testbench, CMRR and PSRR at 1 MHz with and without offset
 # and over mismatch
@@ -176,7 +179,7 @@ gain-codes: build
 headroom: build
 	$(SWEEP) im3 --config signoff/mastertrim.toml --make headroom \
 	    --figures out_cm_v vga_tail_margin_v im3_dbc compression_db --slope out_cm_v \
-	    --call "--corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,85" \
+	    --call "--corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,85 $(INPUT_MID) --at vos_in_mv=15" \
 	    --out records/headroom.txt
 
 # The datasheet's plots, from testbench runs at tt and the model's settling

@@ -24,7 +24,7 @@ CROSSINGS = [
 BENCHES = [
     ("mt_bias", "startup", []),
     ("mt_vga, channel", "ac", []),
-    ("mt_vga, headroom", "im3", []),
+    ("mt_vga, headroom", "im3", ["--at", "vcm_in=0.9", "--at", "vos_in_mv=15"]),
     ("mt_dac", "trim_range", []),
     ("mt_ota, mt_cmfb, servo", "loops", []),
     ("mt_comp", "comparator", ["--samples", "30"]),
