@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from mastertrim import post
-from mastertrim.spectrum import SpectrumError, tone_amplitude, two_tone
+from mastertrim.spectrum import (SpectrumError, compression_point, intercept_dbm, power_dbm,
+                                 tone_amplitude, two_tone)
 from mastertrim.waveform import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -71,6 +72,67 @@ def test_two_tone_takes_worse_product(a_low, a_high, expected):
     assert result["im3_dbc"] == pytest.approx(expected, abs=0.1)
 
 
+@pytest.mark.parametrize("a_diff, a_sum, expected", [
+    (math.sqrt(0.02) * 10 ** (-40 / 20), math.sqrt(0.02) * 10 ** (-55 / 20), -40.0),
+    (math.sqrt(0.02) * 10 ** (-55 / 20), math.sqrt(0.02) * 10 ** (-40 / 20), -40.0),
+])
+def test_two_tone_takes_worse_second_order(a_diff, a_sum, expected):
+    time = uneven_time(15e-6)
+    w = 2 * math.pi
+    values = (two_tone_signal(0, 0, time) + a_diff * np.sin(w * 0.2e6 * time + 0.7)
+              + a_sum * np.cos(w * 2.2e6 * time))
+    result = two_tone(time, values, 1.0e6, 1.2e6, 5e-6, 15e-6)
+    assert result["im2_dbc"] == pytest.approx(expected, abs=0.05)
+    assert result["im3_dbc"] < -100
+
+
+def test_power_and_intercept():
+    assert power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert power_dbm(0.1, resistance=500) == pytest.approx(-20.0, abs=1e-9)
+    assert intercept_dbm(-20.0, -46.0, 2) == pytest.approx(26.0)
+    assert intercept_dbm(-20.0, -50.0, 3) == pytest.approx(5.0)
+    with pytest.raises(SpectrumError):
+        power_dbm(0.0)
+    with pytest.raises(SpectrumError):
+        intercept_dbm(-20.0, -46.0, 1)
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+# y = x - x^3 has a fundamental gain of 1 - 0.75 X^2, 1 dB down at X = 0.38079
+CUBIC_1DB = math.sqrt((1 - 10 ** (-1 / 20)) / 0.75)
+
+
+def cubic_levels(gain=1.0, scale=1.0):
+    inputs = [scale * 0.025 * k for k in range(1, 25)]
+    outputs = [gain * (x - 0.75 * x ** 3 / scale ** 2) for x in inputs]
+    return inputs, outputs
+
+
+def test_compression_point_of_cubic():
+    level_in, level_out = compression_point(*cubic_levels(gain=4.0, scale=0.5))
+    assert level_in == pytest.approx(0.5 * CUBIC_1DB, rel=5e-3)
+    assert level_out == pytest.approx(4.0 * 0.5 * CUBIC_1DB * 10 ** (-1 / 20), rel=5e-3)
+
+
+def test_compression_point_any_order():
+    inputs, outputs = cubic_levels()
+    forward = compression_point(inputs, outputs)
+    assert compression_point(inputs[::-1], outputs[::-1]) == pytest.approx(forward)
+
+
+def test_compression_not_reached_fails():
+    inputs, outputs = cubic_levels()
+    with pytest.raises(SpectrumError):
+        compression_point(inputs[:6], outputs[:6])
+    with pytest.raises(SpectrumError):
+        compression_point(inputs[:2], outputs[:2])
+    with pytest.raises(SpectrumError):
+        compression_point([0.0] + inputs[1:], outputs)
+
+
 def test_two_tone_needs_ordered_tones():
     time = uneven_time(15e-6)
     with pytest.raises(SpectrumError):
@@ -122,12 +184,65 @@ def test_short_columns_fail():
 
 def test_im3_prints_levels(tmp_path, capsys):
     time = uneven_time(15e-6)
-    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time)})
+    w = 2 * math.pi
+    # 20 mVpk a tone at the input is -23.98 dBm in 50 Ohm
+    vin = 0.02 * np.sin(w * 1.0e6 * time) + 0.02 * np.sin(w * 1.2e6 * time)
+    vout = two_tone_signal(2e-4, 1e-4, time) + math.sqrt(0.02) * 1e-2 * np.sin(w * 0.2e6 * time)
+    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": vout, "vin": vin})
     assert post.main(["im3", "--dir", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert lines[0].startswith("im3_dbc = -")
     assert lines[1] == "tone_vppd = 0.4000"
     assert lines[2] == "tone_vppd = 0.2000"
+    name, value = lines[3].split(" = ")
+    assert name == "im2_dbc" and float(value) == pytest.approx(-40.0, abs=0.01)
+    name, value = lines[4].split(" = ")
+    assert name == "iip2_dbm" and float(value) == pytest.approx(-23.98 + 40.0, abs=0.01)
+
+
+def test_im3_without_input_fails(tmp_path, capsys):
+    time = uneven_time(15e-6)
+    write_wrdata(tmp_path / "im3.txt", {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time)})
+    assert post.main(["im3", "--dir", str(tmp_path)]) == 1
+    assert "no column vin" in capsys.readouterr().err
+
+
+def write_gain_code_runs(folder, codes=5):
+    time = uneven_time(15e-6)
+    short = uneven_time(6e-6)
+    w = 2 * math.pi
+    vin = 0.02 * np.sin(w * 1.0e6 * time) + 0.02 * np.sin(w * 1.2e6 * time)
+    for code in range(codes):
+        write_wrdata(folder / f"im3_g{code}.txt",
+                     {"time": time, "vout": two_tone_signal(2e-4, 1e-4, time), "vin": vin})
+        # each code compresses at its own input level
+        scale = 0.1 * (code + 1)
+        for step, (x, y) in enumerate(zip(*cubic_levels(gain=2.0, scale=scale)), start=1):
+            write_wrdata(folder / f"compression_g{code}_{step}.txt",
+                         {"time": short, "vout": y * np.sin(w * 1e6 * short),
+                          "vin": x * np.sin(w * 1e6 * short)})
+
+
+def test_gain_codes_print_each_code(tmp_path, capsys):
+    write_gain_code_runs(tmp_path)
+    assert post.main(["codes", "--dir", str(tmp_path)]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    figures = {}
+    for name, value in lines:
+        figures.setdefault(name, []).append(float(value))
+    for code in range(5):
+        expected = 2.0 * 0.1 * (code + 1) * CUBIC_1DB * 10 ** (-1 / 20)
+        assert figures[f"p1db_g{code}_vpk"][0] == pytest.approx(expected, rel=5e-3)
+        assert figures[f"tone_g{code}_vppd"] == pytest.approx([0.4, 0.2], abs=1e-3)
+        assert figures[f"im3_g{code}_dbc"][0] < -40
+
+
+def test_gain_codes_missing_level_fails(tmp_path, capsys):
+    write_gain_code_runs(tmp_path)
+    for path in tmp_path.glob("compression_g3_*.txt"):
+        path.unlink()
+    assert post.main(["codes", "--dir", str(tmp_path)]) == 1
+    assert "gain code 3" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
