@@ -95,7 +95,7 @@ No binding row was missed at any crossing; only the stretch row of IM3 (-55 dBc)
 
 ## 6 Ends of the input common mode and of the trim
 
-The pin table allows an input common mode of 0.9 ± 0.05 V and the trim covers ±25 mV, and both move the headroom of the VGA. `make crossings` therefore also runs the im3 testbench at 1.62 V and at -40 and 85 C at each corner, with vcm_in at 0.85 and 0.95 V and vos_in_mv at +25 and -25 (`python3 tools/crossings.py --sets inputs`). The high supply was left out, because it gives the input pair 0.36 V more headroom and IM3 at 1.98 V reads 1.9 dB and more below 1.62 V at each corner and temperature in the runs of im3_supply_temperature_ends.
+The pin table allows an input common mode of 0.9 ± 0.05 V and the trim covers ±25 mV, and both move the headroom of the VGA. `make crossings` therefore also runs the im3 testbench at 1.62 V and at -40 and 85 C at each corner, with vcm_in at 0.85 and 0.95 V and vos_in_mv at +25 and -25 (`python3 tools/crossings.py --sets inputs`). The high supply was left out of this run, because it gives the input pair 0.36 V more headroom and IM3 at 1.98 V reads 1.9 dB and more below 1.62 V at each corner and temperature in the runs of im3_supply_temperature_ends. The tails' margin is the exception, since the tail mirrors carry more current at 1.98 V, so its least point was also run there.
 
 The table gives each point before the repair (commit cacb5b3, sink-only DAC, `-j 3`) and after it (commit 1b41949, push-pull DAC and the resized VGA, `-j 2`). The output common mode and the tails' margin come from the im3 testbench's own operating point.
 
@@ -126,7 +126,7 @@ The table gives each point before the repair (commit cacb5b3, sink-only DAC, `-j
 | ff, 85 C, 0.95 V, -25 mV | -38.1 dBc | -48.4 dBc | 0.840 V | 0.191 V | 0.221 V |
 | ff, 85 C, 0.95 V, +25 mV | -38.6 dBc | -48.2 dBc | 0.840 V | 0.191 V | 0.221 V |
 
-Before the repair IM3 failed at 85 C with the input at 0.95 V at tt and ff (-38.1 dBc at ff), and the tails' margin failed at ss, -40 C with the input at 0.85 V (0.099 V). After it every point meets both limits. The least IM3 is -48.0 dBc at ss, -40 C, 0.95 V, +25 mV, the least at 85 C is -48.2 dBc at ff, 0.95 V, +25 mV, and the least tails' margin is 0.114 V at ss, -40 C, 0.85 V, -25 mV.
+Before the repair IM3 failed at 85 C with the input at 0.95 V at tt and ff (-38.1 dBc at ff), and the tails' margin failed at ss, -40 C with the input at 0.85 V (0.099 V). After it every point meets both limits. The least IM3 is -48.0 dBc at ss, -40 C, 0.95 V, +25 mV, the least at 85 C is -48.2 dBc at ff, 0.95 V, +25 mV, and the least tails' margin is 0.114 V at ss, -40 C, 0.85 V, -25 mV. The same point at 1.98 V gives 0.107 V with either sign and -50.1 dBc (`signoff sim signoff/mastertrim.toml im3 --corner ss --at vdd=1.98 --at temp=-40 --at vcm_in=0.85 --at vos_in_mv=25,-25` at commit 93e83ca), against 0.091 V at +25 mV with the push-pull DAC before the VGA resize (commit 552d8fd), which makes it the least tails' margin found.
 
 The own rows take the points below from this table.
 
@@ -134,7 +134,7 @@ The own rows take the points below from this table.
 |---|---|---|---|
 | im3_input_ends_hot | ss, ff | 1.62 V, 85 C, 0.95 V, ±25 mV | least headroom (ff), and the corner where the trimmed DAC adds most noise (ss) |
 | im3_input_ends_cold | ss | 1.62 V, -40 C, 0.85 and 0.95 V, ±25 mV | least linear range, and the worst point found |
-| vga_tail_margin_input_ends | ss | 1.62 V, -40 C, 0.85 V, ±25 mV | least tails' margin |
+| vga_tail_margin_input_ends | ss | 1.62 and 1.98 V, -40 C, 0.85 V, ±25 mV | least tails' margin |
 
 The combinations left out are listed below with the margin they keep over the chosen ones in the table.
 
@@ -144,8 +144,8 @@ The combinations left out are listed below with the margin they keep over the ch
 | ff at -40 C | IM3 0.6 dB below ss at -40 C, tails' margin 17 mV above ss |
 | the input at 0.85 V at 85 C | IM3 0.6 dB and more below 0.95 V at each corner, because the input pair has 50 mV more headroom |
 | the input at 0.95 V for the tails' margin | 84 mV and more above 0.85 V at every point |
-| 1.98 V | see above |
+| 1.98 V, except the tails' margin at ss, -40 C, 0.85 V | see above |
 
 The two failing cases of the plan review that these rows cover are inside the chosen points. IM3 at ff, 1.62 V, 85 C with +28 mV trimmed at 0.9 V, and with 15 mV trimmed at 0.95 V, each take less headroom than 0.95 V with 25 mV trimmed now that the push-pull DAC leaves the output common mode where it is (0.840 V with either sign). The noise case at ss, 85 C with the trim near full magnitude is left to the noise testbench, and the hot IM3 row runs the same corner and temperature.
 
-The cold points cost several times the hot ones, because most of their operating points need gmin or source stepping (5 or more notes a run, none at 85 C). The three rows add four runs at 85 C and four at -40 C to CI.
+The cold points cost several times the hot ones, because most of their operating points need gmin or source stepping (5 or more notes a run, none at 85 C). The three rows add four runs at 85 C and six at -40 C to CI.
