@@ -142,12 +142,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1400 0 0 {name=Cf model=cap_mim_m3_1 W=45
 C {lab_pin.sym} 2720 1370 0 0 {name=l278 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 2720 1430 0 0 {name=l279 sig_type=std_logic lab=vss}
 T {4 pF, corner near 0.2 MHz} 2660 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1700 0 0 {name=Mpdac W=14 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1700 0 0 {name=Mpdac W=15.1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1730 0 0 {name=l280 sig_type=std_logic lab=dg}
 C {lab_pin.sym} 180 1700 0 1 {name=l281 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 220 1670 0 0 {name=l282 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1700 0 0 {name=l283 sig_type=std_logic lab=vdd}
-T {4 uA, DAC line only} 140 1745 0 0 0.2 0.2 {}
+T {4.3 uA, DAC line only, range at ff 85 C} 140 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1700 0 0 {name=Mdd W=4 L=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1670 0 0 {name=l284 sig_type=std_logic lab=dg}
 C {lab_pin.sym} 540 1700 0 1 {name=l285 sig_type=std_logic lab=dg}
