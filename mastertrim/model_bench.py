@@ -12,7 +12,7 @@ import numpy as np
 
 from . import ngspice
 from .channel_model import AC_SOURCES, PARAMETERS, ROOT, channel_deck, formula_hp_hz, osdi
-from .modelfit import FitError, cubic_fit, figures, lower_corner, noise_fit, two_pole_fit
+from .modelfit import FitError, cubic_fit, figures, fitted_gain, lower_corner, noise_fit, two_pole_fit
 from .waveform import WaveformError, column, read_wrdata
 
 GAIN_CODES = 5
@@ -316,13 +316,13 @@ def block_parameters(folder, header, netlist):
                            "noise_dac_code", "noise_residual_mv"])
 
     printed = {}
-    poles = None
-    for code in range(GAIN_CODES):
-        gain, pole1, pole2 = two_pole_fit(*response(Path(folder) / f"gain_g{code}"))
-        printed[f"gain_g{code}"] = gain
-        if code == GAIN_CODES - 1:
-            poles = pole1, pole2
-    printed["pole1_mhz"], printed["pole2_mhz"] = poles[0] / 1e6, poles[1] / 1e6
+    for code in range(GAIN_CODES - 1):
+        printed[f"gain_g{code}"] = fitted_gain(*response(Path(folder) / f"gain_g{code}"))
+
+    # the poles of 16 dB serve every code
+    gain, pole1, pole2 = two_pole_fit(*response(Path(folder) / f"gain_g{GAIN_CODES - 1}"))
+    printed[f"gain_g{GAIN_CODES - 1}"] = gain
+    printed["pole1_mhz"], printed["pole2_mhz"] = pole1 / 1e6, pole2 / 1e6
 
     waves = read_wrdata(Path(folder) / "noise.txt")
     white, flicker = noise_fit(column(waves, "frequency"), column(waves, "inoise_spectrum"))

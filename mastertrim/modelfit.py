@@ -29,12 +29,9 @@ def _checked(*arrays):
 # Gain and two poles
 # ----------------------------------------------------------------------------
 
-def two_pole_fit(frequency, response, low_hz=1e5):
-    """Gain and poles (Hz, lower first) of A/((1 + jf/f1)(1 + jf/f2)).
-
-    1/H is a + jbf - cf^2 for that form, so the fit is linear. It runs from
-    low_hz to three times the -3 dB frequency, where further poles are small.
-    """
+def _inverse_fit(frequency, response, low_hz):
+    """a, b, c of 1/H = a + jbf - cf^2 (f in MHz), from low_hz to three times
+    the -3 dB frequency, where further poles are small."""
     frequency, response = _checked(frequency, response)
     frequency = frequency.real
     band = frequency >= low_hz
@@ -56,6 +53,25 @@ def two_pole_fit(frequency, response, low_hz=1e5):
     b = np.sum(scaled * inverse.imag) / np.sum(scaled ** 2)
     if a <= 0:
         raise FitError("the gain is not positive")
+    return a, b, c
+
+
+def fitted_gain(frequency, response, low_hz=1e5):
+    """Gain of the two-pole form fitted as in two_pole_fit, whatever its poles.
+
+    At low gain codes the degeneration switches add a zero near the second
+    pole, so the fit can find no two real poles while its gain still holds.
+    """
+    a, _, _ = _inverse_fit(frequency, response, low_hz)
+    return 1.0 / a
+
+
+def two_pole_fit(frequency, response, low_hz=1e5):
+    """Gain and poles (Hz, lower first) of A/((1 + jf/f1)(1 + jf/f2)).
+
+    1/H is a + jbf - cf^2 for that form, so the fit is linear.
+    """
+    a, b, c = _inverse_fit(frequency, response, low_hz)
     total, product = b / a, c / a
     discriminant = total ** 2 - 4 * product
     if total <= 0 or product <= 0 or discriminant < 0:

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from mastertrim.channel_model import PRINTED, formula_hp_hz, model_card, read_parameters
-from mastertrim.modelfit import FitError, cubic_fit, figures, lower_corner, noise_fit, two_pole_fit
+from mastertrim.modelfit import (FitError, cubic_fit, figures, fitted_gain, lower_corner, noise_fit,
+                                 two_pole_fit)
 
 
 def sweep(start, stop, per_decade):
@@ -49,6 +50,30 @@ def test_two_pole_fit_needs_a_corner():
     frequency = sweep(1e3, 1e6, 20)
     with pytest.raises(FitError):
         two_pole_fit(frequency, two_pole(frequency, 6.2, 21e6, 105e6))
+
+
+def test_fitted_gain_through_a_zero():
+    frequency = sweep(1e3, 1e9, 20)
+    response = two_pole(frequency, 1.0, 23e6, 250e6) * (1 + 1j * frequency / 200e6)
+    with pytest.raises(FitError):
+        two_pole_fit(frequency, response)
+    assert fitted_gain(frequency, response) == pytest.approx(1.0, rel=1e-2)
+
+
+def test_fitted_gain_known():
+    frequency = sweep(1e3, 1e9, 20)
+    assert fitted_gain(frequency, two_pole(frequency, 6.2, 21e6, 105e6)) == pytest.approx(6.2, rel=1e-3)
+    assert fitted_gain(frequency, two_pole(frequency, 1.55, 21e6, 105e6)) == pytest.approx(1.55, rel=1e-3)
+
+
+def test_fitted_gain_rejects_garbled():
+    frequency = sweep(1e3, 1e9, 20)
+    response = two_pole(frequency, 6.2, 21e6, 105e6)
+    response[30] = np.inf
+    with pytest.raises(FitError):
+        fitted_gain(frequency, response)
+    with pytest.raises(FitError):
+        fitted_gain(frequency, -two_pole(frequency, 6.2, 21e6, 105e6))
 
 
 def test_two_pole_fit_rejects_garbled():
