@@ -90,8 +90,9 @@ let vbn_error_mv = 1e3 * (vbn_search - vbn_end)
 let vtail_error_mv = 1e3 * (vtail_search - vtail_end)
 let done_after_vdd_us = 1e6 * (done_at - ramp)
 
-* last time vdac lies more than 1 mV from its end value
-let away = time * (abs(v(xchan.xcore.vdac) - vdac_end) gt 1m)
+* last time before the release of rst_n that vdac lies more than 1 mV from its
+* end value. After the release each bit trial kicks it for some tens of ns.
+let away = time * (time lt release) * (abs(v(xchan.xcore.vdac) - vdac_end) gt 1m)
 let vdac_settle_us = 1e6 * (vecmax(away) - ramp)
 echo "code = $&code"
 echo "offset_before_mv = $&offset_before_mv"
