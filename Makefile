@@ -198,16 +198,18 @@ CORNER_FF   := --corner ff --at vdd=1.98 --at temp=85 $(INPUT_MID)
 # and over mismatch
 .PHONY: rejection
 rejection: build
+	@mkdir -p $(RECORD_OUT)
 	$(SWEEP) im3 --config signoff/mastertrim.toml --make rejection \
 	    --figures im3_dbc im2_dbc iip2_dbm \
 	    --call "$(CORNER_TT) --at vos_in_mv=0,15" \
 	    --call "$(CORNER_SS) --at vos_in_mv=0,15" \
 	    --call "$(CORNER_FF) --at vos_in_mv=0,15" \
-	    --out records/iip2.txt
+	    --out $(RECORD_OUT)/iip2.txt
 	$(SWEEP) rejection --make rejection --figures gain_db cmrr_db psrr_db \
 	    --call "--corner tt,ss,ff --samples 0 --at vos_in_mv=0,15" \
 	    --call "--corner tt,ss,ff --samples 10 --at vos_in_mv=15" \
-	    --out records/rejection.txt
+	    --out $(RECORD_OUT)/rejection.txt
+	cp $(RECORD_OUT)/iip2.txt $(RECORD_OUT)/rejection.txt records/
 
 # IM3 at 400 mVppd a tone and the 1 dB compression point of each gain code
 .PHONY: gain-codes
