@@ -109,7 +109,8 @@ def trim_plot(folders, out):
         axes.plot(time * 1e6, column(waves, "vout", path) * 1e3, label=label, linewidth=0.8)
     axes.set_xlabel("time (µs)")
     axes.set_ylabel("differential output (mV)")
-    axes.set_xlim(40, 90)
+    # the deck releases rst_n at 10 us and ends 50 us after its start
+    axes.set_xlim(8, time[-1] * 1e6)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out, ", ".join(str(folder) for _, folder in folders))
