@@ -34,8 +34,14 @@ cln outn 0 2p
 * written against vdd where a net rides on the supply, and the SR latch of
 * mt_comp starts set (cmp_p high). They name only nets inside
 * mt_channel_core, which the closed and the opened channel share. trim and
-* trim_range add the levels of the control nets that they apply. The cold
-* corners need up to 2000 DC iterations (itl1).
+* trim_range add the levels of the control nets that they apply.
+*
+* Direct Newton iteration stops after ngspice's default of 100 iterations
+* (itl1), and an operating point that has not converged by then goes on to
+* gmin stepping, which ends in a true DC solution. A limit of 2000 let every
+* such operating point, most of those at -40 C, spend 2000 iterations first,
+* which took most of the CPU time of the cold runs (see the note on the
+* iteration limit of the operating points).
 *
 * A 1 TOhm shunt on every node (ngspice option rshunt) keeps the Newton
 * matrix regular on the high-impedance nodes of the servo (1 MOhm inputs,
@@ -43,7 +49,7 @@ cln outn 0 2p
 * ss, 1.62 V, -40 C, mismatch sample 5, failed gmin and source stepping at
 * one trial code. At 1 TOhm it moves the output by microvolts and adds a
 * noise current of 0.13 fA/rtHz a node.
-.option itl1=2000 rshunt=1e12
+.option itl1=100 rshunt=1e12
 
 * outputs and loads
 .nodeset v(outp)={vdd-0.76} v(outn)={vdd-0.76} v(xchan.xcore.xdac.sum)={vdd-0.76}
