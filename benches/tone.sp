@@ -14,6 +14,11 @@ vsp srcp 0 dc {vcm_in + vos/2} sin({vcm_in + vos/2} { amp/2} 1meg)
 vsn srcn 0 dc {vcm_in - vos/2} sin({vcm_in - vos/2} {-amp/2} 1meg)
 
 .include "$ROOT/benches/channel_fixture.spice"
+* KLU in place of the default sparse solver: the same figures to the fifth
+* digit in the runs compared, at about 13 % less CPU time in the trim
+* testbench (see the note on the trim testbench run time). ngspice 45 runs
+* no .noise with KLU, so the noise testbench keeps the default.
+.option klu
 .include "$ROOT/benches/static_control.spice"
 
 .include "$ROOT/benches/channel_closed.spice"
@@ -48,7 +53,9 @@ foreach g 0 1 2 3 4
   let pin = sign * $vhi
   alter vd5 dc = $&pin
 
-  tran 2n 8u 0 2n
+  * A 10 ns step cap puts 100 points in a period of the tone, and the gains
+  * and currents agree with a 2 ns cap to 0.0001 dB and 0.001 uA.
+  tran 2n 8u 0 10n
 
   * read back the gain code and the released servo
   meas tran level find v(xchan.xcore.int_rst) at=4u
@@ -86,7 +93,7 @@ end
 let pin = $sign * $vhi
 alter vd5 dc = $&pin
 save vdd#branch xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5
-tran 2n 4u 0 2n
+tran 2n 4u 0 10n
 
 meas tran level find v(xchan.xcore.dac5) at=2u
 let wrong = abs(level - $sign * $vhi) gt 0.1 * $vhi

@@ -1,0 +1,41 @@
+# CI time budget
+
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read from `/usr/bin/time -v` around `.ci/run` on a clean clone with an empty HOME. Each run below had the machine to itself.
+
+| CI run at commit | change before it | wall time | CPU time | result |
+|---|---|---|---|---|
+| 29c5449 | the channel's margin repairs and the new rows | 39.2 min | 253 min | both configurations SIGNOFF PASS |
+| ac1f821 | direct Newton iterations limited to 100 (see the note on the iteration limit of the operating points) | 32.3 min | 225 min | both SIGNOFF PASS, every figure of values.csv identical to the run of 29c5449 |
+
+## Where the time went
+
+The table gives the sum over each testbench's runs of each run's time from its deck to its last output file, in the run of commit ac1f821. Each run is one single-threaded process, so this is close to its CPU time, and it also counts the waiting of a run while all 8 cores were busy.
+
+| testbench | runs | minutes |
+|---|---|---|
+| trim | 60 | 120.9 |
+| comparator | 90 | 27.2 |
+| im3 | 25 | 23.1 |
+| tone | 3 | 14.1 |
+| ac | 36 | 9.8 |
+| model | 3 | 7.3 |
+| trim_range | 15 | 5.0 |
+| sar_flow | 1 | 4.5 |
+| noise | 13 | 3.7 |
+| loops | 3 | 1.1 |
+
+A trim run takes about 70 CPU seconds with two or three other simulations on the machine and 100 to 146 s with all 8 cores busy, as in CI. ngspice's own accounting of one trim run at tt (`rusage all`) gave 74 of 99 s to loading the devices, 14 s to factoring and solving the matrix and 3 s to truncation error, over 5907 accepted and 1554 rejected time points. 4431 of the 5091 time points of the search fall within 50 ns after a clock edge, where the DAC steps and the comparator regenerates.
+
+## Steps after the run of ac1f821
+
+Each step was tried on copies of the run folders of the CI run of ac1f821, with signoff's .spiceinit beside them, eight at a time.
+
+| step | runs compared | figures | CPU time | kept |
+|---|---|---|---|---|
+| tone with a 10 ns step cap in place of 2 ns | tone at tt and ss | gains to 0.0001 dB and supply currents to 0.001 µA the same | 68 and 113 s against 196 s at ss before | yes |
+| KLU in place of the default sparse solver in the transient and ac testbenches | 25 trim runs, and im3, ac, loops, trim_range, tone and comparator runs | every trim code the same, offsets after trim within 0.8 µV, other figures the same to the fifth digit | 82 to 85 s against 93 to 98 s for a trim run | yes, not in noise and comparator |
+| trim with the truncation error tolerance for XSPICE circuits at 7 (xtrtol) instead of the 1 that ngspice sets | 25 trim runs | 4 of 25 codes moved, one by two codes, and the offset after trim of that run by 11.6 mV | 55 s against 93 to 98 s | no |
+| trim with xtrtol at 2 or 3 | 2 trim runs | the same codes | 72 to 85 s | no, too little gain for the risk that xtrtol at 7 showed |
+| KLU in the noise testbench | 1 noise run | .noise printed nothing | | no |
+
+The comparator testbench was left with the default solver, because its trip point search settles each sample to one step of 0.08 mV and was not compared over all 90 samples.
