@@ -29,12 +29,23 @@ all: build
 build: netlist rtl model
 
 .PHONY: test
+# The configurations run side by side, each into its own log, which is
+# printed once both have ended; either one failing fails the target.
 test: build
 	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/test
+	@status=0; jobs=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config > build/test/$$name.log"; \
+	    signoff run $$config > build/test/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	for job in $$jobs; do \
+	    wait $${job%%:*} || status=1; \
+	    cat build/test/$${job#*:}.log; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -59,6 +59,28 @@ end"""
 
 
 # ----------------------------------------------------------------------------
+# Transfer curve
+# ----------------------------------------------------------------------------
+
+RAMP_UP = (3e-6, 31e-6)       # the input ramps from -70 to +70 mV
+RAMP_DOWN = (32e-6, 60e-6)    # and back
+TRANSFER_POINTS = np.linspace(-0.07, 0.07, 29)
+
+
+def ramp_transfer(time, vin, vout):
+    """Transfer curve at 29 input levels from the up and down ramps, averaged."""
+    curves = []
+    for start, stop in (RAMP_UP, RAMP_DOWN):
+        ramp = (time >= start) & (time <= stop)
+        order = np.argsort(vin[ramp])
+        x, y = vin[ramp][order], vout[ramp][order]
+        if x.size < 2 or x[0] > TRANSFER_POINTS[0] + 1e-6 or x[-1] < TRANSFER_POINTS[-1] - 1e-6:
+            raise FitError("the transfer ramp does not span -70 to +70 mV")
+        curves.append(np.interp(TRANSFER_POINTS, x, y))
+    return TRANSFER_POINTS, (curves[0] + curves[1]) / 2
+
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
@@ -84,8 +106,9 @@ def block_deck(title, header, netlist, gates, control):
 
 vdd vdd 0 {{vdd}}
 
-* one differential source, so that .noise refers to the differential input
-vin  diff 0 dc 0 ac 1
+* one differential source, so that .noise refers to the differential input;
+* its ramp of -70 to +70 mV and back serves the transfer curve's transient
+vin  diff 0 dc 0 ac 1 pwl(0 0 2u -0.07 3u -0.07 31u 0.07 32u 0.07 60u -0.07)
 vcm  cm_ref 0 0.9
 esp  srcp cm_ref diff 0  0.5
 esn  srcn cm_ref diff 0 -0.5
@@ -219,9 +242,14 @@ foreach k 0 1 2 3 4
 end
 alter vd5 dc = $vhi
 
-dc vin -0.07 0.07 0.005
+* transfer curve: the input ramps at 5 mV/us up and down, and the two
+* ramps are averaged, which cancels the VGA's lag to first order. A DC sweep
+* of 29 points needed gmin stepping at every point at tt and took five times
+* as long (see the note on the CI time budget).
+tran 10n 60u 0 50n
 let vout = v(outp) - v(outn)
-wrdata transfer.txt vout"""
+let vsweep = v(diff)
+wrdata transfer.txt vsweep vout"""
 
 
 def injection_control():
@@ -330,7 +358,8 @@ def block_parameters(folder, header, netlist):
     printed["noise_flicker_uv"] = flicker * 1e6
 
     waves = read_wrdata(Path(folder) / "transfer.txt")
-    _, cubic = cubic_fit(column(waves, "v-sweep"), column(waves, "vout"))
+    _, cubic = cubic_fit(*ramp_transfer(column(waves, "time"), column(waves, "vsweep"),
+                                        column(waves, "vout")))
     printed["cubic_per_v2"] = cubic
     printed["offset_mv"] = levels["out_offset_mv"] / printed["gain_g4"]
     printed["out_cm_v"] = levels["out_cm_v"]

@@ -220,3 +220,35 @@ def test_parameter_set_missing_line_fails(tmp_path):
 def test_formula_hp():
     values = {"gain_g4": 6.2, "injection_ratio": 1 / 16, "res_int_mohm": 1.0, "cap_int_pf": 21.0}
     assert formula_hp_hz(values) == pytest.approx(2.9368e3, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Transfer curve from the up and down ramps of the model bench
+# ----------------------------------------------------------------------------
+
+def _ramp_wave(gain, cubic, lag):
+    """The bench's input ramp and an output that follows it with a lag."""
+    from mastertrim.model_bench import RAMP_DOWN, RAMP_UP
+    time = np.linspace(0.0, 60e-6, 60001)
+    vin = np.interp(time, [0, 2e-6, RAMP_UP[0], RAMP_UP[1], RAMP_DOWN[0], RAMP_DOWN[1]],
+                    [0, -0.07, -0.07, 0.07, 0.07, -0.07])
+    late = np.interp(time - lag, time, vin)
+    y = gain * late
+    return time, vin, y - cubic * y ** 3
+
+
+def test_ramp_transfer_cancels_the_lag():
+    from mastertrim.model_bench import TRANSFER_POINTS, ramp_transfer
+    time, vin, vout = _ramp_wave(6.3, 0.086, 8e-9)
+    x, y = ramp_transfer(time, vin, vout)
+    assert np.allclose(x, TRANSFER_POINTS)
+    gain, cubic = cubic_fit(x, y)
+    assert gain == pytest.approx(6.3, rel=1e-4)
+    assert cubic == pytest.approx(0.086, rel=1e-3)
+
+
+def test_ramp_transfer_refuses_a_short_ramp():
+    from mastertrim.model_bench import ramp_transfer
+    time, vin, vout = _ramp_wave(6.3, 0.086, 0.0)
+    with pytest.raises(FitError):
+        ramp_transfer(time, vin * 0.5, vout)

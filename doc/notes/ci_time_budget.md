@@ -6,6 +6,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read f
 |---|---|---|---|---|
 | 29c5449 | the channel's margin repairs and the new rows | 39.2 min | 253 min | both configurations SIGNOFF PASS |
 | ac1f821 | direct Newton iterations limited to 100 (see the note on the iteration limit of the operating points) | 32.3 min | 225 min | both SIGNOFF PASS, every figure of values.csv identical to the run of 29c5449 |
+| 39a74ce | tone at a 10 ns step cap, KLU in the transient and ac testbenches | 30.9 min | 198 min | both SIGNOFF PASS, each of the 271 figures of values.csv within 0.3 % of the run of ac1f821, the offsets after trim within 0.8 µV |
 
 ## Where the time went
 
@@ -39,3 +40,15 @@ Each step was tried on copies of the run folders of the CI run of ac1f821, with 
 | KLU in the noise testbench | 1 noise run | .noise printed nothing | | no |
 
 The comparator testbench was left with the default solver, because its trip point search settles each sample to one step of 0.08 mV and was not compared over all 90 samples.
+
+## Steps after the run of 39a74ce
+
+That run met the CPU budget and missed the wall time by 0.9 minutes. The planted faults took 301 s after the rows, most of it the model testbench at tt, ss and ff one after the other for the fault on the model row, and signoff/mt_vga.toml ran for about 46 s after signoff/mastertrim.toml.
+
+| step | runs compared | figures | time | kept |
+|---|---|---|---|---|
+| the model testbench's transfer curve from a transient ramp of the input from -70 to +70 mV and back at 5 mV/µs, the two ramps averaged at the 29 levels of the former DC sweep, instead of that sweep, which needed gmin stepping at every point at tt | `signoff sim signoff/mastertrim.toml model -j 3` against the CI run of 39a74ce | every parameter the same but cubic_per_v2: 0.08627, 0.1179 and 0.06367 at tt, ss and ff against 0.08610, 0.1177 and 0.06354, 0.2 % apart; the model row 0.83, 1.21 and 0.79 % as before | the mt_vga block run at tt 58 s against 106 s | yes |
+| `make test` runs the two configurations side by side, each into its own log, printed once both have ended | | | up to the 46 s of signoff/mt_vga.toml | yes |
+
+A lone up ramp gave a cubic term 0.24 % above the DC sweep's and points up to 0.29 mV off at the output, from the VGA's lag; the average of the up and down ramps brings the points within 0.1 mV.
+
