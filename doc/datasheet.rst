@@ -78,7 +78,7 @@ The channel has the modes below.
 3 Power-up sequence and timing
 ==============================
 
-rst_n must be held low for at least 50 µs after vdd is up, so that the filtered bias lines settle. The input must be quiet during the trim, because the search trims the DAC to whatever the VGA puts out. The release of rst_n passes through a two-flop synchroniser, and the search starts on the second rising edge of clk after the release. gsel then moves to gain code 0 with the DAC at mid-code, and the first strobe starts on the next falling edge, half a period later, when the VGA has settled for more than nine of its time constants.
+rst_n must be held low for at least 50 µs after vdd is up, so that the filtered bias lines settle. The DAC's sink and source lines have no precharge and settle on their own: 76 µs after the supply is up, when the 16 dB search starts with rst_n released at its minimum, the DAC's output current was within 0.1 of a step of its final value at ss, 85 C, 1.62 V, the slowest point, in a scratch testbench of commit bafd735 (see the note on the settling of the DAC lines), and the trim from a supply ramp from zero lands on the static search's code at every corner (table below). The input must be quiet during the trim, because the search trims the DAC to whatever the VGA puts out. The release of rst_n passes through a two-flop synchroniser, and the search starts on the second rising edge of clk after the release. gsel then moves to gain code 0 with the DAC at mid-code, and the first strobe starts on the next falling edge, half a period later, when the VGA has settled for more than nine of its time constants.
 
 Each gain code takes six clock periods, one for each bit from the sign bit down. The trial code changes on a rising edge, the comparator is strobed through the low half-period, and its decision is read on the next rising edge. The codes are trimmed in the order 0, 1, 2, 3, 4 and stored. trim_done rises 30 periods after the search started, the strobe stops, and gsel and the DAC take the pins' code and its stored value. The servo is released two periods later unless servo_hold is high.
 
@@ -100,22 +100,28 @@ The timing at 1 MHz is given below.
    * - release of rst_n to trim_done
      - 31 to 32 µs
      - sar_bench; 31.5 µs in the trim testbench
+   * - supply ramp from zero to trim_done, rst_n released 50 µs after the ramp
+     - 81.5 µs
+     - `make trim-power-up` at tt, ss and ff (commit cf97978): code 47 at each corner, the static search's code at the same +15 mV (`make trim-static`, commit fef81b5)
    * - clear of the servo after the trim and after a gain change
      - 2 µs
      - sar_bench
-   * - servo settled to 1 mV after a gain change from code 0 to 4, ±15 mV at the input
-     - 62 to 65 µs
-     - model (section 6)
-   * - servo settled to 1 mV after its release with ±15 mV at the input, trimmed
-     - 60 to 63 µs
-     - model (section 6)
+   * - servo settled to 1 mV after its release, trimmed against ±15 mV, at tt / ss / ff
+     - 57 to 59 / 54 to 83 / 40 to 49 µs
+     - model, `make settling` (commit 060d3ee)
+   * - servo settled to 1 mV after a gain change from code 0 to 4, ±15 mV at the input, at tt / ss / ff
+     - 59 to 61 / 56 to 85 / 42 to 51 µs
+     - model, `make settling` (commit 060d3ee)
+   * - the same on the transistors with 20 mV at the input, at tt / ss
+     - 77.0 / 79.5 µs
+     - `make gain-step` (commit 3d19173)
 
 A new code on gain[2:0] after the trim is taken on the next rising edge. The new gain and its stored DAC code are applied together, and the integrator and the injection filter are cleared for two periods. No search runs during reception, because it would trim the DAC to the signal. A low level on rst_n during the trim acts at once and discards the decision of a cut strobe.
 
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 3fbd43d on 2026-12-20 (`.ci/run` on a clean clone, 32.6 minutes on 8 cores), in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), and a row with a temperature or supply list runs at each of those values at each corner. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads, which the source column calls extracted core. The gain code is 4 (16 dB) unless the row names another.
+The figures below come from the CI run of commit 55e38f7 on 2026-12-21 (`.ci/run` on a clean clone, 29.4 minutes on 8 cores), in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS, unless the source column names a record or another run. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), and a row with a temperature, supply, input common-mode or offset list runs at each of those values at each corner it names. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads, which the source column calls extracted core. The gain code is 4 (16 dB) unless the row names another. A record's figures come from the commit and command in its header.
 
 4.1 Rows of the specification
 -----------------------------
@@ -132,65 +138,65 @@ The rows of the specification are given below, with both temperature ends where 
      - ss
      - ff
      - source
-   * - input-referred noise at 1 MHz, source resistance excluded, at -40 / 85 C (nV/√Hz)
+   * - input-referred noise at 1 MHz, source resistance excluded, trimmed against 15 mV, at -40 / 85 C (nV/√Hz)
      - ≤ 8
-     - 5.54 / 7.17
-     - 5.90 / 7.69
-     - 5.16 / 6.65
+     - 4.63 / 6.31
+     - 4.96 / 6.77
+     - 4.27 / 5.84
      - extracted core
    * - upper -3 dB frequency at -40 / 85 C (MHz)
      - ≥ 3
-     - 20.3 / 19.1
-     - 18.1 / 17.0
-     - 23.1 / 21.9
+     - 21.8 / 20.5
+     - 19.6 / 18.4
+     - 24.8 / 23.4
      - extracted core
    * - high-pass corner at -40 / 85 C (kHz)
      - 1.5 to 6
-     - 3.00 / 2.71
-     - 2.36 / 2.12
-     - 3.94 / 3.59
+     - 3.11 / 2.79
+     - 2.46 / 2.19
+     - 4.08 / 3.69
      - extracted core
-   * - IM3, two tones at 1.0 and 1.2 MHz of 400 mVppd each at the output (dBc)
+   * - IM3, two tones at 1.0 and 1.2 MHz of 400 mVppd each at the output, trimmed against 15 mV (dBc)
      - ≤ -45
-     - -51.5
-     - -48.6
-     - -54.4
+     - -51.3
+     - -48.4
+     - -53.9
      - extracted core
    * - level of each tone in the IM3 run (Vppd)
      - 0.392 to 0.408
      - 0.4000
-     - 0.3999
+     - 0.4000
      - 0.4000
      - extracted core
    * - output offset after trim, servo held, ±15 mV at the input, largest of 10 mismatch samples a sign (mV)
      - ≤ 40
-     - 6.2
-     - 7.1
-     - 6.5
+     - 6.3
+     - 5.4
+     - 7.4
      - extracted core
    * - supply current, trimmed against 15 mV (µA)
      - ≤ 600 at tt
-     - 530.1
-     - 401.4
-     - 715.6
+     - 545.6
+     - 419.3
+     - 728.9
      - extracted core
    * - model f_hp against the transistors' at the same corner (%)
      - ≤ 10
-     - 0.10
-     - 0.13
-     - 0.01
+     - 0.83
+     - 1.21
+     - 0.79
      - model against extracted core
    * - input-referred noise at 1 MHz, 27 C, stretch (nV/√Hz)
      - ≤ 6
-     - 6.40, missed
-     -
-     -
+     - 5.54, met
+     - 
+     - 
      - extracted core
    * - IM3, stretch (dBc)
      - ≤ -55
-     - -51.5, missed
-     - -48.6, missed
-     - -54.4, missed
+     - -51.3, missed
+     - -48.4, missed
+     - -53.9, missed
      - extracted core
 
 The supply current is bound at typical only, and the tone testbench prints it at every corner.
@@ -198,7 +204,7 @@ The supply current is bound at typical only, and the tone testbench prints it at
 4.2 Block limits and the project's own rows
 -------------------------------------------
 
-The block limits named in the specification and the rows the project added are given below. A supply and temperature row gives the worst of the four combinations of 1.62 and 1.98 V with -40 and 85 C at each corner.
+The block limits named in the specification and the rows the project added are given below. A supply and temperature row gives the worst of the four combinations of 1.62 and 1.98 V with -40 and 85 C at each corner. A row at the ends of the input common mode and of the trim gives the worst of its points, and an empty cell is a corner that the row does not run, because the crossings of the input ends put it at least 0.28 dB or 10 mV inside the corners it runs (see the note on crossed corners, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -212,43 +218,43 @@ The block limits named in the specification and the rows the project added are g
      - source
    * - DAC range, smaller full-scale offset at the input (mV)
      - ≥ 25
-     - 31.5
-     - 31.4
-     - 31.2
+     - 29.8
+     - 30.0
+     - 29.3
      - extracted core
    * - the same at the supply and temperature ends (mV)
      - ≥ 25
-     - 30.0
-     - 30.3
-     - 29.6
+     - 28.7
+     - 29.3
+     - 28.2
      - extracted core
    * - comparator offset sigma, 30 mismatch samples (mV)
      - ≤ 5
-     - 2.05
-     - 1.86
-     - 2.17
+     - 2.09
+     - 1.99
+     - 2.27
      - extracted core
    * - largest gain error of the five codes at 1 MHz (dB)
      - ≤ 0.5 at tt, ≤ 1.5
-     - 0.21
-     - 0.27
-     - 0.15
+     - 0.03
+     - 0.07
+     - 0.07
      - extracted core
    * - OTA phase margin (°)
      - ≥ 60
+     - 95.9
      - 93.0
-     - 92.8
-     - 94.0
+     - 99.9
      - extracted core
    * - CMFB phase margin (°)
      - ≥ 45
-     - 64.8
-     - 64.3
-     - 64.4
+     - 65.1
+     - 63.9
+     - 64.5
      - extracted core
    * - servo loop phase margin (°)
      - ≥ 60
-     - 87.1
+     - 87.0
      - 87.0
      - 87.1
      - extracted core
@@ -258,35 +264,71 @@ The block limits named in the specification and the rows the project added are g
      - 6.60
      - 14.8
      - schematic
-   * - VGA tails above saturation at the supply and temperature ends (V)
+   * - VGA tails above saturation at the supply and temperature ends, trimmed against 15 mV (V)
      - ≥ 0.1
-     - 0.144
-     - 0.134
-     - 0.142
+     - 0.161
+     - 0.151
+     - 0.168
+     - extracted core
+   * - the same at 1.62 and 1.98 V, -40 C, input common mode 0.85 V, ±25 mV trimmed (V)
+     - ≥ 0.1
+     - 
+     - 0.106
+     - 
      - extracted core
    * - IM3 at the supply and temperature ends (dBc)
      - ≤ -45
-     - -49.0
-     - -48.6
-     - -47.3
+     - -48.7
+     - -48.4
+     - -49.2
+     - extracted core
+   * - IM3 at 1.62 V, 85 C, input common mode 0.95 V, ±25 mV trimmed (dBc)
+     - ≤ -45
+     - 
+     - -49.7
+     - -48.2
+     - extracted core
+   * - IM3 at 1.62 V, -40 C, input common mode 0.85 and 0.95 V, ±25 mV trimmed (dBc)
+     - ≤ -45
+     - 
+     - -48.0
+     - 
+     - extracted core
+   * - input-referred noise at 1 MHz, 85 C, ±25 mV trimmed (nV/√Hz)
+     - ≤ 8
+     - 6.39
+     - 6.86
+     - 5.91
+     - extracted core
+   * - input-referred noise from 10 kHz to 1.92 MHz, 85 C, ±25 mV trimmed (µVrms)
+     - ≤ 11.1
+     - 9.85
+     - 10.42
+     - 9.28
+     - extracted core
+   * - output offset after trim against one DAC step plus three comparator sigmas, same runs as the trim row (mV)
+     - ≤ 16
+     - 6.3
+     - 5.4
+     - 7.4
      - extracted core
    * - supply current with the DAC at full magnitude (µA)
      - ≤ 600 at tt
-     - 562.5
-     - 430.7
-     - 752.1
+     - 562.0
+     - 434.6
+     - 746.9
      - extracted core
    * - high-pass corner over 10 mismatch samples (kHz)
      - 1.5 to 6
-     - 2.52 to 3.29
-     - 2.01 to 2.89
-     - 3.24 to 3.98
+     - 2.55 to 3.09
+     - 2.03 to 2.61
+     - 3.31 to 3.87
      - extracted core
 
 4.3 Further figures
 -------------------
 
-The figures below are printed by the same testbenches and carry no limit.
+The figures below are printed by the same testbenches or the records and carry no limit. The noise at the DAC's full magnitude was run with ±35 mV at the input (`signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit 2988373, the circuit of the CI run), which leaves about 5 mV untrimmed, 10 mV beyond the specified ±25 mV. Both signs agree to 0.0001 nV/√Hz. At ss its band figure exceeds the 11.1 µVrms that the band row holds at ±25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -298,52 +340,151 @@ The figures below are printed by the same testbenches and carry no limit.
      - ff
      - source
    * - gain of codes 0 to 4 at 1 MHz (dB)
-     - 0.02, 3.90, 7.93, 11.89, 15.79
-     - -0.05, 3.84, 7.87, 11.83, 15.73
-     - 0.12, 3.98, 7.97, 11.93, 15.86
+     - 0.02, 3.97, 7.98, 11.99, 16.00
+     - -0.01, 3.93, 7.96, 11.98, 16.00
+     - 0.07, 4.01, 8.01, 12.00, 16.02
      - extracted core
-   * - output common mode at -40 / 85 C (V)
-     - 1.149 / 1.016
-     - 1.013 / 0.891
-     - 1.280 / 1.124
+   * - output common mode at -40 / 85 C, trimmed against 15 mV (V)
+     - 1.154 / 1.037
+     - 1.014 / 0.907
+     - 1.290 / 1.151
+     - extracted core
+   * - output common mode at 1.62 and 1.98 V, -40 and 85 C, trimmed against 15 mV (V)
+     - 0.883 to 1.307
+     - 0.907 to 1.318
+     - 0.842 to 1.290
+     - records/headroom.txt
+   * - change of the output common mode per volt of supply (V/V)
+     - 0.85 to 0.86
+     - 0.84 to 0.86
+     - 0.85 to 0.86
+     - records/headroom.txt
+   * - largest move of the output common mode with the DAC at full magnitude, over the trim_range points (mV)
+     - 0.60
+     - 0.77
+     - 0.57
      - extracted core
    * - in-band peaking of the servo loop (dB)
-     - 0.34 to 0.36
-     - 0.34 to 0.35
      - 0.35 to 0.36
+     - 0.35 to 0.36
+     - 0.36 to 0.37
      - extracted core
    * - injection gates' common mode less the input's, nominal / over 10 mismatch samples (mV)
-     - 0.7 to 1.0 / -9.0 to 10.0
-     - 0.6 to 0.7 / -9.8 to 11.4
-     - 0.8 to 1.5 / -7.8 to 10.3
+     - 0.7 to 1.0 / -9.0 to 4.1
+     - 0.6 to 0.8 / -10.0 to 3.3
+     - 0.8 to 1.7 / -7.4 to 5.7
+     - extracted core
+   * - input-referred noise at 10 kHz, 85 C, trimmed against 15 / ±25 mV (nV/√Hz)
+     - 20.5 / 29.1
+     - 20.5 / 29.8
+     - 20.8 / 28.4
+     - extracted core
+   * - input-referred noise at 85 C at the DAC's full magnitude (codes 63 and 0), at 1 MHz (nV/√Hz) / from 10 kHz to 1.92 MHz (µVrms)
+     - 6.57 / 10.80
+     - 7.04 / 11.35
+     - 6.11 / 10.23
+     - noise, see above
+   * - IM2 in the IM3 run, trimmed against 15 mV (dBc)
+     - -45.4
+     - -42.5
+     - -48.2
+     - records/iip2.txt
+   * - IIP2 in 50 Ω, trimmed against 15 mV / no offset (dBm)
+     - 25.5 / 62.1
+     - 22.6 / 55.8
+     - 28.3 / 58.0
+     - records/iip2.txt
+   * - CMRR at 1 MHz, trimmed against 15 mV, nominal / worst of 10 mismatch samples (dB)
+     - 31.7 / 27.6
+     - 30.6 / 25.6
+     - 31.9 / 31.0
+     - records/rejection.txt
+   * - PSRR at 1 MHz, trimmed against 15 mV, nominal / worst of 10 mismatch samples (dB)
+     - 59.8 / 54.8
+     - 58.3 / 52.9
+     - 58.5 / 57.3
+     - records/rejection.txt
+   * - source level beyond the small-signal gain in the IM3 runs (compression_db, dB)
+     - 0.063 to 0.099
+     - 0.067 to 0.108
+     - 0.057 to 0.099
      - extracted core
    * - output offset before trim, ±15 mV at the input, 10 mismatch samples a sign (mV)
-     - -105.4 to 102.7
-     - -102.9 to 101.1
-     - -108.0 to 104.5
+     - -113.3 to 106.7
+     - -113.8 to 104.6
+     - -114.3 to 108.7
      - extracted core
    * - DAC code after trim, +15 mV / -15 mV
-     - 44 to 48 / 13 to 17
-     - 45 to 48 / 14 to 17
-     - 44 to 48 / 13 to 17
+     - 44 to 50 / 13 to 17
+     - 44 to 50 / 14 to 17
+     - 43 to 51 / 13 to 17
      - extracted core
-   * - largest excursion of the DAC reference line during the trim (mV)
-     - 0.50
-     - 0.35
-     - 0.64
+   * - largest excursion of the DAC sink line during the trim, a spike of about 20 ns after a bit is released (mV)
+     - 4.96
+     - 3.66
+     - 6.35
      - extracted core
    * - comparator decision time (ns)
-     - 1.7 to 2.8
-     - 3.4 to 5.0
-     - 1.4 to 2.5
+     - 1.7 to 3.0
+     - 3.4 to 5.5
+     - 1.3 to 2.5
      - extracted core
-   * - OTA tail above saturation at the supply and temperature ends (V)
-     - 0.28
-     - 0.30
-     - 0.25
+   * - OTA tail above saturation (V)
+     - 0.50
+     - 0.40
+     - 0.58
      - extracted core
 
-The untrimmed input-referred offset, taken as the offset before trim over the 16 dB gain of the corner less the applied ±15 mV and averaged over the two signs of each sample, has a sigma of 0.96 mV over the 30 samples, and its largest value is 2.49 mV (ff).
+The untrimmed input-referred offset, taken as the offset before trim over the 16 dB gain of the corner less the applied ±15 mV and averaged over the two signs of each sample, has a standard deviation of 1.19 mV over the 30 samples, and its largest value is 2.87 mV (ff, sample 8).
+
+IM3 at 400 mVppd a tone and the 1 dB compression point of the differential output amplitude at each gain code are given below (`make gain-codes`, records/gain_codes.txt, commit e4830c8). Each code is trimmed against 15 mV. At low gain the degeneration is large and the input swing for the same output is up to six times that at 16 dB, so the input pair's own curvature sets IM3 and compression. The specification binds IM3 at 16 dB only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16 16
+
+   * - gain code
+     - IM3 tt
+     - IM3 ss
+     - IM3 ff
+     - 1 dB compression tt
+     - 1 dB compression ss
+     - 1 dB compression ff
+   * - 0 (0 dB)
+     - -38.6 dBc
+     - -33.6 dBc
+     - -43.5 dBc
+     - 0.56 Vpk
+     - 0.45 Vpk
+     - 0.70 Vpk
+   * - 1 (4 dB)
+     - -44.8 dBc
+     - -40.5 dBc
+     - -48.6 dBc
+     - 0.77 Vpk
+     - 0.63 Vpk
+     - 0.91 Vpk
+   * - 2 (8 dB)
+     - -49.7 dBc
+     - -46.0 dBc
+     - -53.0 dBc
+     - 0.98 Vpk
+     - 0.82 Vpk
+     - 1.11 Vpk
+   * - 3 (12 dB)
+     - -52.0 dBc
+     - -48.9 dBc
+     - -54.9 dBc
+     - 1.11 Vpk
+     - 0.95 Vpk
+     - 1.23 Vpk
+   * - 4 (16 dB)
+     - -51.3 dBc
+     - -48.4 dBc
+     - -53.9 dBc
+     - 1.10 Vpk
+     - 0.95 Vpk
+     - 1.25 Vpk
 
 4.4 Drawn VGA core
 ------------------
@@ -361,9 +502,9 @@ The drawn core's own configuration (signoff/mt_vga.toml) simulates mt_vga alone 
      - ff
    * - input-referred noise at 1 MHz at -40 / 85 C (nV/√Hz)
      - ≤ 8
-     - 5.06 / 6.79
-     - 5.43 / 7.29
-     - 4.68 / 6.28
+     - 4.55 / 6.24
+     - 4.88 / 6.70
+     - 4.19 / 5.77
 
 5 Logic
 =======
@@ -474,7 +615,7 @@ The model testbench (the command bench model of signoff/mastertrim.toml) takes e
      - extraction
    * - gain of each code (gain_g0 to gain_g4)
      - mt_vga, .ac from 1 kHz to 1 GHz at each code
-     - gain of a two-pole fit from 100 kHz to three times the -3 dB frequency
+     - gain of a linear fit from 100 kHz to three times the -3 dB frequency; only code 4's fit must give two real poles, because at ss the degeneration switches put a zero near the second pole at code 0
    * - two poles (pole1_mhz, pole2_mhz)
      - the same run at code 4
      - poles of that fit, used for every code
@@ -491,10 +632,10 @@ The model testbench (the command bench model of signoff/mastertrim.toml) takes e
      - mt_vga operating point at code 4
      - output offset over gain_g4
    * - white and flicker noise (noise_white_nv, noise_flicker_uv)
-     - mt_vga .noise from 100 Hz to 10 MHz at code 4, source resistors noiseless
-     - fit of S = w² + f1²/f up to 2 MHz, flicker density at 1 Hz
+     - mt_vga .noise from 100 Hz to 10 MHz at code 4, source resistors noiseless, the DAC trimmed against 15 mV of input offset on operating points with the servo held (noise_dac_code, noise_residual_mv)
+     - fit of S = w² + f1²/f from 100 kHz to 2 MHz, flicker density at 1 Hz (see the note on channel model noise with the DAC trimmed)
    * - cubic term (cubic_per_v2)
-     - mt_vga DC sweep of ±70 mV at code 4
+     - mt_vga at code 4 with the input ramped from -70 to +70 mV and back at 5 mV/µs, the two ramps averaged at 29 levels
      - fifth-order fit within ±0.4 V of output, c of y - c·y³
    * - output common mode (out_cm_v)
      - mt_vga operating point at code 4
@@ -508,7 +649,7 @@ The injection gates are biased at the level that mt_servo gives them, because k 
 6.2 Servo corner against the transistors
 ----------------------------------------
 
-The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at code 4) and takes its corner 3 dB below the gain at 1 MHz, as the ac testbench does. It then runs the ac testbench's deck on the whole channel at the same corner and temperature. The figures from the CI run named in section 4 are given below, with A·k/(2π·R·C) at code 4 for comparison.
+The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at code 4) and takes its corner 3 dB below the gain at 1 MHz, as the ac testbench does. It then runs the ac testbench's deck on the whole channel at the same corner and temperature, trimmed against 15 mV. The figures from the CI run named in section 4 are given below, with A·k/(2π·R·C) at code 4 for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -520,22 +661,22 @@ The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at
      - difference (%)
      - A·k/(2π·R·C) (kHz)
    * - tt (1.8 V, 27 C)
-     - 2.851
-     - 2.849
-     - 0.10
-     - 2.99
+     - 2.917
+     - 2.941
+     - 0.83
+     - 3.06
    * - ss (1.62 V, -40 C)
-     - 2.359
-     - 2.356
-     - 0.13
-     - 2.48
+     - 2.431
+     - 2.461
+     - 1.21
+     - 2.55
    * - ff (1.98 V, 85 C)
-     - 3.588
-     - 3.588
-     - 0.01
-     - 3.77
+     - 3.657
+     - 3.686
+     - 0.79
+     - 3.84
 
-The corner lies about 5 % below the formula's value at every corner. With the former 1 MΩ injection filter it lay 13 % below at tt (2.606 against 2.99 kHz at commit c0ce8b5), so the difference follows the filter's pole. The parameters printed at the three corners in the same run are given below.
+The transistors' corner lies about 4 % and the model's about 5 % below the formula's value at every corner, because of the injection filter's pole. The parameters printed at the three corners in the same run are given below.
 
 .. list-table::
    :header-rows: 1
@@ -546,98 +687,114 @@ The corner lies about 5 % below the formula's value at every corner. With the fo
      - ss
      - ff
    * - gain of codes 0 to 4 (V/V)
-     - 1.005, 1.574, 2.500, 3.941, 6.194
-     - 0.999, 1.566, 2.487, 3.919, 6.155
-     - 1.017, 1.587, 2.512, 3.959, 6.238
+     - 1.001, 1.587, 2.519, 3.990, 6.339
+     - 0.998, 1.583, 2.514, 3.987, 6.346
+     - 1.008, 1.593, 2.520, 3.990, 6.346
    * - poles (MHz)
-     - 20.9, 105.2
-     - 19.2, 102.7
-     - 23.5, 106.7
+     - 22.7, 106.4
+     - 20.8, 105.1
+     - 25.5, 107.5
    * - injection ratio k
-     - 0.06336
+     - 0.06337
      - 0.06335
-     - 0.06385
+     - 0.06400
    * - integrator R (MΩ), C (pF)
      - 0.991, 21.06
      - 1.060, 23.62
      - 0.903, 18.63
    * - filter R (MΩ), C (pF)
-     - 0.329, 8.13
-     - 0.352, 9.15
-     - 0.300, 7.17
+     - 0.165, 16.25
+     - 0.177, 18.29
+     - 0.151, 14.32
    * - white noise (nV/√Hz), flicker at 1 Hz (µV/√Hz)
-     - 6.05, 1.18
-     - 5.54, 1.12
-     - 6.30, 1.26
+     - 5.41, 1.17
+     - 4.82, 1.19
+     - 5.69, 1.23
+   * - model noise at 1 MHz against the noise testbench at the corner's temperature (nV/√Hz)
+     - 5.53 / 5.54
+     - 4.97 / 4.96
+     - 5.82 / 5.84
+   * - DAC code and residual of the noise run (mV)
+     - 47, 3.35
+     - 47, 2.73
+     - 47, 5.01
    * - cubic term (1/V²)
-     - 0.082
-     - 0.115
-     - 0.059
+     - 0.086
+     - 0.118
+     - 0.064
    * - output common mode (V)
-     - 1.079
-     - 1.013
-     - 1.123
+     - 1.092
+     - 1.014
+     - 1.150
    * - DAC step at the output (mV)
-     - 6.39
-     - 6.31
-     - 6.37
+     - 6.12
+     - 6.18
+     - 6.12
 
 6.3 Long runs
 -------------
 
-The long runs take the parameter set that the model testbench printed at tt, stored in model/parameters_tt.txt by `make model-parameters`. Their results are kept in model/results/ with the command and commit that made them, and are not part of CI.
+The long runs take the parameter sets that the model testbench printed at tt, ss and ff, stored in model/parameters_tt.txt, _ss and _ff by `make model-parameters` (commit 2988373). Their results are kept in model/results/ with the command and commit that made them, and are not part of CI.
 
-`make settling` releases the integrator after 10 µs in reset with +15 mV and -15 mV at the input, once with the DAC at zero magnitude and once trimmed. The trimmed runs apply the residual that the SAR search leaves with an ideal comparator and a DAC that is linear in the printed step. A third pair of runs starts at code 0 with its stored code, lets the servo settle for 3 ms, then moves to code 4 with its stored code and clears the integrator and the filter for 2 µs, as mt_ctrl does. Each run is followed for 2 ms after the event. The differential output offset after the event is given below (commit 0f73452).
+`make settling` releases the integrator after 10 µs in reset with +15 mV and -15 mV at the input, once with the DAC at zero magnitude and once trimmed. The trimmed runs apply the residual that the SAR search leaves with an ideal comparator and a DAC that is linear in the printed step. A third pair of runs starts at code 0 with its stored code, lets the servo settle for 3 ms, then moves to code 4 with its stored code and clears the integrator and the filter for 2 µs, as mt_ctrl does. Each run is followed for 2 ms after the event. The differential output offset after the event is given below at tt (model/results/settling.txt, commit 060d3ee), and the time to settle below 1 mV at each corner (settling_ss.txt and settling_ff.txt, same commit).
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 12 12 12 12 16
+   :widths: 30 10 10 10 10 14 16
 
    * - case
      - input offset
      - at 1 µs
      - at 10 µs
      - at 100 µs
-     - below 1 mV after
+     - below 1 mV after, tt
+     - below 1 mV after, ss / ff
    * - release, DAC at zero magnitude
      - ±15 mV
-     - ±92.6 mV
-     - ±80.5 mV
-     - ±13.5 mV
-     - 231 µs
-   * - release, trimmed (code 46)
+     - ±94.7 mV
+     - ±82.1 mV
+     - ±13.2 mV
+     - 227 µs
+     - 272 / 181 µs
+   * - release, trimmed (code 47)
      - +15 mV
-     - 3.31 mV
-     - 2.88 mV
-     - 0.48 mV
-     - 63 µs
-   * - release, trimmed (code 16)
+     - 3.13 mV
+     - 2.72 mV
+     - 0.44 mV
+     - 59 µs
+     - 54 / 49 µs
+   * - release, trimmed (code 15)
      - -15 mV
-     - 3.07 mV
-     - 2.67 mV
-     - 0.45 mV
-     - 60 µs
-   * - code 0 to 4 (codes 34 to 46)
+     - 2.97 mV
+     - 2.58 mV
+     - 0.42 mV
+     - 57 µs
+     - 83 / 40 µs
+   * - code 0 to 4 (codes 34 to 47)
      - +15 mV
-     - 3.32 mV
-     - 2.99 mV
-     - 0.50 mV
-     - 65 µs
-   * - code 0 to 4 (codes 28 to 16)
+     - 3.14 mV
+     - 2.83 mV
+     - 0.46 mV
+     - 61 µs
+     - 56 / 51 µs
+   * - code 0 to 4 (codes 28 to 15)
      - -15 mV
-     - 3.08 mV
-     - 2.77 mV
-     - 0.47 mV
-     - 62 µs
+     - 2.98 mV
+     - 2.68 mV
+     - 0.43 mV
+     - 59 µs
+     - 85 / 42 µs
 
-The same gain step was run on the transistors at tt by `make gain-step` (records/gain_step_tt.txt), with 20 mV at the input so that the servo holds nearly a whole DAC step at 0 dB. The output offset was 3.6 mV 1 µs after the step and 3.2 mV after 10 µs, the residual of the 16 dB code, and the injection gates were cleared to 0.05 µV within 1 µs.
+The settling follows the residual that the search leaves, so it is longest where the residual is largest, at ss with -15 mV (3.72 mV at the release).
 
-`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -52.0 dBc (commit 97d0fb4), against -51.5 dBc from the transistors at tt in section 4. model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone.
+The same gain step was run on the transistors by `make gain-step` at tt and ss (records/gain_step_tt.txt and gain_step_ss.txt, commit 3d19173), with 20 mV at the input so that the servo holds nearly a whole DAC step at 0 dB. The output offset was 4.5 and 3.6 mV 1 µs after the step at tt and ss, 4.0 and 3.3 mV after 10 µs, and fell below 1 mV after 77.0 and 79.5 µs.
 
-6.4 Planted fault
------------------
+`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -51.6 dBc (model/results/spectrum.txt, commit 6036a51), against -51.6 dBc from the transistors at tt with no offset (records/iip2.txt) and -51.3 dBc with 15 mV trimmed (section 4). model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone.
 
-tests/faults/integ_resistor_length.patch draws the integrating resistors R1 and R2 of mt_integ at L = 249 µm instead of 995 µm, as if the length of a 250 kΩ resistor had been entered. signoff applies it to a copy, runs `make netlist` and expects the hp_corner row to fail, which it did in the CI run. The figures at tt with and without the patch are given below (`signoff sim` of the ac and model testbenches in a patched clone of commit 3fbd43d, and the CI run).
+6.4 Planted faults
+------------------
+
+tests/faults/integ_resistor_length.patch draws the integrating resistors R1 and R2 of mt_integ at L = 249 µm instead of 995 µm, as if the length of a 250 kΩ resistor had been entered. signoff applies it to a copy, runs `make netlist` and expects the hp_corner row to fail, which it did in the CI run. The figures of this patch come from a patched clone of commit 3fbd43d and its CI run, before the changes of the later review. The figures at tt with and without the patch are given below (`signoff sim` of the ac and model testbenches in a patched clone of commit 3fbd43d, and the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -662,6 +819,25 @@ tests/faults/integ_resistor_length.patch draws the integrating resistors R1 and 
      - 0.10 %
      - 0.60 %
 
+tests/faults/servo_cm_reference.patch wires the common-mode reference of mt_servo to vtail, the tail bias line beside it, instead of vcmi in spice/mt_channel_core.spice. The servo's CMFB then holds the injection gates near vtail, the injection pair carries far less current and the channel's corner falls. The model's block runs wire mt_servo themselves and never read mt_channel_core, so the model keeps its corner and only the model row can see the slip. signoff expects the model_hp_corner row to fail, which it did in the CI run named in section 4, at 1026 to 1260 % over the corners. The figures at tt are given below (the CI run without the patch, and `signoff sim signoff/mastertrim.toml model --corner tt` in a patched clone of commit 3ff3c81, whose circuit is that of the CI run, with it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - without the patch
+     - with the patch
+   * - model f_hp
+     - 2.917 kHz
+     - 2.917 kHz
+   * - transistors' f_hp at 27 C
+     - 2.941 kHz
+     - 0.214 kHz
+   * - difference
+     - 0.83 %
+     - 1260 %
+
 6.5 Limits of the model
 -----------------------
 
@@ -670,7 +846,7 @@ The model has no temperature or supply dependence of its own, and each corner ha
 7 Plots
 =======
 
-The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made on the sources of commit 085c7e3, which differ from those of the CI run's commit 3fbd43d only in the review record, and the runs' folders under build/ are not kept.
+The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made at commit 060d3ee (`make plots`), whose circuit is that of the CI run. Its testbenches differ from the CI run's only in solver settings and step caps, which leave the figures as they are within 0.3 % (see the note on the CI time budget), and the runs' folders under build/ are not kept.
 
 .. figure:: plots/gain.png
 
@@ -682,11 +858,11 @@ The plots below are drawn by tools/plots.py from the output files of the testben
 
 .. figure:: plots/two_tone.png
 
-   Output spectrum of the im3 testbench at tt, two tones of 400 mVppd at 1.0 and 1.2 MHz at the output, 15 mV at the input trimmed, from a rectangular FFT of its 10 µs window (extracted core). The second-order products at 0.2 and 2.2 MHz read about -46 dBc, and no row of the specification bounds them.
+   Output spectrum of the im3 testbench at tt, two tones of 400 mVppd at 1.0 and 1.2 MHz at the output, 15 mV at the input trimmed, from a rectangular FFT of its 10 µs window (extracted core). The second-order products at 0.2 and 2.2 MHz read about -45 dBc (IIP2 25.5 dBm, section 4.3), and no row of the specification bounds them.
 
 .. figure:: plots/trim.png
 
-   Differential output during the trim at tt with +15 and -15 mV at the input (trim testbench, mt_ctrl in d_cosim, extracted core). rst_n is released at 50 µs, the five gain codes are searched in turn, and 16 dB is applied at trim_done.
+   Differential output during the trim at tt with +15 and -15 mV at the input (trim testbench, mt_ctrl in d_cosim, extracted core). The testbench starts from the channel's operating point and releases rst_n at 10 µs, the five gain codes are searched in turn, and 16 dB is applied at trim_done, 31.5 µs after the release.
 
 .. figure:: plots/settling.png
 
@@ -695,7 +871,7 @@ The plots below are drawn by tools/plots.py from the output files of the testben
 8 Layout of the VGA core
 ========================
 
-The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 12,202 µm², and its extracted wiring adds 581 fF. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
+The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 14,311 µm², and its extracted wiring adds 750 fF (the CI run named in section 4). The wire resistance is not extracted by the sign-off, and the plan review record lists it as open for the layout work, which relays the core. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
 
 .. figure:: mt_vga_layout.png
 

@@ -9,7 +9,7 @@ Mastertrim plan review record
 1 Findings
 ==========
 
-The plan of the channel was reviewed before design by reviewers who had no part in it, and a second review of the plan followed. Each finding that held is listed below with the fix made in the circuit or the logic, and with the testbench or test that covers it. Figures come from the first full sign-off run named in section 4, on the schematic with estimated wire loads.
+The plan of the channel was reviewed before design by reviewers who had no part in it, and a second review of the plan followed. Each finding that held is listed below with the fix made in the circuit or the logic, and with the testbench or test that covers it. Figures come from the first full sign-off run named in section 5, on the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ The plan of the channel was reviewed before design by reviewers who had no part 
 2 Review of the first channel
 =============================
 
-The first channel was reviewed as a whole, with every testbench also run at the supply, temperature and passive crossings that the specification's ranges allow. Each finding below was seen on the channel before the changes it names. The figures in the last column come from the full sign-off run named in section 4, with the drawn core of mt_vga extracted, unless the entry names another run.
+The first channel was reviewed as a whole, with every testbench also run at the supply, temperature and passive crossings that the specification's ranges allow. Each finding below was seen on the channel before the changes it names. The figures in the last column come from the full sign-off run named in section 5, with the drawn core of mt_vga extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +151,105 @@ The first channel was reviewed as a whole, with every testbench also run at the 
      - A transmission gate of nfet_01v8_lvt and pfet_01v8_lvt across injp and injn closes with int_rst, so the clear also removes the filter's differential charge. A first gate of standard-threshold devices hardly conducted at ss, 1.62 V and -40 C. The filter resistors are now 333 kΩ (see the note on the servo clear on a gain change).
      - gain step testbench (`make gain-step`, records/gain_step_tt.txt): 3.6 mV at 1 µs and 3.2 mV at 10 µs after the step, the 16 dB code's residual. The model's settling record (`make settling`): after the same step with ±15 mV, 3.3 mV at 1 µs and below 1 mV after 66 µs.
 
-3 Crossed corners
+3 Review of the signed-off channel
+==================================
+
+The channel of the CI run of commit 3fbd43d was reviewed at conditions that its testbenches did not reach: the trim near its full range, the input common mode at the ends of the pin table's 0.9 ± 0.05 V, and the drawn core's wire resistance (R21 to R31). A second review of the repair plan followed (R32 to R36). Each finding is listed below with its failing case, the fix and its cover. The failing cases are the reviewers' figures. A cover's figure comes from the CI run named in section 5 unless the entry names another run. R23 and R24 concern the wiring of the drawn core and are left to the layout work, which relays the core: here the layout script only follows the schematic's new sizes, and LVS of mt_vga stays clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix in the design
+     - cover and figure
+   * - R21
+     - serious
+     - Noise at ss and 85 C with the trim near full magnitude read 8.10 nV/√Hz at +28 mV (code 60) and 8.12 at -28 mV (code 2), against 8, because the DAC's noise grew from 6.3 to 12.2 nV²/Hz. At ±25 mV the same figures interpolate to 7.96 to 8.03.
+     - Push-pull DAC (R33) of nfet_01v8_lvt sinks W=1 L=16 and pfet_01v8_lvt sources W=3 L=6, 0.95 µA each, with a reference diode of four sink units. The DAC's share of the noise at ss, 85 C with 15 mV trimmed fell from 6.33 to 1.40 nV²/Hz (see the notes on the push-pull trim DAC and on noise over the band and at the ends of the trim range).
+     - noise_trim_ends, 85 C, ±25 mV, every corner: 6.39, 6.86 and 5.91 nV/√Hz at tt, ss and ff with the worse sign, against 8. At the DAC's full magnitude (codes 63 and 0) at 85 C: 6.57, 7.04 and 6.11 nV/√Hz at tt, ss and ff with either sign, and 10.80, 11.35 and 10.23 µV over the band (`signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit 2988373, whose circuit is that of the CI run). The band figure at ss exceeds the 11.1 µV of the band row there, 10 mV beyond the specified range with about 5 mV left untrimmed (datasheet, section 4.3).
+   * - R22
+     - serious
+     - IM3 at ff, 1.62 V, 85 C read -43.5 dBc with +28 mV trimmed and -43.0 dBc with 15 mV trimmed and the input at 0.95 V, against -45. The output common mode was 0.814 V. Run before the repair at the input ends, the im3 testbench read -38.6 dBc there with 25 mV trimmed (commit cacb5b3).
+     - The push-pull DAC leaves the output common mode where it is (0.77 mV at most at full magnitude, cm_shift_mv of trim_range). The VGA got tails of 50 fingers W=12 L=1.5, 7 % more tail current, loads cut by 10 % and its degeneration refitted, which also restored the tails' margin at ss, -40 C with the input at 0.85 V (see the note on VGA headroom at the ends of the input common mode and the trim).
+     - im3_input_ends_hot (ss, ff; 1.62 V, 85 C, 0.95 V, ±25 mV): -48.2 dBc worst (ff, +25 mV), -49.7 dBc at ss. im3_input_ends_cold (ss; 1.62 V, -40 C, 0.85 and 0.95 V, ±25 mV): -47.96 dBc worst (0.95 V, +25 mV). vga_tail_margin_input_ends (ss; 1.62 and 1.98 V, -40 C, 0.85 V, ±25 mV): 0.106 V worst (1.98 V, -25 mV), 0.114 V at 1.62 V. The points come from `make crossings` extended to vcm_in and vos_in_mv, and the note on crossed corners, section 6, lists what was left out and why.
+   * - R23
+     - serious
+     - Wire resistance of the drawn core, which the capacitance-only extraction cannot show: with resistance extracted, code 4 read 14.65 dB against 15.83 and the noise at ss, 85 C 8.35 nV/√Hz.
+     - Left to the layout work that relays the core. Not repaired here.
+     - none yet. The channel figures of this record come from the capacitance-only extraction.
+   * - R24
+     - medium
+     - Gradients not cancelled in the drawn core: loads side by side, five tail resistors a side in one row, injection units 11.8 µm apart.
+     - Left to the layout work that relays the core. Not repaired here.
+     - none yet
+   * - R25
+     - medium
+     - At ss and 85 C the input noise was 37 nV/√Hz at 10 kHz and 12.0 µVrms from 10 kHz to 1.92 MHz, and the DAC reference gave 47 % of it at 10 kHz.
+     - The DAC units and reference of R21, with about a fifth of the flicker at the same area, the source line filtered through 75 kΩ into 40 pF, and the injection filter at 167 kΩ and 16 pF with the same pole. The VGA resize of R22 took most of the rest (see the note on noise over the band and at the ends of the trim range). The DAC lines settle to 0.10 of a step 76 µs after the supply at ss, 85 C, 1.62 V, the worst point (see the note on the settling of the DAC lines), and the trim from power-up is a record (R35).
+     - noise_band, 10 kHz to 1.92 MHz, 85 C, ±25 mV, every corner: 9.85, 10.42 and 9.28 µV at tt, ss and ff with the worse sign, against 11.1.
+   * - R26
+     - medium
+     - IM2 in the IM3 run of -45.9 dBc at tt and -42.2 dBc at ss (IIP2 of 26.2 and 22.6 dBm), CMRR at 1 MHz 31.5 dB at tt and 29.3 dB at ss, PSRR 52 to 55 dB, because the input pair stays off balance by the trimmed input offset.
+     - The im3 testbench prints im2_dbc and iip2_dbm from its own spectrum. The cause lies in the specified architecture, so the figures are given, not removed. The repair of R22 left IIP2 within 1.2 dB and CMRR within 1.3 dB of their values before it, and raised PSRR at 15 mV by 2.7 to 4.2 dB (see the note on second-order products, rejection, compression and output common mode).
+     - `make rejection` (records/iip2.txt, records/rejection.txt, commit e4830c8), 15 mV trimmed: IIP2 25.5, 22.6 and 28.3 dBm at tt, ss and ff, 62.1, 55.8 and 58.0 dBm with no offset. CMRR 31.7, 30.6 and 31.9 dB, PSRR 59.8, 58.3 and 58.5 dB at 1 MHz; over 10 mismatch samples CMRR 25.6 dB and PSRR 52.9 dB worst (ss). Datasheet, section 4.3.
+   * - R27
+     - medium
+     - model_hp_corner could not fail on its own: the model's parameters and the transistor run read the same netlists, and no planted fault turned it. The model's noise left out the trimmed DAC (6.05 against 6.40 nV/√Hz).
+     - The planted fault tests/faults/servo_cm_reference.patch wires the servo's common-mode reference to vtail in spice/mt_channel_core.spice, which only the transistor run reads (R36). The model's block run applies 15 mV and trims the DAC before .noise, and its fit runs from 100 kHz to 2 MHz (see the note on channel model noise with the DAC trimmed).
+     - Caught by model_hp_corner in the CI run (section 6 gives its figures). Model noise at 1 MHz against the noise testbench: 5.53, 4.97 and 5.82 nV/√Hz at tt, ss (-40 C) and ff (85 C), against 5.54, 4.96 and 5.84 from the noise testbench at the same temperatures.
+   * - R28
+     - medium
+     - The trim row's 40 mV is about six DAC steps at the output, so a search that lands several codes off still passes.
+     - Own row trim_residual: one step (6.2 to 6.3 mV at the output) plus three comparator sigmas of the 3 mV design, 16 mV, over the trim row's runs.
+     - trim_residual, 10 mismatch samples a sign and corner, ±15 mV: 7.37 mV worst (ff, +15 mV, sample 8), against 16. It adds no runs.
+   * - R29
+     - minor
+     - The ac testbench searched against 0 mV, with the DAC off, where the headroom is largest.
+     - The ac testbench trims against 15 mV, as im3 and loops do.
+     - ac: hp_khz 2.19 to 4.08 kHz, bw_mhz 18.4 MHz worst (ss, 85 C) and out_cm_v 0.907 to 1.290 V over the corners and temperature ends, all with 15 mV trimmed.
+   * - R30
+     - minor
+     - Nothing was known below 16 dB: at code 0 IM3 was -39.7 dBc at 400 mVppd and the output compressed at 0.58 Vpk. The tone-level row cannot fail, because the IM3 run levels its sources.
+     - The gain codes testbench (`make gain-codes`) gives IM3 and the 1 dB compression point of every code. The im3 testbench prints compression_db, how far the leveling moved the source from the small-signal gain.
+     - records/gain_codes.txt (commit e4830c8): at code 0 IM3 -38.6, -33.6 and -43.5 dBc and compression at 0.56, 0.45 and 0.70 Vpk at tt, ss and ff. compression_db in the im3 row: 0.057 to 0.108 dB over every im3 run of the CI run. Datasheet, section 4.3.
+   * - R31
+     - minor
+     - The output common-mode range of the datasheet missed 0.814 V at ff, 1.62 V, 85 C; the servo settling was quoted at tt only; benches/gain_step.sp said 15 mV and applied 20 mV.
+     - The datasheet quotes the output common mode at the supply ends with its supply slope (`make headroom`), the settling at each corner (`make settling`, `make gain-step` at tt and ss), and the deck's header says 20 mV.
+     - records/headroom.txt (commit 3d19173): 0.842 to 1.318 V, 0.84 to 0.86 V per volt of supply. Settling to 1 mV on the model: 59, 54 and 49 µs after the release trimmed against +15 mV, 57, 83 and 40 µs against -15 mV, and 42 to 85 µs after a gain change from code 0 to 4, at tt, ss and ff (`make settling`, commit 060d3ee). On the transistors the gain step settles to 1 mV in 77.0 µs at tt and 79.5 µs at ss with 20 mV at the input (`make gain-step`, commit 3d19173). Datasheet, section 3.
+   * - R32
+     - serious
+     - The locked rows alone cost most of CI's 200 CPU minutes, and single cold crossings of im3, loops and trim_range took 7 to 11 CPU minutes each.
+     - The new noise rows run at 85 C only and share their runs. The new IM3 rows run at the binding points only, and the tails' margin is read from the im3 deck's operating point, so vga_tail_margin needs no loops runs at the supply and temperature ends. The im3 deck steps at 10 ns (29 against 231 CPU seconds at tt, same figures to 0.01 dB). The trim deck releases rst_n after 10 µs with a 50 ns step cap (104 against 162 CPU seconds at tt, same codes), and the comparator deck searches from an inner bracket with shorter trials (14.8 against 51.8 CPU seconds at tt, same offsets). The channel testbenches stop direct Newton iteration after 100 iterations instead of 2000, because the cold operating points that end in gmin stepping spent 2000 iterations first: im3 at tt, 1.98 V, -40 C fell from 369 to 79 CPU seconds with the same figures (see the note on the iteration limit of the operating points). The tone testbench steps at 10 ns instead of 2 ns and the transient and ac testbenches use the KLU solver, with the same figures (see the note on the CI time budget) (see the notes on the cost of the im3 testbench, the trim testbench run time and the comparator testbench run time).
+     - `.ci/run` on a clean clone of commit @cicommit@: @ciwall@ minutes of wall time and @cicpu@ CPU minutes on 8 cores (README, section 4).
+   * - R33
+     - serious
+     - A DAC that only sinks lowers the output common mode by at least its correction, so a split between the loads cannot give R22 its headroom.
+     - Push-pull DAC with the sign-magnitude code map kept, so mt_ctrl and the testbenches are unchanged (see the note on the push-pull trim DAC).
+     - trim_range prints cm_shift_mv: 0.77 mV at most over every trim_range run. Supply current at tt at full magnitude: 562.0 µA at full magnitude against 545.6 µA trimmed against 15 mV, so the DAC adds 16.4 µA at full magnitude where the sink-only DAC added 32.4 µA (562.5 against 530.1 µA in the CI run of commit 3fbd43d) (tone).
+   * - R34
+     - medium
+     - At ±25 mV the unrepaired channel interpolated to 7.96 to 8.03 nV/√Hz, so a row there might pass before any repair.
+     - The rows sit at ±25 mV, the specified range, and the figures at the DAC's full magnitude of each sign are given in the datasheet.
+     - See R21.
+   * - R35
+     - medium
+     - The 16 dB search starts about 76 µs after the supply is up, so a lower pole on vdac leaves it short, and the trim testbench, which starts from an operating point, would not show it.
+     - vdac and the source line settle within the reset time with a budget: the worst error 76 µs after the supply is 0.096 of a step (ss, 85 C, 1.62 V) against a quarter step (see the note on the settling of the DAC lines). The trim from a supply ramp from zero with rst_n released at its 50 µs minimum is recorded (benches/trim_power_up.sp, `make trim-power-up`).
+     - records/trim_power_up_*.txt (commit cf97978): code 47 at tt, ss and ff, the code of the static search at the same offset (records/trim_static_*.txt, commit fef81b5); vdac 0.025 mV from its final value at the release; trim_done 81.5 µs after the supply.
+   * - R36
+     - minor
+     - The model testbench's block runs include spice/mt_servo.spice, so a slip there moves the model with the channel.
+     - The model-row fault is planted in spice/mt_channel_core.spice (R27).
+     - See R27.
+
+4 Crossed corners
 =================
 
-Each block's shortest testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, and tt with resistors high and capacitors low and the reverse. `make crossings` runs them, and the note on crossed corners gives the tables and commands. The failures and what became of each are listed below.
+Each block's shortest testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, and tt with resistors high and capacitors low and the reverse. `make crossings` runs them, and the note on crossed corners gives the tables and commands. The failures and what became of each are listed below. Section 6 of the note on crossed corners adds the ends of the input common mode and of the trim.
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +271,28 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
      - trim_range, ac, im3, loops
      - one operating point in each fell back to a transient solution
      - R18. With the fallback off in each of them, every operating point at every crossing was found: ac 2.24 kHz and 18.1 MHz, im3 -50.7 dBc, trim_range 33.6 mV, loops with the tails 0.134 V above saturation there (`python3 tools/crossings.py --only ac im3 trim_range loops`, commit 0f8853c, see section 5 of the note on crossed corners). trim_range is also the row trim_range_supply_temperature_ends, 29.6 mV (ff temp=85 vdd=1.62) worst.
+   * - ff, 1.62 V, 85 C with the input at 0.95 V and ±25 mV trimmed; ss, -40 C with the input at 0.85 V
+     - im3
+     - -38.6 dBc against -45 dBc at ff; the tails 0.099 V above saturation against 0.1 V at ss (commit cacb5b3, before the push-pull DAC)
+     - R22. The cases are the rows im3_input_ends_hot, im3_input_ends_cold and vga_tail_margin_input_ends (section 3).
    * - tt, res high and cap low, and the reverse
      - every block
      - none
      - Listed in the note on crossed corners, because `at` cannot set res and cap apart.
 
-4 Runs
+5 Runs
 ======
 
 Every figure of section 1 comes from the full `signoff run signoff/mastertrim.toml` of commit 6d704a3 on 2026-12-19, which ended SIGNOFF OPEN with the model, the logic testbenches and the flow of mt_ctrl on the pending list. The CPU time of one trim run comes from `signoff sim signoff/mastertrim.toml trim --corner ss --samples 0 --at vos_in_mv=15` of the first cut. R4's cover is now sar_bench, and its result is that of the CI run named below. That run had nothing extracted, because mt_vga was not drawn yet.
 
-Every figure of sections 2 and 3 comes from the CI run of commit 3fbd43d on 2026-12-20 (`.ci/run` on a clean clone, 32.6 minutes on 8 cores), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS with nothing on the pending list and caught all four planted faults. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. The full `signoff run signoff/mastertrim.toml` of commit 0f8853c took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.
+Every figure of sections 2 and 4 comes from the CI run of commit 3fbd43d on 2026-12-20 (`.ci/run` on a clean clone, 32.6 minutes on 8 cores), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS with nothing on the pending list and caught all four planted faults. Its channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The CI run of commit 0d710ef (53.5 minutes) ended SIGNOFF FAIL on the one ac mismatch sample of R18 and stopped before signoff/mt_vga.toml. The full `signoff run signoff/mastertrim.toml` of commit 0f8853c took 24.6 minutes of wall time and 177 CPU minutes on 8 cores. One trim run at tt with the extracted core takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` wrote at commit 0f8853c), against 100 s at commit 0d710ef and the 27 s recorded for the first cut at ss. At 0d710ef the same deck with mt_vga as its schematic (`--schematic`) took 55 CPU seconds, because the extracted core's fingers extract as separate devices. How the run's minutes split between the testbenches was not measured.
 
-5 Planted faults
+Every figure of section 3 comes from the CI run of commit 55e38f7 on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, 29.4 minutes of wall time and 192 CPU minutes on 8 cores, both from `/usr/bin/time -v`), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS, with mt_dac and mt_comp on the pending list as blocks not drawn yet, and caught all five planted faults. The CI runs of commits 29c5449, ac1f821 and 39a74ce ended the same way with the same figures (within 0.3 %, and the model's cubic term within 0.2 % after the change of its transfer curve) and took 39.2, 32.3 and 30.9 minutes and 253, 225 and 198 CPU minutes (see the note on the CI time budget).
+
+6 Planted faults
 ================
 
-Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in the CI run named in section 4. The table gives the figure each one moves, without and with the patch. The model figures come from `signoff sim` of the ac and model testbenches at tt in a patched clone of commit 3fbd43d.
+Each planted fault is a patch that signoff applies to a copy of the project, and each was caught in every CI run named in section 5 that included it; servo_cm_reference.patch came after the run of commit 3fbd43d. The table gives the figure each one moves, without and with the patch. The model figures of integ_resistor_length.patch come from `signoff sim` of the ac and model testbenches at tt in a patched clone of commit 3fbd43d. Those of servo_cm_reference.patch come from the CI run of commit 55e38f7 without the patch, and from `signoff sim signoff/mastertrim.toml model --corner tt` in a patched clone of commit 3ff3c81 with it; the circuit of both commits is that of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +310,10 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
      - integrating resistors of mt_integ drawn at L = 249 µm instead of 995 µm
      - hp_corner row
      - hp_khz at tt, -40 C: 3.00 / 10.34 kHz. Model testbench at tt: model_hp_khz 2.851 / 9.901 kHz, transistor_hp_khz 2.849 / 9.842 kHz, hp_error_pct 0.10 / 0.60. In CI hp_corner read 7.37 to 13.56 kHz with the patch.
+   * - servo_cm_reference.patch
+     - common-mode reference of the servo wired to vtail instead of vcmi in spice/mt_channel_core.spice, which the model's block runs never read (R27, R36)
+     - model_hp_corner row
+     - at tt: transistor_hp_khz 2.941 / 0.214 kHz, model_hp_khz 2.917 / 2.917 kHz, hp_error_pct 0.83 / 1260. In the CI run of commit 55e38f7 the row read 1026 to 1260 % over the corners with the patch.
    * - gain_load_previous.patch
      - a gain change loads the stored code of the gain being left
      - sar_bench row

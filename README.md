@@ -21,12 +21,12 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 | cell | contents |
 |---|---|
 | mt_bias | beta multiplier with start-up, 10 µA reference, filtered bias lines |
-| mt_vga | drawn core: nfet_01v8_lvt input pair of 16 units a side, injection pair of 1 unit a side, split tails with their source resistors, switched degeneration, res_high_po loads |
-| mt_vga_bias | tail reference (Vgs over res_high_po plus a share of the beta multiplier), DAC reference line, input CM sense |
-| mt_dac | 6-bit sign-magnitude current-steering DAC into the VGA loads, on its own filtered reference line |
+| mt_vga | drawn core: nfet_01v8_lvt input pair of 16 units a side, injection pair of 1 unit a side, split tails of 50 fingers with their source resistors, switched degeneration, res_high_po loads |
+| mt_vga_bias | tail reference (Vgs over res_high_po plus a share of the beta multiplier), DAC sink reference line (vdac), input CM sense |
+| mt_dac | 6-bit sign-magnitude push-pull DAC: each unit sinks from one VGA load while a matching source feeds the other, on filtered sink and source reference lines |
 | mt_ota | two-stage fully differential OTA with an nfet_01v8_lvt input |
 | mt_cmfb | continuous-time CMFB of mt_ota |
-| mt_integ | 1 MΩ res_high_po inputs, 21 pF cap_mim_m3_1 integrators, reset switches, 333 kΩ and 8 pF filter to the injection gates with its own clear |
+| mt_integ | 1 MΩ res_high_po inputs, 21 pF cap_mim_m3_1 integrators, reset switches, 167 kΩ and 16 pF filter to the injection gates with its own clear |
 | mt_comp | StrongARM latch with an SR output latch |
 | mt_servo | mt_ota, mt_cmfb and mt_integ |
 | mt_channel_core | every analog block and the control buffers, with each loop brought out as a port pair |
@@ -35,40 +35,46 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots. The table below gives the worst value of each row over the corners, from the CI run of commit 3fbd43d on 2026-12-20, in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS (32.6 minutes on 8 cores). The source column says what was simulated. `extracted core` marks a channel testbench with the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads.
+The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots. The table below gives the worst value of each row over the corners, from the CI run of commit 55e38f7 on 2026-12-21, in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS (29.4 minutes and 192 CPU minutes on 8 cores). The source column says what was simulated. `extracted core` marks a channel testbench with the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The wire resistance of the drawn core is not extracted, and the plan review record lists it as open for the layout work (R23).
 
 | figure | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| input-referred noise at 1 MHz, 16 dB, -40 and 85 C | ≤ 8 nV/√Hz | 7.69 nV/√Hz | ss, 85 C | met | extracted core |
-| the same at typical (stretch) | ≤ 6 nV/√Hz | 6.40 nV/√Hz | tt | missed | extracted core |
-| noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 7.29 nV/√Hz | ss, 85 C | met | extracted layout |
-| upper -3 dB frequency, 16 dB | ≥ 3 MHz | 17.0 MHz | ss, 85 C | met | extracted core |
-| high-pass corner, 16 dB | 1.5 to 6 kHz | 2.12 to 3.94 kHz | ss, 85 C; ff, -40 C | met | extracted core |
-| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 2.01 to 3.98 kHz | ss; ff | met | extracted core |
-| IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.6 dBc | ss | met | extracted core |
-| IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -47.3 dBc | ff, 85 C, 1.62 V | met | extracted core |
-| IM3 (stretch) | ≤ -55 dBc | -48.6 dBc | ss | missed | extracted core |
-| level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.3999 to 0.4000 Vppd | every corner | met | extracted core |
-| output offset after trim, servo held, ±15 mV, 10 mismatch samples a sign | ≤ 40 mV | 7.1 mV | ss, -15 mV, sample 10 | met | extracted core |
-| supply current, trimmed against 15 mV | ≤ 600 µA | 530.1 µA | tt | met | extracted core |
-| supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.5 µA | tt | met | extracted core |
-| model f_hp against the transistors' at the same corner | ≤ 10 % | 0.13 % | ss | met | model against extracted core |
-| DAC range at the input, 16 dB | ≥ 25 mV | 31.2 mV | ff | met | extracted core |
-| the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 29.6 mV | ff, 85 C, 1.62 V | met | extracted core |
-| comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.17 mV | ff | met | extracted core |
-| gain error of the five codes at typical | ≤ 0.5 dB | 0.21 dB | tt | met | extracted core |
-| gain error of the five codes | ≤ 1.5 dB | 0.27 dB | ss | met | extracted core |
-| OTA phase margin | ≥ 60° | 92.8° | ss | met | extracted core |
-| CMFB phase margin | ≥ 45° | 64.3° | ss | met | extracted core |
+| input-referred noise at 1 MHz, 16 dB, -40 and 85 C, trimmed against 15 mV | ≤ 8 nV/√Hz | 6.77 nV/√Hz | ss, 85 C | met | extracted core |
+| the same at typical (stretch) | ≤ 6 nV/√Hz | 5.54 nV/√Hz | tt | met | extracted core |
+| the same at 85 C with 25 mV of either sign trimmed (own row) | ≤ 8 nV/√Hz | 6.86 nV/√Hz | ss, +25 mV | met | extracted core |
+| input-referred noise from 10 kHz to 1.92 MHz at 85 C, ±25 mV trimmed (own row) | ≤ 11.1 µVrms | 10.42 µVrms | ss, -25 mV | met | extracted core |
+| noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 6.70 nV/√Hz | ss, 85 C | met | extracted layout |
+| upper -3 dB frequency, 16 dB | ≥ 3 MHz | 18.4 MHz | ss, 85 C | met | extracted core |
+| high-pass corner, 16 dB | 1.5 to 6 kHz | 2.19 to 4.08 kHz | ss, 85 C; ff, -40 C | met | extracted core |
+| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 2.03 to 3.87 kHz | ss; ff | met | extracted core |
+| IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.4 dBc | ss | met | extracted core |
+| IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -48.4 dBc | ss, -40 C, 1.62 V | met | extracted core |
+| IM3 at 1.62 V, 85 C, input common mode 0.95 V, ±25 mV trimmed, ss and ff (own row) | ≤ -45 dBc | -48.2 dBc | ff, +25 mV | met | extracted core |
+| IM3 at 1.62 V, -40 C, input common mode 0.85 and 0.95 V, ±25 mV trimmed, ss (own row) | ≤ -45 dBc | -48.0 dBc | 0.95 V, +25 mV | met | extracted core |
+| IM3 (stretch) | ≤ -55 dBc | -48.4 dBc | ss | missed | extracted core |
+| level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.4000 Vppd | every corner | met | extracted core |
+| output offset after trim, servo held, ±15 mV, 10 mismatch samples a sign | ≤ 40 mV | 7.4 mV | ff, +15 mV, sample 8 | met | extracted core |
+| the same against one DAC step plus three comparator sigmas (own row) | ≤ 16 mV | 7.4 mV | ff, +15 mV, sample 8 | met | extracted core |
+| supply current, trimmed against 15 mV | ≤ 600 µA | 545.6 µA | tt | met | extracted core |
+| supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.0 µA | tt | met | extracted core |
+| model f_hp against the transistors' at the same corner | ≤ 10 % | 1.21 % | ss | met | model against extracted core |
+| DAC range at the input, 16 dB | ≥ 25 mV | 29.3 mV | ff | met | extracted core |
+| the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 28.2 mV | ff, 85 C, 1.62 V | met | extracted core |
+| comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.27 mV | ff | met | extracted core |
+| gain error of the five codes at typical | ≤ 0.5 dB | 0.03 dB | tt | met | extracted core |
+| gain error of the five codes | ≤ 1.5 dB | 0.07 dB | ff | met | extracted core |
+| OTA phase margin | ≥ 60° | 93.0° | ss | met | extracted core |
+| CMFB phase margin | ≥ 45° | 63.9° | ss | met | extracted core |
 | servo loop phase margin, 16 dB | ≥ 60° | 87.0° | ss | met | extracted core |
-| VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 0.1 V | 0.134 V | ss, -40 C, 1.98 V | met | extracted core |
+| VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C, trimmed against 15 mV (own row) | ≥ 0.1 V | 0.151 V | ss, -40 C, 1.98 V | met | extracted core |
+| the same with the input at 0.85 V and ±25 mV trimmed, ss, -40 C (own row) | ≥ 0.1 V | 0.106 V | 1.98 V, -25 mV | met | extracted core |
 | bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met | schematic |
 | mt_ctrl testbench failures | 0 | 0 of 253 cases | | met | RTL in Icarus |
 | mt_ctrl unknown outputs after reset | 0 | 0 of 9711 bits | | met | RTL in Icarus |
 | mt_ctrl violations after routing | 0 | 0 | | met | stock OpenROAD flow |
 | mt_ctrl slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.691 and 0.211 ns | | met | stock OpenROAD flow |
 
-The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml). Records too long for CI are kept with the commit that made them: the servo settling and a long two-tone spectrum on the model (model/results/), and the channel's gain step with the servo running (records/gain_step_tt.txt).
+The drawn core is DRC clean in the kit's KLayout deck and Magic's full rules and matches its schematic in LVS (signoff/mt_vga.toml). Records too long for CI are kept with the commit and command that made them in records/ and model/results/: the trim from a supply ramp from zero and the static search's code, the channel's gain step with the servo running at tt and ss, IIP2, CMRR and PSRR, IM3 and compression of every gain code, the output common mode at the supply ends, and on the model the servo settling at three corners and a long two-tone spectrum.
 
 ## 3 Use
 
@@ -79,18 +85,23 @@ The make targets are listed below.
 | command | action |
 |---|---|
 | `make` | builds the netlists, the layout of mt_vga and the Icarus image from source, then runs the whole channel at typical and prints the gain of each code and the three phase margins |
-| `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/, side by side, each into build/test/NAME.log, which is printed when both have ended |
 | `make layout` | draws mt_vga with layout/mt_vga.tcl in Magic into build/layout/mt_vga.gds |
 | `make layout-png` | remakes doc/mt_vga_layout.png from that GDS with layout/plot_layout.py |
 | `make model` | compiles model/mt_channel.va with OpenVAF into build/mt_channel.osdi (also part of the build) |
-| `make model-parameters` | runs the model testbench at tt and stores what it printed in model/parameters_tt.txt |
-| `make settling` | servo settling on the model after release and after a gain change, into model/results/settling.txt |
+| `make model-parameters` | runs the model testbench at tt, ss and ff and stores what it printed in model/parameters_tt.txt, _ss and _ff |
+| `make settling` | servo settling on the model after release and after a gain change at tt, ss and ff, into model/results/settling.txt, settling_ss.txt and settling_ff.txt |
 | `make spectrum` | long two-tone run on the model at 16 dB, into model/results/spectrum.txt and spectrum.csv |
 | `make sar` | builds and runs the Icarus testbench and reset test of mt_ctrl into build/sar |
 | `make flow` | runs mt_ctrl through the stock OpenROAD flow at its slow and fast corners into build/flow |
-| `make gain-step` | the channel's gain step with the servo running at tt, into records/gain_step_tt.txt |
+| `make gain-step` | the channel's gain step with the servo running at tt and ss, into records/gain_step_tt.txt and gain_step_ss.txt |
+| `make trim-power-up` | the trim at each corner from a supply ramp from zero with rst_n released at its 50 µs minimum (benches/trim_power_up.sp), into records/trim_power_up_*.txt |
+| `make trim-static` | the static search's code at the same offset and corners (benches/trim_static.sp), into records/trim_static_*.txt; run and commit it apart from trim-power-up |
+| `make rejection` | IIP2 from the im3 testbench with and without offset, and CMRR and PSRR at 1 MHz with mismatch (benches/rejection.sp), into records/iip2.txt and records/rejection.txt |
+| `make gain-codes` | IM3 at 400 mVppd a tone and the 1 dB compression point of every gain code at each corner (benches/gain_codes.sp), into records/gain_codes.txt |
+| `make headroom` | output common mode, tails' margin and IM3 at both supply and temperature ends of each corner, with the output common mode's supply slope, into records/headroom.txt |
 | `make plots` | runs the curves, im3 and trim testbenches at tt and the model's settling runs, then draws doc/plots/ with tools/plots.py |
-| `make crossings` | runs each block's shortest testbench at the supply, temperature and passive crossings, outside CI, into build/crossings/table.md |
+| `make crossings` | runs each block's shortest testbench at the supply, temperature and passive crossings, and im3 at the ends of the input common mode and of the trim, outside CI, into build/crossings/table.md |
 
 `.ci/run` installs the packages it uses and calls `make test`.
 
@@ -101,12 +112,12 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | testbench | analysis | figures |
 |---|---|---|
 | tone | 1 MHz tone at each gain code, servo running, trimmed against 15 mV of input offset, then the DAC at full magnitude | gain_g0_db to gain_g4_db, gain_error_db, idd_ua, idd_full_scale_ua |
-| ac | .ac from 10 Hz to 100 MHz, both corners 3 dB below the gain at 1 MHz, also 10 mismatch samples a corner | hp_khz, bw_mhz, peaking_db, out_cm_v, inj_cm_error_mv |
-| noise | .noise at 1 MHz, source resistors noiseless, trimmed against 15 mV | vn_1mhz_nv, contributors by block and device |
-| im3 | two tones at 1.0 and 1.2 MHz leveled to 400 mVppd each, trimmed against 15 mV, fitted in Python | im3_dbc, tone_vppd |
-| trim | whole channel with mt_ctrl in d_cosim, ±15 mV of input offset, mismatch | offset_before_mv, offset_after_mv, code, vbn_kick_mv, vdac_kick_mv |
-| trim_range | DAC at full magnitude of each sign | range_mv |
-| comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, mismatch | offset_mv, channel_cm_v |
+| ac | .ac from 10 Hz to 100 MHz, trimmed against 15 mV, both corners 3 dB below the gain at 1 MHz, also 10 mismatch samples a corner | hp_khz, bw_mhz, peaking_db, out_cm_v, inj_cm_error_mv |
+| noise | .noise from 10 kHz to 1.92 MHz on a 10 kHz grid, source resistors noiseless, trimmed against vos_in_mv (15 mV unless the row sets it) | vn_1mhz_nv, vn_10khz_nv, vn_band_uv (integrated over the sweep), contributors by block and device |
+| im3 | two tones at 1.0 and 1.2 MHz leveled to 400 mVppd each at the input common mode vcm_in, trimmed against vos_in_mv (0.9 V and 15 mV unless the row sets them), fitted in Python | im3_dbc, tone_vppd, im2_dbc, iip2_dbm, compression_db, and out_cm_v and vga_tail_margin_v from its operating point |
+| trim | whole channel with mt_ctrl in d_cosim from its operating point, rst_n released after 10 µs, ±15 mV of input offset, mismatch | offset_before_mv, offset_after_mv, code, vbn_kick_mv, vdac_kick_mv |
+| trim_range | DAC at full magnitude of each sign | range_mv, gain_v_per_v, cm_shift_mv (largest move of the output common mode) |
+| comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, searched from an inner bracket, mismatch | offset_mv, channel_cm_v, decision_ns, idle_ua |
 | loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
 | startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
 | model (command) | block runs of mt_vga and mt_integ for the Verilog-A model's parameters, the model's .ac, and the ac testbench on the channel at the same corner | the parameters, model_hp_khz, transistor_hp_khz, hp_error_pct |
@@ -117,14 +128,35 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
-One trim run at tt with the drawn core extracted takes 69 CPU seconds in ngspice (`ngspice -b` on the deck that `signoff sim signoff/mastertrim.toml trim --corner tt --samples 0 --at vos_in_mv=15` writes at commit 0f8853c), against 100 s at commit 0d710ef, before the node shunt and the merged starting points, and 27 s recorded for the first cut at ss. The CI run named in section 2 took 32.6 minutes of wall time and 198 CPU minutes on 8 cores, the flow and the model testbench included, while other simulations shared the machine for part of that time. The channel configuration alone took 24.6 minutes and 177 CPU minutes at commit 0f8853c. On a machine of 2 cores CI would take well over 90 minutes, so the testbench costs must come down further before CI runs on such a machine.
+### CI time
 
-Two channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit 55e38f7 on a clean clone, with an empty HOME and no other simulation on the machine, took 29.4 minutes of wall time and 192 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`. The table gives each testbench's share of `signoff run signoff/mastertrim.toml`, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
+
+| testbench | runs | minutes |
+|---|---|---|
+| trim | 60 | 116.0 |
+| comparator | 90 | 26.3 |
+| im3 | 25 | 18.5 |
+| ac | 36 | 8.4 |
+| noise | 13 | 7.2 |
+| sar_flow (command) | 1 | 4.7 |
+| tone | 3 | 4.6 |
+| model (command) | 3 | 4.5 |
+| trim_range | 15 | 2.6 |
+| loops | 3 | 0.9 |
+| startup, sar_bench, sar_reset | 5 | 0.1 |
+| sum | 254 | 193.8 |
+
+The sum exceeds the run's 191.9 CPU minutes because it counts the waiting of runs while signoff/mt_vga.toml shared the cores at the start. After the rows, the planted faults took 199 s, most of it the model testbench at tt, ss and ff one after the other for the fault on the model row (196 s), and signoff/mt_vga.toml ran beside signoff/mastertrim.toml (its rows 46 s, DRC 35 s).
+
+Three CI runs before it were over the budget, each with the same figures to within 0.3 %: that of commit 29c5449 took 39.2 minutes and 253 CPU minutes, that of commit ac1f821 32.3 and 225, and that of commit 39a74ce 30.9 and 198. In that order the channel testbenches' limit of direct Newton iterations went from 2000 to 100, the tone testbench's step cap from 2 to 10 ns and the transient and ac testbenches' solver to KLU, and then the model testbench's transfer curve went from a DC sweep to an input ramp and the two configurations came to run side by side (see the notes on the iteration limit of the operating points and on the CI time budget). The wall time keeps 0.6 minutes of margin, and the trim row alone takes 60 % of the CPU time. On a machine of 2 cores CI would take well over 90 minutes.
+
+Six channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration: gain_step, curves, trim_power_up, trim_static, rejection and gain_codes, each through its make target in section 3. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
 
 In signoff/mt_vga.toml only mt_vga is a cell. Its bias and the blocks that load it enter the vga testbench as their schematic netlists with estimated wire loads, through that configuration's [spice] include list, because listed as cells with no layout they made signoff judge the row on the schematic although mt_vga itself was extracted.
 
-The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/integ_resistor_length.patch draws the integrating resistors of mt_integ at a quarter of their length and must turn the hp_corner row. At tt it lifts hp_khz from 3.00 to 10.3 kHz at -40 C, and the model's f_hp from 2.85 to 9.90 kHz (the model testbench in a patched copy of commit 3fbd43d). The planted fault tests/faults/gain_load_previous.patch makes mt_ctrl load the stored code of the gain it leaves on a gain change and must turn the sar_bench row. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
+The planted fault tests/faults/startup_open.patch moves the start-up device's source to the wrong rail and must turn the startup row. The planted fault tests/faults/integ_resistor_length.patch draws the integrating resistors of mt_integ at a quarter of their length and must turn the hp_corner row. At tt it lifts hp_khz from 3.00 to 10.3 kHz at -40 C, and the model's f_hp from 2.85 to 9.90 kHz (the model testbench in a patched copy of commit 3fbd43d). The planted fault tests/faults/servo_cm_reference.patch wires the servo's common-mode reference to vtail instead of vcmi in spice/mt_channel_core.spice, which only the transistor run of the model testbench reads, and must turn the model_hp_corner row. At tt the transistors' f_hp falls from 2.94 to 0.21 kHz while the model's stays at 2.92 kHz (the CI run named in section 2 without the patch, and `signoff sim signoff/mastertrim.toml model --corner tt` in a patched clone of commit 3ff3c81 with it). The planted fault tests/faults/gain_load_previous.patch makes mt_ctrl load the stored code of the gain it leaves on a gain change and must turn the sar_bench row. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn in the layout script and must turn LVS of mt_vga. The measurements in mastertrim/ have pytest tests in tests/, with synthetic signals of known answer and garbled inputs.
 
 ## 5 Open items
 
-signoff/pending is empty, so every row of the specification is met and every part of it is built. Both stretch rows are missed and printed: the noise at typical reads 6.40 nV/√Hz against 6 nV/√Hz, and IM3 reads -48.6 dBc at ss against -55 dBc. Of the channel run's 244 run logs, 71 still reach their operating points through gmin stepping, which ends in a true DC solution, as section 2 of the plan review record gives under R18.
+signoff/pending holds two keys, mt_dac and mt_comp: the drawn layout of the trim DAC and of the comparator, their own configurations and their locked block rows come with the layout work. Every row of both configurations is met. The IM3 stretch row is missed and printed: -48.4 dBc at ss against -55 dBc. The drawn core's wire resistance is not extracted by the sign-off (capacitance only), and the plan review record lists its cost (R23) and the core's uncancelled gradients (R24) as open for the layout work, which relays the core. Of the channel run's operating points, many at -40 C still end in gmin stepping, and the four of trim_range at ff, 1.98 V, -40 C in source stepping, each of which ends in a true DC solution.

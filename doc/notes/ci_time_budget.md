@@ -7,6 +7,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read f
 | 29c5449 | the channel's margin repairs and the new rows | 39.2 min | 253 min | both configurations SIGNOFF PASS |
 | ac1f821 | direct Newton iterations limited to 100 (see the note on the iteration limit of the operating points) | 32.3 min | 225 min | both SIGNOFF PASS, every figure of values.csv identical to the run of 29c5449 |
 | 39a74ce | tone at a 10 ns step cap, KLU in the transient and ac testbenches | 30.9 min | 198 min | both SIGNOFF PASS, each of the 271 figures of values.csv within 0.3 % of the run of ac1f821, the offsets after trim within 0.8 µV |
+| 55e38f7 | the model testbench's transfer curve from an input ramp, the two configurations side by side | 29.4 min | 192 min | both SIGNOFF PASS, the 271 figures of values.csv equal to those of the run of 39a74ce |
 
 ## Where the time went
 

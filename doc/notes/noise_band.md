@@ -36,14 +36,18 @@ The source line's resistor went from 100 to 75 kΩ because vdacp at 100 kΩ and 
 
 The row is met at tt and ff and missed at ss by 0.60 µV. The DAC, its reference devices and the servo now give less than a tenth of the total at ss, 85 C (10.3 of 137.8 µV² at -25 mV in the same scratch sweep, commit efc8cf4). The rest must come from the VGA's white noise and from the tail reference's noise on the off-balance pair. A filter on the tail line well below its 0.2 MHz corner, or a DAC line that carries the same share of the bias noise as the pair's imbalance, would attack the second.
 
+## After the VGA resize
+
+The VGA resize for the input ends (see the note on VGA headroom at the ends of the input common mode and the trim) cut the VGA's white noise, which the table above leaves as the largest share. With it the row is met at every corner. The CI run of commit 55e38f7 reads 9.85, 10.42 and 9.28 µV at tt, ss and ff with the worse sign at 85 C, and noise_trim_ends 6.39, 6.86 and 5.91 nV/√Hz.
+
 ## Full magnitude
 
-At the DAC's full magnitude of each sign (codes 63 and 0, reached with ±35 mV at the input, `signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit efc8cf4) the noise at 85 C is as follows. About 5 mV of the offset is then left untrimmed. Both signs agree to 0.0001 nV/√Hz, as the push-pull units are symmetric.
+At the DAC's full magnitude of each sign (codes 63 and 0, reached with ±35 mV at the input) the noise at 85 C is as follows. About 5 mV of the offset is then left untrimmed. Both signs agree to 0.0001 nV/√Hz, as the push-pull units are symmetric. The first three columns come from `signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35` at commit efc8cf4, before the VGA resize, the last two from the same command at commit 2988373, after it.
 
-| corner | code | vn_1mhz_nv | vn_10khz_nv | vn_band_uv |
-|---|---|---|---|---|
-| tt | 63 and 0 | 7.13 | 39.8 | 12.00 |
-| ss | 63 and 0 | 7.62 | 41.6 | 12.60 |
-| ff | 63 and 0 | 6.63 | 38.0 | 11.36 |
+| corner | code | vn_1mhz_nv, efc8cf4 | vn_10khz_nv, efc8cf4 | vn_band_uv, efc8cf4 | vn_1mhz_nv, 2988373 | vn_band_uv, 2988373 |
+|---|---|---|---|---|---|---|
+| tt | 63 and 0 | 7.13 | 39.8 | 12.00 | 6.57 | 10.80 |
+| ss | 63 and 0 | 7.62 | 41.6 | 12.60 | 7.04 | 11.35 |
+| ff | 63 and 0 | 6.63 | 38.0 | 11.36 | 6.11 | 10.23 |
 
-The old DAC read 8.10 and 8.12 nV/√Hz at ss with ±28 mV (codes 60 and 2).
+The old DAC read 8.10 and 8.12 nV/√Hz at ss with ±28 mV (codes 60 and 2). At full magnitude the band figure at ss stays above 11.1 µV, 10 mV beyond the specified range of the band row.
