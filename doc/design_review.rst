@@ -188,7 +188,7 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
    * - R25
      - medium
      - At ss and 85 C the input noise was 37 nV/√Hz at 10 kHz and 12.0 µVrms from 10 kHz to 1.92 MHz, and the DAC reference gave 47 % of it at 10 kHz.
-     - The DAC units and reference of R21, with about a fifth of the flicker at the same area, the source line filtered through 75 kΩ into 40 pF, and the injection filter at 167 kΩ and 16 pF with the same pole. The VGA resize of R22 took most of the rest (see the note on noise over the band and at the ends of the trim range). The DAC lines settle to 0.10 of a step 76 µs after the supply at ss, 85 C, 1.62 V, the worst point (see the note on the settling of the DAC lines), and the trim from power-up is a record (R35).
+     - The DAC units and reference of R21, with about a fifth of the flicker at the same area, the source line filtered through 75 kΩ into 40 pF, and the injection filter at 167 kΩ and 16 pF with the same pole. The VGA resize of R22 took most of the rest (see the note on noise over the band and at the ends of the trim range). The DAC lines settled to 0.10 of a step 76 µs after the supply at ss, 85 C, 1.62 V, the worst point, in a scratch testbench of commit bafd735 (see the note on the settling of the DAC lines), and the trim from power-up is a record (R35).
      - noise_band, 10 kHz to 1.92 MHz, 85 C, ±25 mV, every corner: 9.85, 10.42 and 9.28 µV at tt, ss and ff with the worse sign, against 11.1.
    * - R26
      - medium
