@@ -19,11 +19,7 @@ vsn1 tonen cmn_ref dc 0 ac 0.5 180 sin(0 0 1meg)
 vsn2 srcn  tonen   dc 0            sin(0 0 1.2meg)
 
 .include "$ROOT/benches/channel_fixture.spice"
-* KLU in place of the default sparse solver: the same figures to the fifth
-* digit in the runs compared, at about 13 % less CPU time in the trim
-* testbench (see the note on the trim testbench run time). ngspice 45 runs
-* no .noise with KLU, so the noise testbench keeps the default.
-.option klu
+.include "$ROOT/benches/klu_solver.spice"
 .include "$ROOT/benches/static_control.spice"
 
 .include "$ROOT/benches/channel_closed.spice"

@@ -20,11 +20,7 @@ vsp srcp 0 {vcm_in + vos/2}
 vsn srcn 0 {vcm_in - vos/2}
 
 .include "$ROOT/benches/channel_fixture.spice"
-* KLU in place of the default sparse solver: the same figures to the fifth
-* digit in the runs compared, at about 13 % less CPU time in the trim
-* testbench (see the note on the trim testbench run time). ngspice 45 runs
-* no .noise with KLU, so the noise testbench keeps the default.
-.option klu
+.include "$ROOT/benches/klu_solver.spice"
 .include "$ROOT/benches/static_control.spice"
 
 * the same instance path as mt_channel's, xchan.xcore

@@ -25,11 +25,7 @@ vsp srcp 0 {vcm_in + vos_in_mv * 1m / 2}
 vsn srcn 0 {vcm_in - vos_in_mv * 1m / 2}
 
 .include "$ROOT/benches/channel_fixture.spice"
-* KLU in place of the default sparse solver: the same figures to the fifth
-* digit in the runs compared, at about 13 % less CPU time in the trim
-* testbench (see the note on the trim testbench run time). ngspice 45 runs
-* no .noise with KLU, so the noise testbench keeps the default.
-.option klu
+.include "$ROOT/benches/klu_solver.spice"
 .include "$ROOT/benches/channel_closed.spice"
 .include "$ROOT/benches/trim_control.spice"
 

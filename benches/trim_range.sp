@@ -10,11 +10,7 @@ vsp srcp 0 {vcm_in}
 vsn srcn 0 {vcm_in}
 
 .include "$ROOT/benches/channel_fixture.spice"
-* KLU in place of the default sparse solver: the same figures to the fifth
-* digit in the runs compared, at about 13 % less CPU time in the trim
-* testbench (see the note on the trim testbench run time). ngspice 45 runs
-* no .noise with KLU, so the noise testbench keeps the default.
-.option klu
+.include "$ROOT/benches/klu_solver.spice"
 .include "$ROOT/benches/static_control.spice"
 
 * buffer outputs at the static code, as a starting point

@@ -65,6 +65,10 @@ end"""
 RAMP_UP = (3e-6, 31e-6)       # the input ramps from -70 to +70 mV
 RAMP_DOWN = (32e-6, 60e-6)    # and back
 TRANSFER_POINTS = np.linspace(-0.07, 0.07, 29)
+# the block decks' input source: to -70 mV within 2 us, then the two ramps
+RAMP_PWL = ("pwl(0 0 2u {lo} {u0} {lo} {u1} {hi} {d0} {hi} {d1} {lo})"
+            .format(lo=TRANSFER_POINTS[0], hi=TRANSFER_POINTS[-1], u0=RAMP_UP[0], u1=RAMP_UP[1],
+                    d0=RAMP_DOWN[0], d1=RAMP_DOWN[1]))
 
 
 def ramp_transfer(time, vin, vout):
@@ -108,7 +112,7 @@ vdd vdd 0 {{vdd}}
 
 * one differential source, so that .noise refers to the differential input;
 * its ramp of -70 to +70 mV and back serves the transfer curve's transient
-vin  diff 0 dc 0 ac 1 pwl(0 0 2u -0.07 3u -0.07 31u 0.07 32u 0.07 60u -0.07)
+vin  diff 0 dc 0 ac 1 {RAMP_PWL}
 vcm  cm_ref 0 0.9
 esp  srcp cm_ref diff 0  0.5
 esn  srcn cm_ref diff 0 -0.5
@@ -244,9 +248,9 @@ alter vd5 dc = $vhi
 
 * transfer curve: the input ramps at 5 mV/us up and down, and the two
 * ramps are averaged, which cancels the VGA's lag to first order. A DC sweep
-* of 29 points needed gmin stepping at every point at tt and took five times
-* as long (see the note on the CI time budget).
-tran 10n 60u 0 50n
+* of 29 points needed gmin stepping at every point at tt (see the note on the
+* CI time budget).
+tran 10n {RAMP_DOWN[1]} 0 50n
 let vout = v(outp) - v(outn)
 let vsweep = v(diff)
 wrdata transfer.txt vsweep vout"""
