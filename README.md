@@ -149,7 +149,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI
 
 The sum exceeds the run's 191.9 CPU minutes because it counts the waiting of runs while signoff/mt_vga.toml shared the cores at the start. After the rows, the planted faults took 199 s, most of it the model testbench at tt, ss and ff one after the other for the fault on the model row (196 s), and signoff/mt_vga.toml ran beside signoff/mastertrim.toml (its rows 46 s, DRC 35 s).
 
-Three CI runs before it were over the budget, each with the same figures to within 0.3 %: that of commit 29c5449 took 39.2 minutes and 253 CPU minutes, that of commit ac1f821 32.3 and 225, and that of commit 39a74ce 30.9 and 198. In that order the channel testbenches' limit of direct Newton iterations went from 2000 to 100, the tone testbench's step cap from 2 to 10 ns and the transient and ac testbenches' solver to KLU, and then the model testbench's transfer curve went from a DC sweep to an input ramp and the two configurations came to run side by side (see the notes on the iteration limit of the operating points and on the CI time budget). The wall time keeps 0.6 minutes of margin, and the trim row alone takes 60 % of the CPU time. On a machine of 2 cores CI would take well over 90 minutes.
+Three CI runs before it were over the budget, each with the same figures to within 0.3 %: that of commit 29c5449 took 39.2 minutes and 253 CPU minutes, that of commit ac1f821 32.3 and 225, and that of commit 39a74ce 30.9 and 198. In that order the channel testbenches' limit of direct Newton iterations went from 2000 to 100, the tone testbench's step cap from 2 to 10 ns and the transient and ac testbenches' solver to KLU, and then the model testbench's transfer curve went from a DC sweep to an input ramp and the two configurations came to run side by side (see the notes on the iteration limit of the operating points and on the CI time budget). The next CI run, of commit b6df45a, whose decks are the same as far as ngspice sees them, took 32.8 minutes and 212 CPU minutes with the same figures, because the machine's speed under full load varies by about 10 % from run to run: the budget is met in one run and missed in the next, and is not held reliably. The trim row alone takes 60 % of the CPU time. On a machine of 2 cores CI would take well over 90 minutes.
 
 Six channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration: gain_step, curves, trim_power_up, trim_static, rejection and gain_codes, each through its make target in section 3. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
 

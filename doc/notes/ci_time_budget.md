@@ -8,6 +8,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read f
 | ac1f821 | direct Newton iterations limited to 100 (see the note on the iteration limit of the operating points) | 32.3 min | 225 min | both SIGNOFF PASS, every figure of values.csv identical to the run of 29c5449 |
 | 39a74ce | tone at a 10 ns step cap, KLU in the transient and ac testbenches | 30.9 min | 198 min | both SIGNOFF PASS, each of the 271 figures of values.csv within 0.3 % of the run of ac1f821, the offsets after trim within 0.8 µV |
 | 55e38f7 | the model testbench's transfer curve from an input ramp, the two configurations side by side | 29.4 min | 192 min | both SIGNOFF PASS, the 271 figures of values.csv equal to those of the run of 39a74ce |
+| b6df45a | the KLU option moved into one include file; the decks ngspice reads are the same | 32.8 min | 212 min | both SIGNOFF PASS, the 271 figures equal to those of the run of 55e38f7 |
 
 ## Where the time went
 
@@ -52,4 +53,8 @@ That run met the CPU budget and missed the wall time by 0.9 minutes. The planted
 | `make test` runs the two configurations side by side, each into its own log, printed once both have ended | | | up to the 46 s of signoff/mt_vga.toml | yes |
 
 A lone up ramp gave a cubic term 0.24 % above the DC sweep's and points up to 0.29 mV off at the output, from the VGA's lag; the average of the up and down ramps brings the points within 0.1 mV.
+
+## The budget is not held reliably
+
+The runs of 55e38f7 and b6df45a simulate the same decks and give the same figures, yet the second took 3.4 minutes and 20 CPU minutes more: the comparator row's runs alone summed to 38.2 minutes against 26.3, and the trim row's to 124.9 against 116.0. The machine's speed under full load varies by about 10 % from run to run, more than the margin of the run of 55e38f7. Holding the budget needs about a tenth less work, most likely from the trim row, which takes 60 % of the CPU time.
 
