@@ -224,7 +224,7 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
      - serious
      - The locked rows alone cost most of CI's 200 CPU minutes, and single cold crossings of im3, loops and trim_range took 7 to 11 CPU minutes each.
      - The new noise rows run at 85 C only and share their runs. The new IM3 rows run at the binding points only, and the tails' margin is read from the im3 deck's operating point, so vga_tail_margin needs no loops runs at the supply and temperature ends. The im3 deck steps at 10 ns (29 against 231 CPU seconds at tt, same figures to 0.01 dB). The trim deck releases rst_n after 10 µs with a 50 ns step cap (104 against 162 CPU seconds at tt, same codes), and the comparator deck searches from an inner bracket with shorter trials (14.8 against 51.8 CPU seconds at tt, same offsets). The channel testbenches stop direct Newton iteration after 100 iterations instead of 2000, because the cold operating points that end in gmin stepping spent 2000 iterations first: im3 at tt, 1.98 V, -40 C fell from 369 to 79 CPU seconds with the same figures (see the note on the iteration limit of the operating points). The tone testbench steps at 10 ns instead of 2 ns, the transient and ac testbenches use the KLU solver, the model testbench takes its transfer curve from an input ramp instead of a DC sweep, and `make test` runs the two configurations side by side, with the same figures within 0.3 % (see the notes on the cost of the im3 testbench, the trim testbench run time, the comparator testbench run time and the CI time budget).
-     - `.ci/run` on a clean clone of commit 55e38f7: 29.4 minutes of wall time and 192 CPU minutes on 8 cores, against 39.2 minutes and 253 CPU minutes before the iteration limit and the steps after it (commit 29c5449); the testbenches' minutes are in the README, section 4.
+     - `.ci/run` on a clean clone of commit 55e38f7: 29.4 minutes of wall time and 192 CPU minutes on 8 cores, against 39.2 minutes and 253 CPU minutes before the iteration limit and the steps after it (commit 29c5449); the testbenches' minutes are in the README, section 4. The next CI run, of commit b6df45a, with the same decks and figures, took 32.8 minutes and 212 CPU minutes, so the budget is not held reliably and R32 stays open on the CI time.
    * - R33
      - serious
      - A DAC that only sinks lowers the output common mode by at least its correction, so a split between the loads cannot give R22 its headroom.
