@@ -51,7 +51,7 @@ cinn     comp_inn 0  2p
 * ----------------------------------------------------------------------------
 * Clock buffer and output loads
 * ----------------------------------------------------------------------------
-vclk     clk_in 0  pulse(0 {vdd} 1n 1n 1n 499n 1u)
+vclk     clk_in 0  pulse(0 {vdd} 0.2n 1n 1n 499n 1u)
 xclk     clk_in  0 0 vdd_logic vdd_logic clk        sky130_fd_sc_hd__buf_2
 xloadp   latch_p 0 0 vdd_logic vdd_logic latch_p_buf sky130_fd_sc_hd__buf_2
 xloadn   latch_n 0 0 vdd_logic vdd_logic latch_n_buf sky130_fd_sc_hd__buf_2
@@ -61,13 +61,14 @@ xloadn   latch_n 0 0 vdd_logic vdd_logic latch_n_buf sky130_fd_sc_hd__buf_2
 * settles with the latch set, so the state is held with .ic.
 .ic v(latch_p)=0 v(latch_n)={vdd}
 
-.save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
-.save v(vdd) v(outp) v(outn)
+* The vectors are saved from the control block, because `delete all`, which
+* clears a trial's stop condition, clears the saves as well.
 
 .control
 set num_threads=1
 set strict_errorhandling
 optran 1 1 1 0 10u 0
+save v(vdd) v(outp) v(outn)
 
 * ----------------------------------------------------------------------------
 * Common mode from the VGA
@@ -105,12 +106,17 @@ let trip_cm = -1
 * bisection (-9.625, -19.75 and -40 mV, or +10.625, +20.75 and +41 mV), so
 * every sample ends on the figure of the full bisection.
 *
-* The clock edge is at 1 ns and the step cap 20 ps. A 50 ps cap moved trip
-* points by up to 0.32 mV (ff, 30 samples). Each trial first runs to 8.5 ns.
-* A decision near the trip point can regenerate for longer, and a latch_p
-* still low then looks like a decision below, so a trial whose comparator
-* still draws more than 10 uA, or whose latch sits between the rails, at
-* 8 ns runs again to 13.5 ns. A resolved StrongARM draws only leakage.
+* The clock starts to rise at 0.2 ns and the step cap is 20 ps. A 50 ps cap
+* moved trip points by up to 0.32 mV (ff, 30 samples). A resolved StrongARM
+* draws only leakage, so each trial stops at the first time point after
+* 2.2 ns at which the comparator draws less than 10 uA, 3 to 6 ns into the
+* run; the time points up to there are those of a run to 7.7 ns. A trial
+* whose latch then sits between the rails runs again to 7.7 ns without the
+* stop. A decision near the trip point can regenerate for longer, and a
+* latch_p still low then looks like a decision below, so a trial whose
+* comparator still draws more than 10 uA, or whose latch sits between the
+* rails, at 7.2 ns runs again to 12.7 ns. The idle current is the first
+* trial's supply current at its operating point, with the clock low.
 
 * decision > 0 means latch_p was set, so the input was above the trip point
 while high - low > 0.08e-3 | low_known < 0.5 | high_known < 0.5
@@ -120,27 +126,43 @@ while high - low > 0.08e-3 | low_known < 0.5 | high_known < 0.5
   alter vdp dc = $&side
   let side = -0.5 * level
   alter vdn dc = $&side
-  tran 0.1n 8.5n 0 20p
+  delete all
+  save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
+  stop when time > 2.2n when i(vsupply) > -10u
+  tran 0.1n 7.7n 0 20p
   let decision = 0
   let current = 1
   let outdiff = v(latch_p) - v(latch_n)
-  meas tran decision find outdiff at=8n
-  meas tran current find i(vsupply) at=8n
+  let last = length(time) - 1
+  let stopped = time[last] lt 7.6n
+  let decision = outdiff[last]
+  let current = i(vsupply)[last]
+  if stopped < 0.5
+    meas tran decision find outdiff at=7.2n
+    meas tran current find i(vsupply) at=7.2n
+  end
+  if stopped > 0.5 & (abs(decision) < 0.9 * v(vdd_comp)[0] | abs(current) > 10e-6)
+    delete all
+    save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
+    destroy all
+    tran 0.1n 7.7n 0 20p
+    let outdiff = v(latch_p) - v(latch_n)
+    meas tran decision find outdiff at=7.2n
+    meas tran current find i(vsupply) at=7.2n
+  end
   if abs(decision) < 0.9 * v(vdd_comp)[0] | abs(current) > 10e-6
     destroy all
-    tran 0.1n 13.5n 0 20p
+    tran 0.1n 12.7n 0 20p
     let decision = 0
     let outdiff = v(latch_p) - v(latch_n)
-    meas tran decision find outdiff at=13n
+    meas tran decision find outdiff at=12.2n
   end
   if abs(decision) < 0.5
     echo comparator: no decision at $&level V
     quit 1
   end
   if idle_ua lt 0
-    let idle = 1
-    meas tran idle avg i(vsupply) from=0.2n to=0.8n
-    let idle_ua = -1e6 * idle
+    let idle_ua = -1e6 * i(vsupply)[0]
   end
   if decision > 0
     let tclock = -1

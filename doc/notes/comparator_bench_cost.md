@@ -23,3 +23,16 @@ The table below compares the two testbenches on the same 30 samples (`signoff si
 At tt and ff every offset, decision time and idle current agreed to the printed digits, and no trial needed the longer run. The old deck was not run on the samples at ss. Its sigma there is the one of the CI run of commit 3fbd43d, whose circuit is that of 1ac3644, and its CPU time is that of one run without mismatch. At ss sample 27 (-4.52 mV) lies next to the inner edge and needed an edge trial, and one trial of sample 28 needed the longer run.
 
 A first text of the search wrote `let level = ... (low_known > 0.5) ...`. In the control language `>` on a `let` line redirects the output, so ngspice wrote a file and the run failed with "RHS invalid". Comparisons on `let` lines use `gt` and `lt`, and `>` stays in `if` and `while`.
+
+## Trials that stop once the comparator has decided
+
+Each trial ran to 8.5 ns with the 20 ps cap, although the comparator had decided and fallen to leakage 3 to 6 ns after the clock edge, so about half of each trial's time points came after the decision. A trial now sets an ngspice stop condition (`stop when time > 2.2n when i(vsupply) > -10u`) and ends at the first time point after 2.2 ns at which the comparator draws less than 10 uA. ngspice computes the same time points up to the stop as in a run without it. A trial that stops with the latch between the rails runs again without the stop, as before. The clock now starts to rise at 0.2 ns instead of 1 ns, and the idle current is the first trial's supply current at its operating point, with the clock low, instead of its average from 0.2 to 0.8 ns. `delete all`, which removes the stop condition before a rerun, also removes the saved vectors, so the deck saves its vectors from the control block before each trial.
+
+Both steps were compared with the CI run of commit b6df45a on the same 90 samples (`signoff sim signoff/mastertrim.toml comparator --corner tt,ss,ff --samples 30 -j 8`):
+
+| deck | offsets that differ | decision time | idle current | CPU time of the 90 runs |
+|---|---|---|---|---|
+| stop condition, clock at 1 ns | 0 of 90 | within 0.03 % | the same | 20.8 min |
+| stop condition, clock at 0.2 ns, idle current at the operating point | 0 of 90 | within 0.03 % | within 1 % at tt and ff; 22.6 to 23.1 pA against 26.4 to 26.9 pA at ss | 17.2 min |
+
+The CI run of commit b6df45a spent 38.2 minutes on the same 90 runs with the rest of the rows running beside them, and the two runs above had the machine to themselves apart from each other's 8 runs. The trip-point grid, the bracket and the sigma are unchanged: 2.085, 1.990 and 2.266 mV at tt, ss and ff.
