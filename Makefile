@@ -12,6 +12,9 @@ RTL   := rtl/mt_ctrl.sv rtl/mt_ctrl_cosim.sv
 
 LEVELS := mt_servo mt_channel_core mt_channel
 
+# drawn blocks: each has its Magic script in layout/
+DRAWN := $(sort $(patsubst layout/%.tcl,%,$(wildcard layout/mt_*.tcl)))
+
 LVS_NETLISTS   := $(CELLS:%=build/lvs/%.spice)
 SIM_NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 LEVEL_NETLISTS := $(LEVELS:%=build/netlist/%.spice)
@@ -257,19 +260,19 @@ MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
-layout: build/layout/mt_vga.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# both sign-off configurations simulate the extracted core
+# every sign-off configuration simulates the drawn blocks extracted
 build: layout
 
-build/layout/mt_vga.gds: layout/mt_vga.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mt_vga.log 2>&1 || { tail -20 build/layout/mt_vga.log; exit 1; }
-	@grep -q '^mt_vga: ' build/layout/mt_vga.log || { tail -20 build/layout/mt_vga.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 
 .PHONY: layout-png
-layout-png: doc/mt_vga_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/mt_vga_layout.png: build/layout/mt_vga.gds layout/plot_layout.py
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@

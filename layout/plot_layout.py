@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py         generates doc/mt_vga_layout.png from the GDS
+# plot_layout.py         PNG of a drawn block from its GDS
 # ----------------------------------------------------------------------------
 
 import os
