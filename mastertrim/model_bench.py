@@ -88,6 +88,22 @@ def ramp_transfer(time, vin, vout):
 # Decks
 # ----------------------------------------------------------------------------
 
+def core_nodesets():
+    """The channel testbenches' starting point, for the same nets of this deck.
+
+    The block deck instantiates the blocks of mt_channel_core under the same
+    names, so the fixture's nodesets apply with the core's path taken off.
+    Without them every operating point of the deck needed gmin stepping.
+    """
+    fixture = ROOT / "benches" / "channel_fixture.spice"
+    lines = [line.replace("xchan.xcore.", "")
+             for line in fixture.read_text().splitlines()
+             if line.lower().startswith(".nodeset")]
+    if not lines:
+        raise FitError(f"{fixture}: no nodesets")
+    return "\n".join(lines)
+
+
 def block_deck(title, header, netlist, gates, control):
     """mt_vga with its bias, the servo in reset, the DAC, the comparator and 2 pF.
 
@@ -131,6 +147,8 @@ xcomp   vdd 0 outp outn strobe cmp_p cmp_n mt_comp
 clp outp 0 2p
 cln outn 0 2p
 {gate_lines}
+
+{core_nodesets()}
 
 {CONTROL_SOURCES}
 
