@@ -4,6 +4,6 @@ The first complete run of the mt_vga block deck took about 2 minutes of CPU at t
 
 ## Operating points of the block decks
 
-The block decks of the model testbench gave ngspice no starting point, so every one of the 22 operating points of the mt_vga block deck at tt ended in dynamic gmin stepping, which took 60 of the deck's 60 s there (`ngspice -b` on a copy of the deck of the CI run of commit b6df45a). The decks instantiate the blocks of mt_channel_core under the same names as the core does, so they now carry the channel fixture's nodesets with the core's path taken off. Direct Newton iteration then converges at tt, and the deck takes 29 s. At ss (-40 C) the operating points still need gmin stepping, as they do in the channel testbenches.
+The block decks of the model testbench gave ngspice no starting point, so every one of the 22 operating points of the mt_vga block deck at tt ended in dynamic gmin stepping, and the deck took 60 s there (`ngspice -b` on a copy of the deck of the CI run of commit b6df45a). The decks instantiate the blocks of mt_channel_core under the same names as the core does, so they now carry the channel fixture's nodesets with the core's path taken off. Direct Newton iteration then converges at tt, and the deck takes 29 s. At ss (-40 C) the operating points still need gmin stepping, as they do in the channel testbenches.
 
 The model testbench at the three corners (`signoff sim signoff/mastertrim.toml model --corner tt,ss,ff -j 3`, commit after 232eef7) took 43, 122 and 48 s, against a sum of 8.4 minutes in the CI run of commit dd137ff, where it shared the machine. Every printed parameter is the same as in that CI run but pole1_mhz at tt (22.7088 against 22.7086) and ff (25.5046 against 25.5045) and offset_mv in its sixth digit, and the model row reads 0.8282, 1.212 and 0.7941 % as before.
