@@ -9,6 +9,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read f
 | 39a74ce | tone at a 10 ns step cap, KLU in the transient and ac testbenches | 30.9 min | 198 min | both SIGNOFF PASS, each of the 271 figures of values.csv within 0.3 % of the run of ac1f821, the offsets after trim within 0.8 µV |
 | 55e38f7 | the model testbench's transfer curve from an input ramp, the two configurations side by side | 29.4 min | 192 min | both SIGNOFF PASS, the 271 figures of values.csv equal to those of the run of 39a74ce |
 | b6df45a | the KLU option moved into one include file; the decks ngspice reads are the same | 32.8 min | 212 min | both SIGNOFF PASS, the 271 figures equal to those of the run of 55e38f7 |
+| dd137ff | comparator trials that stop once the comparator has decided (see the note on the comparator testbench's run time) | 34.1 min, not a clean figure | 186 min | both SIGNOFF PASS, the 271 figures equal to those of the run of b6df45a |
 
 ## Where the time went
 
@@ -58,3 +59,9 @@ A lone up ramp gave a cubic term 0.24 % above the DC sweep's and points up to 0.
 
 The runs of 55e38f7 and b6df45a simulate the same decks and give the same figures, yet the second took 3.4 minutes and 20 CPU minutes more: the comparator row's runs alone summed to 38.2 minutes against 26.3, and the trim row's to 124.9 against 116.0. The machine's speed under full load varies by about 10 % from run to run, more than the margin of the run of 55e38f7. Holding the budget needs about a tenth less work, most likely from the trim row, which takes 60 % of the CPU time.
 
+
+## The run of dd137ff
+
+Three layout sessions worked on the same machine during this run. Two of their Python processes, each on about three cores, were stopped after one to two minutes, and their other work (Magic scripts and extractions) went on. The rows' runs summed to 239 minutes against 186 CPU minutes, so about 53 minutes went to waiting for a core, and the 34.1 minutes of wall time say nothing about the budget. The CPU time is the run's own. The comparator row's 90 runs summed to 28.9 minutes here, including their waiting, against 38.2 in the run of b6df45a.
+
+After that run the model testbench's block decks got the channel fixture's nodesets (see the note on the model testbench's run time), which took its three corners from about 5.8 to 3.5 minutes.
