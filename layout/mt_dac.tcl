@@ -52,6 +52,7 @@ set plvt          sky130_fd_pr__pfet_01v8_lvt
 set nfet          sky130_fd_pr__nfet_01v8
 set pfet          sky130_fd_pr__pfet_01v8
 set res_filter    sky130_fd_pr__res_high_po_0p35
+set quiet         {vdac vdacp pdg}
 
 # ----------------------------------------------------------------------------
 # Primitives
@@ -138,14 +139,35 @@ proc unique {items} {
 # Channels and rows
 # ----------------------------------------------------------------------------
 
+# The reference lines come first in a group of tracks, next to the tap
+# strip or to a supply track, and never beside a switched line. A supply
+# track is added as a shield where the group has none.
+proc shielded {nets} {
+    set supply [expr {$::well eq "p" ? "vss" : "vdd"}]
+    set quiet  [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}]
+    set others [lmap net $nets {expr {$net in $::quiet || $net eq $supply ? [continue] : $net}}]
+    if {[llength $quiet] == 0} {
+        return $nets
+    }
+    if {[llength $others] == 0 && $supply ni $nets} {
+        return $quiet
+    }
+    return [concat $quiet [list $supply] $others]
+}
+
 # A channel between two rows holds the gate tracks of the row above, a tap
 # strip, and the source and drain tracks of the row below. Gate stubs come
 # down and source and drain stubs go up, so the two never meet.
 proc channel {upper lower} {
+    set upper [shielded $upper]
+    set lower [shielded $lower]
     set y [expr {$::cursor - 0.6}]
     set above [dict create]
     foreach net $upper {
         dict set above $net $y
+        if {$net in {vss vdd}} {
+            touch $net $y 0.0
+        }
         set y [expr {$y - $::track_pitch}]
     }
     if {[llength $upper] > 0} {
@@ -156,6 +178,9 @@ proc channel {upper lower} {
     set below [dict create]
     foreach net $lower {
         dict set below $net $y
+        if {$net in {vss vdd}} {
+            touch $net $y 0.0
+        }
         set y [expr {$y - $::track_pitch}]
     }
 
@@ -441,9 +466,13 @@ foreach net [array names track_y] {
     }
 }
 set lane_nets [lsort -real -decreasing -index 3 [lsort -index 0 $lane_nets]]
+set lane_nets [concat \
+    [lmap entry $lane_nets {expr {[lindex $entry 0] in $quiet ? $entry : [continue]}}] \
+    [lmap entry $lane_nets {expr {[lindex $entry 0] in $quiet ? [continue] : $entry}}]]
 set taken(left)  {}
 set taken(right) {}
 set lanes [dict create]
+set shields {}
 set slots_used 0
 foreach entry $lane_nets {
     lassign $entry net low high
@@ -471,6 +500,14 @@ foreach entry $lane_nets {
     set slots_used [expr {max($slots_used, $k)}]
     set sign [expr {$side eq "left" ? -1 : 1}]
     dict set lanes $net [expr {$sign * ($half + 0.6 + $k * $lane_pitch)}]
+
+    # the reference lines take the inner places first, and the next place
+    # out holds a supply shield over the same span
+    if {$net in $quiet} {
+        incr k
+        lappend taken($side) [list $k $low $high]
+        lappend shields [list [expr {$sign * ($half + 0.6 + $k * $lane_pitch)}] $low $high]
+    }
 }
 set well_ring_x [expr {$half + 0.6 + ($slots_used + 1) * $lane_pitch + 0.2}]
 set ring_x      [expr {$well_ring_x + 2.2}]
@@ -544,6 +581,24 @@ foreach key [lsort [array names spans]] {
     }
     rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
 }
+# Each shield is vss above the well and vdd in it, tied at every supply
+# track that it crosses.
+foreach shield $shields {
+    lassign $shield x low high
+    foreach {supply from to} [list vss [expr {max($low, $well_top + 0.5)}] $high \
+            vdd $low [expr {min($high, $well_top - 0.5)}]] {
+        set ties [lmap y [unique $track_y($supply)] {
+            expr {$y > $from - 0.5 && $y < $to + 0.5 ? $y : [continue]}}]
+        if {$from >= $to || [llength $ties] == 0} {
+            continue
+        }
+        rect metal1 [expr {$x - $lane_half}] [expr {$from - 0.2}] [expr {$x + $lane_half}] [expr {$to + 0.2}]
+        foreach y $ties {
+            via1 $x $y
+        }
+    }
+}
+
 dict for {net lane} $lanes {
     set ys $track_y($net)
     rect metal1 [expr {$lane - $lane_half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
