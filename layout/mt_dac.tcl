@@ -80,6 +80,15 @@ proc via1 {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Two cuts, one above the other, where a track meets a lane or a ring
+proc via1_pair {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.33}] [expr {$x + 0.13}] [expr {$y + 0.33}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.3}]  [expr {$x + 0.16}] [expr {$y + 0.3}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.3}]  [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
+
 proc via2 {x y} {
     set x [on_grid $x]
     set y [on_grid $y]
@@ -561,21 +570,21 @@ foreach key [lsort [array names spans]] {
         vss {
             set x1 [expr {-$ring_x}]
             set x2 $ring_x
-            via1 $x1 $y
-            via1 $x2 $y
+            via1_pair $x1 $y
+            via1_pair $x2 $y
         }
         vdd {
             set x1 [expr {-$well_ring_x}]
             set x2 $well_ring_x
-            via1 $x1 $y
-            via1 $x2 $y
+            via1_pair $x1 $y
+            via1_pair $x2 $y
         }
         default {
             if {[dict exists $lanes $net]} {
                 set lane [dict get $lanes $net]
                 set x1 [expr {min($x1, $lane - 0.3)}]
                 set x2 [expr {max($x2, $lane + 0.3)}]
-                via1 $lane $y
+                via1_pair $lane $y
             }
         }
     }
@@ -594,7 +603,7 @@ foreach shield $shields {
         }
         rect metal1 [expr {$x - $lane_half}] [expr {$from - 0.2}] [expr {$x + $lane_half}] [expr {$to + 0.2}]
         foreach y $ties {
-            via1 $x $y
+            via1_pair $x $y
         }
     }
 }
