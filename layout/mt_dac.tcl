@@ -313,6 +313,11 @@ proc dummy_row {row} {
     return [lrepeat [expr {[llength $row] + 2}] D]
 }
 
+# Units are numbered as in the schematic: bit k holds units 2^k to 2^(k+1)-1.
+proc unit_index {side bit} {
+    return [expr {(1 << $bit) + [incr ::count($side$bit)] - 1}]
+}
+
 proc unit_slots {side row} {
     set slots {}
     foreach unit $row {
@@ -323,7 +328,7 @@ proc unit_slots {side row} {
             switch $unit {
                 D       {set name Mdn[incr ::count(Dn)]; set net {vss vss vss}}
                 R       {set name Mfd[incr ::count(Rn)]; set net {pdg vss vdac}}
-                default {set name Mu[incr ::count(Un)];  set net [list src$unit vss vdac]}
+                default {set name Mu[unit_index n $unit]; set net [list src$unit vss vdac]}
             }
         } else {
             set device $::plvt
@@ -332,7 +337,7 @@ proc unit_slots {side row} {
             switch $unit {
                 D       {set name Mdp[incr ::count(Dp)]; set net {vdd vdd vdd}}
                 R       {set name Mpd[incr ::count(Rp)]; set net {pdg vdd pdg}}
-                default {set name Mup[incr ::count(Up)]; set net [list psrc$unit vdd vdacp]}
+                default {set name Mup[unit_index p $unit]; set net [list psrc$unit vdd vdacp]}
             }
         }
         lappend slots [concat [list $name $device $w $l] $net]
@@ -355,7 +360,7 @@ set strips  {}
 set pending {}
 set parked  0
 set well    p
-array set count {Dn 0 Rn 0 Un 0 Dp 0 Rp 0 Up 0}
+array set count {Dn 0 Rn 0 Dp 0 Rp 0 n0 0 n1 0 n2 0 n3 0 n4 0 p0 0 p1 0 p2 0 p3 0 p4 0}
 
 # ----------------------------------------------------------------------------
 # Sink array
