@@ -1,6 +1,6 @@
 # Trim DAC layout
 
-The drawn mt_dac is one cell of 152.7 by 203.0 µm (30,990 µm²), placed by layout/mt_dac.tcl from the kit's device generators. The 40 pF filter capacitor Cfp (cap_mim_m3_1, 141 by 141 µm) takes 19,881 µm² of that and lies over the cell from 58 µm below its top edge to 4 µm above its bottom edge. Its bottom plate is vdd on metal3, so it screens the wiring below from its own top plate. Every device row is centred on one vertical axis, and the rows follow the current path from the sink units at the top to the source units at the bottom, so each net runs between neighbouring rows only.
+The drawn mt_dac is one cell of 152.9 by 203.3 µm (31,082 µm²), placed by layout/mt_dac.tcl from the kit's device generators. The 40 pF filter capacitor Cfp (cap_mim_m3_1, 141 by 141 µm) takes 19,881 µm² of that and lies over the cell from 58 µm below its top edge to 4 µm above its bottom edge. Its bottom plate is vdd on metal3, so it screens the wiring below from its own top plate. Every device row is centred on one vertical axis, and the rows follow the current path from the sink units at the top to the source units at the bottom, so each net runs between neighbouring rows only.
 
 ## 1 Floorplan
 
@@ -8,13 +8,13 @@ The rows are listed below from top to bottom, with the distance of their devices
 
 | row | devices | from top (µm) | reason |
 |---|---|---|---|
-| sink array | Mu1-Mu31, Mfd (four units), 28 dummies | 3.7 to 61.9 | the 35 sink units in one common-centroid array, with Mfd among them because the source line copies the sink current through it |
-| sink switches | Mm0-Mm4, Msp, Msn, Mkn0-Mkn4, Min, Mc0-Mc4 | 75.9 to 80.6 | the switches in the middle, so that the summing node sum is one short track, with the compensation devices of each bit either side on the vdac track that runs below the row |
-| filter resistor | Rfp | 90.5 to 91.8 | drawn across the cell on the substrate, between the two wells, with pdg at its left head and vdacp at its right head |
-| source switches | Mmp0-Mmp4, Mtp, Mtn, Mkp0-Mkp4, Mip, Mcp0-Mcp4 | 110.1 to 124.3 | the mirror of the sink switch row inside the n well, with psum as one short track |
-| source array | Mup1-Mup31, Mpd (four units), 28 dummies | 136.6 to 198.6 | the 35 source units in one common-centroid array, with the reference diode Mpd among them |
+| sink array | Mu1-Mu31, Mfd (four units), 28 dummies | 3.8 to 62.0 | the 35 sink units in one common-centroid array, with Mfd among them because the source line copies the sink current through it |
+| sink switches | Mm0-Mm4, Msp, Msn, Mkn0-Mkn4, Min, Mc0-Mc4 | 76.0 to 80.7 | the switches in the middle, so that the summing node sum is one short track, with the compensation devices of each bit either side on the vdac track that runs below the row |
+| filter resistor | Rfp | 90.6 to 91.9 | drawn across the cell on the substrate between the sink side and the n well, with pdg at its left head and vdacp at its right head |
+| source switches | Mmp0-Mmp4, Mtp, Mtn, Mkp0-Mkp4, Mip, Mcp0-Mcp4 | 110.2 to 124.4 | the mirror of the sink switch row inside the n well, with psum as one short track |
+| source array | Mup1-Mup31, Mpd (four units), 28 dummies | 136.7 to 198.7 | the 35 source units in one common-centroid array, with the reference diode Mpd among them |
 
-A p tap ring on vss surrounds the cell and is the only ground that taps the substrate. Tap strips cross the cell in every channel between rows and join the ring, because Magic's rules want every N diffusion within 15 µm of a p tap (LU.2) and every P diffusion within 15 µm of an n tap (LU.3). Below a channel of six tracks or more a second strip sits just above the row. The n well covers the whole source side, from 93.7 µm below the top edge down to the bottom ring, and its ties are n tap strips joined by two vertical bars on vdd.
+A p tap ring on vss surrounds the cell and is the only ground that taps the substrate. Tap strips cross the cell in every channel between rows and join the ring, because Magic's rules want every N diffusion within 15 µm of a p tap (LU.2) and every P diffusion within 15 µm of an n tap (LU.3). Below a channel of six tracks or more a second strip sits just above the row. The n well covers the whole source side, from 93.8 µm below the top edge down to the bottom ring, and its ties are n tap strips joined by two vertical bars on vdd.
 
 ## 2 Unit arrays
 
@@ -30,7 +30,7 @@ Each array holds 35 units in 7 places by 5 (sink) or 5 by 7 (source), closed by 
 | 6 | 4 3 4 3 4 |
 | 7 | 3 4 4 4 3 |
 
-Bit 0 takes the centre, bit 1 the two places either side of it, and every other group fills mirrored pairs or quads about the centre, so the centroid of each bit and of the reference lies on the centre of the array in both directions. The source array is the transpose of this pattern, because its units are short and wide (6.9 by 3.8 µm with their well) where the sink units are long (16.6 by 1.6 µm). Mpd, the diode whose gate the source units copy through Rfp, sits in the quad of the R places, at the same distance from the centre as bit 2. Mfd, four sink units whose current feeds Mpd, sits in the same places of the sink array. The sink array's own reference, the diode Mdd that sets vdac, is in mt_vga_bias and stays there.
+Bit 0 takes the centre, bit 1 the two places either side of it, and every other group fills mirrored pairs or quads about the centre, so the centroid of each bit and of the reference lies on the centre of the array in both directions. The source array is the transpose of this pattern, because its units are short and wide (6.9 by 3.8 µm with their well) where the sink units are long (16.6 by 1.6 µm). Mpd, the diode whose gate the source units copy through Rfp, fills the four R places, a quad about the centre. Mfd, four sink units whose current feeds Mpd, sits in the same places of the sink array. The sink array's own reference, the diode Mdd that sets vdac, is in mt_vga_bias and stays there.
 
 ## 3 Devices
 
