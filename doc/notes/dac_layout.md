@@ -105,4 +105,23 @@ The channel was also run at tt with the drawn DAC, on a copy of signoff/mastertr
 | offset after trim, +15 mV / -15 mV (mV) | 3.327 / 2.705 | 3.263 / 2.763 |
 | vdac_kick_mv, +15 mV / -15 mV | 4.85 / 4.43 | 5.45 / 5.83 |
 
-The range and the trim moved by less than 0.07 mV. The kick on vdac is the spike of about 20 ns after a bit is released (see the note on the push-pull trim DAC), and it grew by 0.6 and 1.4 mV. A likely cause, not checked by a separate run, is that the extracted bit lines carry more capacitance than their wire-load estimates (src4 about 118 fF against 9.5 fF), so an off group's drain takes longer to fall while its compensation device has already switched. The codes and residuals are unchanged, so the spike has settled by the decision 0.5 µs later.
+The range and the trim moved by less than 0.07 mV at tt. The same trim runs at ss and ff (`signoff sim CONFIG trim --corner ss,ff --samples 0 --at vos_in_mv=15,-15`, commit 58ac390, the same circuit) gave the figures below.
+
+| corner, input offset | code, schematic / drawn | offset after trim (mV), schematic / drawn | vdac_kick_mv, schematic / drawn |
+|---|---|---|---|
+| ss, +15 mV | 47 / 47 | 2.707 / 2.689 | 3.58 / 4.07 |
+| ss, -15 mV | 15 / 15 | 3.321 / 3.333 | 3.20 / 4.56 |
+| ff, +15 mV | 47 / 47 | 4.986 / 4.841 | 6.20 / 6.93 |
+| ff, -15 mV | 15 / 15 | 1.012 / 1.155 | 5.71 / 7.37 |
+
+Every code is unchanged and every residual moved by less than 0.15 mV. The kick on vdac is the spike of about 20 ns after a bit is released (see the note on the push-pull trim DAC), and it grew by 0.5 to 1.7 mV. Its cause was found by running ff at -15 mV three more times, each with the extracted netlist of mt_dac as its schematic and the capacitors of one group of nets taken out.
+
+| capacitors taken out of the extracted netlist | vdac_kick_mv |
+|---|---|
+| none (drawn DAC) | 7.37 |
+| bit lines src0-src4 and psrc0-psrc4 | 7.22 |
+| inverted bits dac0_b-dac4_b and sign_b | 5.96 |
+| bits dac0-dac5 | 6.59 |
+| schematic DAC, for comparison | 5.71 |
+
+The spike follows the timing between a group's switch, driven by its bit, and its compensation devices, driven by the bit and its inverse. The drawn inverted bits carry about 75 fF each against the 3.5 fF of their wire-load estimate, because each joins an inverter half in each well with its compensation device and its source switch. That slows the weak bit inverters and moves the compensation edge. The codes and the residuals show that the line has settled by the decision 0.5 µs later, so the layout was kept. A shorter inverted bit, with each inverter and its compensation devices placed together, would be the next step if the spike must shrink.
