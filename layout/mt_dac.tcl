@@ -378,13 +378,12 @@ foreach row $rows {
 # Sink switches, bit inverters and compensation devices
 # ----------------------------------------------------------------------------
 
-# The switches sit in the middle with the compensation devices of the
-# higher bits either side, so that each bit line is short.
+# The switches sit in the middle. Each bit's inverter half sits beside its
+# compensation device, bits 1 and 3 to the left and 4, 2 and 0 to the
+# right, so that the inverted bit, which times the compensation, is short.
 set slots {}
 foreach k {1 3} {
     lappend slots [list Mc$k $nlvt [lindex $comp_n_w $k] [lindex $comp_n_l $k] dac${k}_b dac${k}_b vdac]
-}
-foreach k {0 1 2 3 4} {
     lappend slots [list Mkn$k $nfet $inverter_n_w $switch_l dac${k}_b vss dac$k]
 }
 lappend slots [list Min $nfet $inverter_n_w $switch_l sign_b vss dac5]
@@ -394,6 +393,7 @@ foreach k {0 1 2 3 4} {
 lappend slots [list Msp $nfet $steer_n_w $switch_l outp sum dac5]
 lappend slots [list Msn $nfet $steer_n_w $switch_l outn sum sign_b]
 foreach k {4 2 0} {
+    lappend slots [list Mkn$k $nfet $inverter_n_w $switch_l dac${k}_b vss dac$k]
     lappend slots [list Mc$k $nlvt [lindex $comp_n_w $k] [lindex $comp_n_l $k] dac${k}_b dac${k}_b vdac]
 }
 add_row $slots $device_gap
@@ -429,8 +429,6 @@ set cursor [expr {$cursor - 0.4}]
 set slots {}
 foreach k {1 3} {
     lappend slots [list Mcp$k $plvt [lindex $comp_p_w $k] $comp_p_l dac$k dac$k vdacp]
-}
-foreach k {0 1 2 3 4} {
     lappend slots [list Mkp$k $pfet $inverter_p_w $switch_l dac${k}_b vdd dac$k]
 }
 lappend slots [list Mip $pfet $inverter_p_w $switch_l sign_b vdd dac5]
@@ -440,6 +438,7 @@ foreach k {0 1 2 3 4} {
 lappend slots [list Mtp $pfet $steer_p_w $switch_l outp psum dac5]
 lappend slots [list Mtn $pfet $steer_p_w $switch_l outn psum sign_b]
 foreach k {4 2 0} {
+    lappend slots [list Mkp$k $pfet $inverter_p_w $switch_l dac${k}_b vdd dac$k]
     lappend slots [list Mcp$k $plvt [lindex $comp_p_w $k] $comp_p_l dac$k dac$k vdacp]
 }
 add_row $slots $device_gap
@@ -479,6 +478,18 @@ foreach net [array names track_y] {
         lappend lane_nets [list $net $low $high [expr {$high - $low}]]
     }
 }
+
+# Each net's lane goes to the side where most of its pins lie. The
+# reference lines, placed first, may take either side.
+foreach key [array names spans] {
+    lassign $key net y
+    lassign $spans($key) x1 x2
+    lappend pin_x($net) $x1 $x2
+}
+proc side_of {net} {
+    set xs $::pin_x($net)
+    return [expr {[tcl::mathop::+ {*}$xs] < 0 ? "left" : "right"}]
+}
 set lane_nets [lsort -real -decreasing -index 3 [lsort -index 0 $lane_nets]]
 set lane_nets [concat \
     [lmap entry $lane_nets {expr {[lindex $entry 0] in $quiet ? $entry : [continue]}}] \
@@ -491,7 +502,8 @@ set slots_used 0
 foreach entry $lane_nets {
     lassign $entry net low high
     set best {}
-    foreach side {left right} {
+    set sides [expr {$net in $quiet ? {left right} : [side_of $net]}]
+    foreach side $sides {
         for {set k 1} {1} {incr k} {
             set free 1
             foreach used $taken($side) {
