@@ -9,7 +9,7 @@ The rows are listed below from top to bottom, with the distance of their devices
 | row | devices | from top (µm) | reason |
 |---|---|---|---|
 | sink array | Mu1-Mu31, Mfd (four units), 28 dummies | 3.8 to 62.0 | the 35 sink units in one common-centroid array, with Mfd among them because the source line copies the sink current through it |
-| sink switches | Mm0-Mm4, Msp, Msn, Mkn0-Mkn4, Min, Mc0-Mc4 | 76.0 to 80.7 | the switches in the middle, so that the summing node sum is one short track, with the compensation devices of each bit either side on the vdac track that runs below the row |
+| sink switches | Mm0-Mm4, Msp, Msn, Mkn0-Mkn4, Min, Mc0-Mc4 | 76.0 to 80.7 | the switches in the middle, so that the summing node sum is one short track, with the compensation devices and bit inverters either side |
 | filter resistor | Rfp | 90.6 to 91.9 | drawn across the cell on the substrate between the sink side and the n well, with pdg at its left head and vdacp at its right head |
 | source switches | Mmp0-Mmp4, Mtp, Mtn, Mkp0-Mkp4, Mip, Mcp0-Mcp4 | 110.2 to 124.4 | the mirror of the sink switch row inside the n well, with psum as one short track |
 | source array | Mup1-Mup31, Mpd (four units), 28 dummies | 136.7 to 198.7 | the 35 source units in one common-centroid array, with the reference diode Mpd among them |
@@ -47,18 +47,18 @@ The table gives each device group with its gate area (W·L of one device).
 | Msp, Msn | nfet_01v8 W=4 L=0.15 | 0.6 | sink switch row, centre |
 | Mmp0-Mmp4 | pfet_01v8 W=2 (Mmp4 4) L=0.15 | 0.3 to 0.6 | source switch row, centre |
 | Mtp, Mtn | pfet_01v8 W=6 L=0.15 | 0.9 | source switch row, centre |
-| Mkn0-Mkn4, Min | nfet_01v8 W=1 L=0.15 | 0.15 | sink switch row, beside the switches |
-| Mkp0-Mkp4, Mip | pfet_01v8 W=2 L=0.15 | 0.3 | source switch row, beside the switches |
+| Mkn0-Mkn4, Min | nfet_01v8 W=1 L=0.15 | 0.15 | sink switch row, each beside its bit's Mc (Min beside the switches) |
+| Mkp0-Mkp4, Mip | pfet_01v8 W=2 L=0.15 | 0.3 | source switch row, each beside its bit's Mcp (Mip beside the switches) |
 | Mc0-Mc4 | nfet_01v8_lvt W=0.42 to 4.22, L=10.1 and 16 | 4.2, 8.5, 16.8, 33.8, 67.5 | sink switch row, outer ends |
 | Mcp0-Mcp4 | pfet_01v8_lvt W=0.84 to 13.39, L=6 | 5.0, 10.0, 20.1, 40.2, 80.3 | source switch row, outer ends |
 | Rfp | res_high_po_0p35 L=75 | 26 (body) | across the cell between the switch rows |
 | Cfp | cap_mim_m3_1 141 by 141 | 19,881 | over the cell from the last row of the sink array down |
 
-The inverters sit next to the switches they drive, and the compensation devices of bits 1 and 3 lie left of the switches and those of bits 4, 2 and 0 right of them, so that the row is about as long on both sides.
+The compensation devices of bits 1 and 3 lie left of the switches and those of bits 4, 2 and 0 right of them, so that each row is about as long on both sides. Each bit's inverter half sits beside its compensation device, because the inverted bit times the compensation and should be short (section 5).
 
 ## 4 Wiring
 
-Between two rows lies a channel of horizontal metal2 tracks. The gates of the row above come down to its upper tracks on metal1, and the sources and drains of the row below go up to its lower tracks, with the tap strip between the two groups. No track runs over a device, so the bit lines (src0-src4, psrc0-psrc4) leave each unit's drain straight into the channel and never cross a unit's gate. A net with tracks in more than one channel gets a vertical metal1 lane beside the rows, and lanes whose spans do not overlap share a place.
+Between two rows lies a channel of horizontal metal2 tracks. The gates of the row above come down to its upper tracks on metal1, and the sources and drains of the row below go up to its lower tracks, with the tap strip between the two groups. No track runs over a device, so the bit lines (src0-src4, psrc0-psrc4) leave each unit's drain straight into the channel and never cross a unit's gate. A net with tracks in more than one channel gets a vertical metal1 lane beside the rows, on the side where most of its pins lie, and lanes whose spans do not overlap share a place.
 
 The reference lines vdac, vdacp and pdg are kept away from the switched nets, because any charge coupled into them stays for microseconds on lines filtered at 30 to 55 kHz. Each takes the first tracks of its group, beside the tap strip or a supply track (one is added where the group has none), and its lane takes the innermost place with a supply shield in the next place out. In the extraction the capacitance between these lines and any digital net (dac0-dac5, their inverses and sign_b) is at most 2.7 fF (dac4 to vdacp), where a first cut had 6 fF between dac0 and each line. The bit lines couple more, up to 10 fF (src4 to vdac), against about 570 fF of gate capacitance in Mc4, which takes back the charge of bit 4.
 
@@ -78,14 +78,14 @@ The inner nets (sum, psum, pdg, vdacp, sign_b, src0-src4, psrc0-psrc4, dac0_b-da
 
 ## 5 Results
 
-`signoff run signoff/mt_dac.toml -j 2` at commit 842e566 ended SIGNOFF PASS. The configuration lists mt_dac as its only cell, extracted with capacitance only, and brings the rest of the channel in as schematic netlists with estimated wire loads. The table gives its figures.
+`signoff run signoff/mt_dac.toml -j 2` at commit b619077 ended SIGNOFF PASS. The configuration lists mt_dac as its only cell, extracted with capacitance only, and brings the rest of the channel in as schematic netlists with estimated wire loads. The table gives its figures.
 
 | figure | value |
 |---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 |
 | LVS against build/lvs/mt_dac.spice | match |
 | area (mt_dac.area_um2) | 31,082 µm² |
-| extracted wiring capacitance (mt_dac.wiring_fF) | 4,028 fF |
+| extracted wiring capacitance (mt_dac.wiring_fF) | 3,920 fF |
 
 Most of the wiring capacitance lies between the MIM's bottom plate (vdd) and the vss wiring below it. The row trim_range (at least 25 mV) read as follows in the same run.
 
@@ -95,26 +95,22 @@ Most of the wiring capacitance lies between the MIM's bottom plate (vdd) and the
 | ss | 30.07 mV | 29.32 mV |
 | ff | 30.83 mV | 29.49 mV |
 
-The channel was also run at tt with the drawn DAC, on a copy of signoff/mastertrim.toml that gives mt_dac its layout with parasitics "c", against the project's configuration with the DAC as its schematic, both at commit 842e566. The commands were `signoff sim CONFIG trim_range --corner tt` and `signoff sim CONFIG trim --corner tt --samples 0 --at vos_in_mv=15,-15`.
+The channel was also run with the drawn DAC, on a copy of signoff/mastertrim.toml that gives mt_dac its layout with parasitics "c", against the project's configuration with the DAC as its schematic. The commands were `signoff sim CONFIG trim_range --corner tt` and `signoff sim CONFIG trim --corner C --samples 0 --at vos_in_mv=15,-15`. The drawn column is the layout of commit b619077, and the schematic column was run at commit 842e566 (tt) and 58ac390 (ss and ff), whose circuit is the same.
 
 | figure | schematic DAC | drawn DAC |
 |---|---|---|
 | trim_range range_mv, tt | 29.811 | 29.828 |
-| trim_range range_mv, worst of the supply and temperature ends | 28.678 | 28.692 |
-| trim code, +15 mV / -15 mV | 47 / 15 | 47 / 15 |
-| offset after trim, +15 mV / -15 mV (mV) | 3.327 / 2.705 | 3.263 / 2.763 |
-| vdac_kick_mv, +15 mV / -15 mV | 4.85 / 4.43 | 5.45 / 5.83 |
+| trim_range range_mv, worst of the supply and temperature ends, tt | 28.678 | 28.692 |
+| trim code, tt, +15 mV / -15 mV | 47 / 15 | 47 / 15 |
+| offset after trim, tt, +15 mV / -15 mV (mV) | 3.327 / 2.705 | 3.270 / 2.766 |
+| vdac_kick_mv, tt, +15 mV / -15 mV | 4.85 / 4.43 | 5.41 / 5.70 |
+| trim code, ss and ff, +15 mV / -15 mV | 47 / 15 | 47 / 15 |
+| offset after trim, ss, +15 mV / -15 mV (mV) | 2.707 / 3.321 | 2.696 / 3.335 |
+| offset after trim, ff, +15 mV / -15 mV (mV) | 4.986 / 1.012 | 4.847 / 1.159 |
+| vdac_kick_mv, ss, +15 mV / -15 mV | 3.58 / 3.20 | 4.07 / 4.41 |
+| vdac_kick_mv, ff, +15 mV / -15 mV | 6.20 / 5.71 | 6.90 / 7.22 |
 
-The range and the trim moved by less than 0.07 mV at tt. The same trim runs at ss and ff (`signoff sim CONFIG trim --corner ss,ff --samples 0 --at vos_in_mv=15,-15`, commit 58ac390, the same circuit) gave the figures below.
-
-| corner, input offset | code, schematic / drawn | offset after trim (mV), schematic / drawn | vdac_kick_mv, schematic / drawn |
-|---|---|---|---|
-| ss, +15 mV | 47 / 47 | 2.707 / 2.689 | 3.58 / 4.07 |
-| ss, -15 mV | 15 / 15 | 3.321 / 3.333 | 3.20 / 4.56 |
-| ff, +15 mV | 47 / 47 | 4.986 / 4.841 | 6.20 / 6.93 |
-| ff, -15 mV | 15 / 15 | 1.012 / 1.155 | 5.71 / 7.37 |
-
-Every code is unchanged and every residual moved by less than 0.15 mV. The kick on vdac is the spike of about 20 ns after a bit is released (see the note on the push-pull trim DAC), and it grew by 0.5 to 1.7 mV. Its cause was found by running ff at -15 mV three more times, each with the extracted netlist of mt_dac as its schematic and the capacitors of one group of nets taken out.
+The range moved by less than 0.02 mV, every code is unchanged, and every residual moved by less than 0.15 mV. The kick on vdac is the spike of about 20 ns after a bit is released (see the note on the push-pull trim DAC), and it grew by 0.5 to 1.5 mV. Its cause was found on the layout of commit 195612a, before the inverters were moved beside their compensation devices, where ff at -15 mV read 7.37 mV. That run was repeated three times, each with the extracted netlist of mt_dac as its schematic and the capacitors of one group of nets taken out.
 
 | capacitors taken out of the extracted netlist | vdac_kick_mv |
 |---|---|
@@ -124,4 +120,4 @@ Every code is unchanged and every residual moved by less than 0.15 mV. The kick 
 | bits dac0-dac5 | 6.59 |
 | schematic DAC, for comparison | 5.71 |
 
-The spike follows the timing between a group's switch, driven by its bit, and its compensation devices, driven by the bit and its inverse. The drawn inverted bits carry about 75 fF each against the 3.5 fF of their wire-load estimate, because each joins an inverter half in each well with its compensation device and its source switch. That slows the weak bit inverters and moves the compensation edge. The codes and the residuals show that the line has settled by the decision 0.5 µs later, so the layout was kept. A shorter inverted bit, with each inverter and its compensation devices placed together, would be the next step if the spike must shrink.
+The spike follows the timing between a group's switch, driven by its bit, and its compensation devices, driven by the bit and its inverse. The inverted bits of that layout carried 65 to 77 fF each against the 3.5 fF of their wire-load estimate, because each joins an inverter half in each well with its compensation device and its source switch, and the load slows the weak bit inverters. Placing each inverter half beside its compensation device and each lane on the side of its pins cut them to 47 to 61 fF (sign_b stays at 72 fF), and the spike at ff and -15 mV fell only from 7.37 to 7.22 mV. The codes and residuals show that the line has settled by the decision 0.5 µs later, so the layout was kept.
