@@ -151,6 +151,8 @@ while high - low > 0.08e-3 | low_known < 0.5 | high_known < 0.5
     meas tran current find i(vsupply) at=7.2n
   end
   if abs(decision) < 0.9 * v(vdd_comp)[0] | abs(current) > 10e-6
+    delete all
+    save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
     destroy all
     tran 0.1n 12.7n 0 20p
     let decision = 0
