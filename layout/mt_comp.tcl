@@ -1,0 +1,637 @@
+# ----------------------------------------------------------------------------
+# mt_comp.tcl            layout of the StrongARM comparator
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Sizes (um), as in the schematic
+# ----------------------------------------------------------------------------
+
+set input_w       24.0
+set input_l       1.0
+set input_nf      8
+set input_units   4
+set latch_w       4.0
+set latch_l       1.0
+set latch_units   2
+set tail_w        2.0
+set tail_l        0.15
+set precharge_w   0.84
+set logic_l       0.15
+
+# ----------------------------------------------------------------------------
+# Drawing rules of this script
+# ----------------------------------------------------------------------------
+
+set track_pitch   0.8
+set track_half    0.16
+set wide_half     0.25
+set wide_nets     {vdd vss tail}
+set lane_pitch    1.0
+set lane_half     0.2
+set wide_lane     0.5
+set row_gap       2.4
+set logic_pitch   1.5
+
+set lvt           sky130_fd_pr__nfet_01v8_lvt
+set nfet          sky130_fd_pr__nfet_01v8
+set pfet          sky130_fd_pr__pfet_01v8
+set plvt          sky130_fd_pr__pfet_01v8_lvt
+
+# Mirror images of the nets about the vertical axis
+set mirror_nets [dict create ln lp lp ln dn dp dp dn ln_b lp_b lp_b ln_b \
+    ln_s lp_s lp_s ln_s outp outn outn outp moutp moutn moutn moutp inp inn inn inp]
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# A via2 of length long along its track gets several cuts
+proc via2 {x y {long 0.28}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$long / 2.0}]
+    rect metal2 [expr {$x - $half - 0.045}] [expr {$y - 0.14}] [expr {$x + $half + 0.045}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - $half - 0.06}]  [expr {$y - 0.2}]  [expr {$x + $half + 0.06}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - $half}]         [expr {$y - 0.14}] [expr {$x + $half}]         [expr {$y + 0.14}]
+}
+
+proc half_of {net} {
+    return [expr {[lsearch $::wide_nets $net] >= 0 ? $::wide_half : $::track_half}]
+}
+
+# Every metal2 track is collected first and drawn at the end, so that each
+# one can run on to its net's lane or to the substrate ring.
+proc touch {net y x} {
+    set key "$net $y"
+    if {[info exists ::spans($key)]} {
+        lassign $::spans($key) x1 x2
+        set ::spans($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set ::spans($key) [list $x $x]
+    }
+}
+
+proc stub {net x y_pin y_track} {
+    set x [on_grid $x]
+    rect metal1 [expr {$x - 0.13}] $y_pin [expr {$x + 0.13}] $y_track
+    via1 $x $y_track
+    touch $net $y_track $x
+}
+
+# Tracks of a routing channel, from the top down. A pair in braces shares
+# one track, for mirrored nets that never reach the axis.
+proc channel {nets} {
+    set tracks [dict create]
+    set y [expr {$::cursor - 0.7}]
+    foreach group $nets {
+        foreach net $group {
+            dict set tracks $net $y
+        }
+        set y [expr {$y - $::track_pitch}]
+    }
+    set ::cursor [expr {$y + $::track_pitch - 0.7}]
+    return $tracks
+}
+
+proc connect {pins tracks} {
+    foreach pin $pins {
+        lassign $pin net x y
+        if {[dict exists $tracks $net]} {
+            stub $net $x $y [dict get $tracks $net]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device rows
+# ----------------------------------------------------------------------------
+
+# Offsets of the generator's cell corner from the diffusion corner, and of
+# the gate contact from the diffusion edge, found by placing each device
+# type once. pfets carry their own n well 0.18 um beyond the diffusion.
+proc cell_offset {device side} {
+    if {[string match *pfet* $device]} {
+        return {0.18 0.5}
+    }
+    return [expr {$side eq "below" ? {0.0 0.44} : {0.0 0.13}}]
+}
+
+proc pad_span {device side} {
+    if {[string match *pfet* $device]} {
+        return {0.205 0.435}
+    }
+    return {0.16 0.39}
+}
+
+proc diffusion_width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
+# Mirror image of a list of slots about the vertical axis
+proc mirror {slots} {
+    set result {}
+    foreach slot $slots {
+        lassign $slot name device w l nf x stripes gate dx
+        set nets [lmap net [lreverse $stripes] {
+            expr {[dict exists $::mirror_nets $net] ? [dict get $::mirror_nets $net] : $net}
+        }]
+        if {[dict exists $::mirror_nets $gate]} {
+            set gate [dict get $::mirror_nets $gate]
+        }
+        lappend result [list $name $device $w $l $nf [expr {-$x}] $nets $gate [expr {-$dx}]]
+    }
+    return $result
+}
+
+# A row of transistors with their diffusion edges level at edge_y. With
+# side "below" the gates face down and edge_y is the top of the diffusion,
+# with "above" they face up and edge_y is its bottom. Each slot is
+# {name device w l nf x stripes gate dx}, stripes naming the net of every
+# source or drain stripe from left to right. A device whose gate and stripes
+# share one net is a dummy, tied through its gate contact. Returns the pins
+# of the stripes and gates, {net x y}, and the gate contacts' far edge.
+#
+# Without over_tracks the stripes are pins on the edge away from the gates.
+# With over_tracks (net y ...) they drop vias onto metal2 tracks drawn across
+# the fingers, and every gate is a pin, a dummy's too.
+proc device_row {side edge_y slots {over_tracks {}}} {
+    set sign [expr {$side eq "below" ? -1 : 1}]
+    set stripe_pins {}
+    set gate_pins   {}
+    set far         $edge_y
+    foreach slot $slots {
+        lassign $slot name device w l nf cx stripes gate dx
+        set pitch  [expr {$l + 0.29}]
+        set width  [diffusion_width $l $nf]
+        set left   [expr {$cx - $width / 2.0}]
+        set bottom [expr {$side eq "below" ? $edge_y - $w : $edge_y}]
+        set top    [expr {$bottom + $w}]
+        lassign [cell_offset $device $side] off_x off_y
+        set contacts [expr {$side eq "below" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$device $name w $w l $l nf $nf guard 0 {*}$contacts
+        select cell $name
+        move to [um [expr {$left - $off_x}]] [um [expr {$bottom - $off_y}]]
+        select clear
+
+        # gate contacts joined into one bar
+        lassign [pad_span $device $side] near outer
+        if {$side eq "below"} {
+            set bar_y1 [expr {$bottom - $outer}]
+            set bar_y2 [expr {$bottom - $near}]
+            set bar_y  [expr {$bottom - ($near + $outer) / 2.0}]
+            set far    [expr {min($far, $bar_y1)}]
+        } else {
+            set bar_y1 [expr {$top + $near}]
+            set bar_y2 [expr {$top + $outer}]
+            set bar_y  [expr {$top + ($near + $outer) / 2.0}]
+            set far    [expr {max($far, $bar_y2)}]
+        }
+        set reach [expr {max($l / 2.0 - 0.02, 0.145)}]
+        set first [expr {$left + 0.29 + $l / 2.0}]
+        set last  [expr {$first + ($nf - 1) * $pitch}]
+        set dummy [expr {[llength [lsort -unique [concat $stripes [list $gate]]]] == 1}]
+        if {$dummy} {
+            rect metal1 [expr {$left + 0.03}] $bar_y1 [expr {$left + $width - 0.03}] $bar_y2
+        } else {
+            rect metal1 [expr {$first - $reach}] $bar_y1 [expr {$last + $reach}] $bar_y2
+        }
+
+        for {set i 0} {$i <= $nf} {incr i} {
+            set sx  [expr {$left + 0.145 + $i * $pitch}]
+            set net [lindex $stripes $i]
+            if {$dummy} {
+                set inner [expr {$side eq "below" ? $bottom + 0.3 : $top - 0.3}]
+                rect metal1 [expr {$sx - 0.115}] $bar_y [expr {$sx + 0.115}] $inner
+            }
+            if {[llength $over_tracks]} {
+                if {[dict exists $over_tracks $net]} {
+                    set ty [dict get $over_tracks $net]
+                    via1 $sx $ty
+                    touch $net $ty $sx
+                }
+            } else {
+                set py [expr {$side eq "below" ? $top - 0.1 : $bottom + 0.1}]
+                lappend stripe_pins [list $net $sx $py]
+            }
+        }
+        if {!$dummy || [llength $over_tracks]} {
+            lappend gate_pins [list $gate [expr {$cx + $dx}] $bar_y]
+        }
+    }
+    return [list $stripe_pins $gate_pins $far]
+}
+
+# Substrate tap strips across the block, so that no N diffusion lies more
+# than 15 um from a tap (LU.2). They join the ring at both ends.
+proc tap_gap {} {
+    lappend ::strips [expr {$::cursor - $::row_gap / 2.0}]
+    set ::cursor [expr {$::cursor - $::row_gap}]
+}
+
+# N well over a row of pfets with an n tap strip along its top, which is
+# also the row's vdd track
+proc well {x1 x2 y_strip y_bottom} {
+    rect nwell  [expr {$x1 - 1.0}] [expr {$y_strip + 0.6}] [expr {$x2 + 1.0}] $y_bottom
+    rect nsd    [expr {$x1 - 0.5}] [expr {$y_strip - 0.3}] [expr {$x2 + 0.5}] [expr {$y_strip + 0.3}]
+    rect nsc    [expr {$x1 - 0.4}] [expr {$y_strip - 0.15}] [expr {$x2 + 0.4}] [expr {$y_strip + 0.15}]
+    rect mcon   [expr {$x1 - 0.3}] [expr {$y_strip - 0.12}] [expr {$x2 + 0.3}] [expr {$y_strip + 0.12}]
+    rect metal1 [expr {$x1 - 0.4}] [expr {$y_strip - 0.2}] [expr {$x2 + 0.4}] [expr {$y_strip + 0.2}]
+    rect via1   [expr {$x1 - 0.3}] [expr {$y_strip - 0.13}] [expr {$x2 + 0.3}] [expr {$y_strip + 0.13}]
+    touch vdd $y_strip [expr {$x1 - 0.4}]
+    touch vdd $y_strip [expr {$x2 + 0.4}]
+}
+
+proc row_extent {slots} {
+    set x1 0.0
+    set x2 0.0
+    foreach slot $slots {
+        lassign $slot name device w l nf cx
+        set half [expr {[diffusion_width $l $nf] / 2.0}]
+        set x1 [expr {min($x1, $cx - $half)}]
+        set x2 [expr {max($x2, $cx + $half)}]
+    }
+    return [list $x1 $x2]
+}
+
+proc widest {slots} {
+    set w 0.0
+    foreach slot $slots {
+        set w [expr {max($w, [lindex $slot 2])}]
+    }
+    return $w
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+drc off
+snap internal
+load mt_comp
+units microns
+box 0um 0um 0um 0um
+set cursor 0.0
+set half   0.0
+set strips {}
+
+# ----------------------------------------------------------------------------
+# Output inverters and SR latch, away from the input pair
+# ----------------------------------------------------------------------------
+
+# Columns from the outside in: first inverter, second inverter, NAND input,
+# NAND feedback. The p and n device of each column share a gate net, so one
+# vertical stub serves both.
+set columns {
+    {Mb1lnp 0.84 {vdd ln_b}    Mb1lnn 0.42 {vss ln_b}     ln}
+    {Mb2lnp 1.68 {vdd ln_s}    Mb2lnn 0.84 {vss ln_s}     ln_b}
+    {Msrppa 1.0  {vdd outp}    Msrpna 1.0  {moutp outp}   ln_s}
+    {Msrppb 1.0  {vdd outp}    Msrpnb 1.0  {vss moutp}    outn}
+}
+set p_slots {}
+set n_slots {}
+set k 4
+foreach column $columns {
+    lassign $column pname pw pstripes nname nw nstripes gate
+    set x [expr {-($k - 0.5) * $logic_pitch}]
+    lappend p_slots [list $pname $pfet $pw $logic_l 1 $x $pstripes $gate 0.0]
+    lappend n_slots [list $nname $nfet $nw $logic_l 1 $x $nstripes $gate 0.0]
+    incr k -1
+}
+set p_slots [concat $p_slots [mirror $p_slots]]
+set n_slots [concat $n_slots [mirror $n_slots]]
+set index 0
+foreach list_name {p_slots n_slots} {
+    set renamed {}
+    foreach slot [set $list_name] {
+        lset slot 0 "[lindex $slot 0]_[incr index]"
+        lappend renamed $slot
+    }
+    set $list_name $renamed
+}
+
+set strip_y [expr {$cursor - 0.7}]
+set cursor  [expr {$strip_y - 0.1}]
+set logic_top_tracks [channel {{ln_b lp_b} {ln_s lp_s} {outp outn}}]
+set row_top [expr {$cursor - 0.3}]
+lassign [device_row below $row_top $p_slots] pins gates far
+lassign [row_extent $p_slots] x1 x2
+well $x1 $x2 $strip_y [expr {$row_top - [widest $p_slots] - 0.5}]
+set half [expr {max($half, $x2)}]
+connect $pins [dict create vdd $strip_y {*}$logic_top_tracks]
+set logic_p_gates $gates
+
+set cursor [expr {$far - 0.2}]
+set logic_gate_tracks [channel {{ln lp} {ln_b lp_b} {ln_s lp_s} outn outp}]
+set row_bottom [expr {$cursor - 0.2 - 0.39 - [widest $n_slots]}]
+lassign [device_row above $row_bottom $n_slots] pins gates far
+
+# one stub from each p gate to the n gate below it
+foreach top $logic_p_gates bottom $gates {
+    lassign $top net x y1
+    lassign $bottom net x y2
+    rect metal1 [expr {[on_grid $x] - 0.13}] $y1 [expr {[on_grid $x] + 0.13}] $y2
+    via1 $x [dict get $logic_gate_tracks $net]
+    touch $net [dict get $logic_gate_tracks $net] $x
+}
+
+set cursor [expr {$row_bottom - 0.3}]
+set logic_bottom_tracks [channel {{ln_b lp_b} {ln_s lp_s} {outp outn} {moutp moutn} vss}]
+connect $pins $logic_bottom_tracks
+tap_gap
+
+# ----------------------------------------------------------------------------
+# Latch and precharge
+# ----------------------------------------------------------------------------
+
+# Each latch device is two units of half its width, interdigitated A B A B
+# across the axis (A = the ln side). The row is its own mirror image with
+# A and B exchanged, so ln and lp are wired alike. Dummies close both ends,
+# and the precharge devices sit outside them.
+set unit_w      [expr {$latch_w / $latch_units}]
+set unit_span   [diffusion_width $latch_l 1]
+set unit_pitch  [expr {$unit_span + 0.8}]
+set pc_span     [diffusion_width $logic_l 1]
+set pc_inner    [expr {2.5 * $unit_pitch + $unit_span / 2.0 + 0.8 + $pc_span / 2.0}]
+set pc_outer    [expr {$pc_inner + $pc_span + 0.8}]
+
+set latch_p_left [list \
+    [list Mpcdn $pfet $precharge_w $logic_l 1 -$pc_outer {dn vdd} clk 0.0] \
+    [list Mpcln $pfet $precharge_w $logic_l 1 -$pc_inner {ln vdd} clk 0.0] \
+    [list Mdlp  $plvt $unit_w $latch_l 1 [expr {-2.5 * $unit_pitch}] {vdd vdd} vdd 0.0] \
+    [list Mlpn  $plvt $unit_w $latch_l 1 [expr {-1.5 * $unit_pitch}] {vdd ln} lp 0.0] \
+    [list Mlpp  $plvt $unit_w $latch_l 1 [expr {-0.5 * $unit_pitch}] {lp vdd} ln 0.0]]
+set latch_n_left [list \
+    [list Mdln  $nfet $unit_w $latch_l 1 [expr {-2.5 * $unit_pitch}] {vss vss} vss 0.0] \
+    [list Mlnn  $nfet $unit_w $latch_l 1 [expr {-1.5 * $unit_pitch}] {dn ln} lp 0.0] \
+    [list Mlnp  $nfet $unit_w $latch_l 1 [expr {-0.5 * $unit_pitch}] {lp dp} ln 0.0]]
+
+foreach list_name {latch_p_left latch_n_left} {
+    set slots [concat [set $list_name] [mirror [set $list_name]]]
+    set renamed {}
+    foreach slot $slots {
+        lset slot 0 "[lindex $slot 0]_[incr index]"
+        lappend renamed $slot
+    }
+    set [string map {_left _slots} $list_name] $renamed
+}
+
+set strip_y [expr {$cursor - 0.7}]
+set cursor  [expr {$strip_y - 0.1}]
+set latch_top_tracks [channel {ln lp {dn dp}}]
+set row_top [expr {$cursor - 0.3}]
+lassign [device_row below $row_top $latch_p_slots] pins gates far
+lassign [row_extent $latch_p_slots] x1 x2
+well $x1 $x2 $strip_y [expr {$row_top - [widest $latch_p_slots] - 0.5}]
+set half [expr {max($half, $x2)}]
+connect $pins [dict create vdd $strip_y {*}$latch_top_tracks]
+set latch_p_gates $gates
+
+set cursor [expr {$far - 0.2}]
+set latch_gate_tracks [channel {ln clk lp}]
+connect $latch_p_gates $latch_gate_tracks
+set row_bottom [expr {$cursor - 0.2 - 0.39 - $unit_w}]
+lassign [device_row above $row_bottom $latch_n_slots] pins gates far
+connect $gates $latch_gate_tracks
+
+set cursor [expr {$row_bottom - 0.3}]
+set latch_bottom_tracks [channel {dn ln vss lp dp}]
+connect $pins $latch_bottom_tracks
+tap_gap
+
+# ----------------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------------
+
+# Two rows of four units in common centroid, A B A B over B A B A (A = Minp),
+# each unit two fingers with its drain in the middle. Every row is its own
+# mirror image with A and B exchanged. Full dummy units close both ends.
+set finger_w    [expr {$input_w / $input_nf}]
+set unit_nf     [expr {$input_nf / $input_units}]
+set unit_span   [diffusion_width $input_l $unit_nf]
+set unit_pitch  [expr {$unit_span + 0.8}]
+set gate_dx     0.5
+
+proc input_unit {side position} {
+    set x [expr {$position * $::unit_pitch}]
+    if {$side eq "A"} {
+        return [list Minp $::lvt $::finger_w $::input_l $::unit_nf $x {tail dn tail} inp -$::gate_dx]
+    }
+    return [list Minn $::lvt $::finger_w $::input_l $::unit_nf $x {tail dp tail} inn $::gate_dx]
+}
+
+set input_rows {}
+foreach pattern {{A B} {B A}} {
+    set left [list [list Mdi $lvt $finger_w $input_l $unit_nf [expr {-2.5 * $unit_pitch}] {vss vss vss} vss 0.0]]
+    lappend left [input_unit [lindex $pattern 0] -1.5]
+    lappend left [input_unit [lindex $pattern 1] -0.5]
+    set slots {}
+    foreach slot [concat $left [mirror $left]] {
+        lset slot 0 "[lindex $slot 0]_[incr index]"
+        lappend slots $slot
+    }
+    lappend input_rows $slots
+}
+
+set over [dict create dn [expr {-0.75}] tail 0.0 dp 0.75]
+proc tracks_at {centre} {
+    return [dict map {net offset} $::over {expr {$centre + $offset}}]
+}
+
+set row_top [expr {$cursor - 0.6}]
+set centre  [expr {$row_top - $finger_w / 2.0}]
+lassign [device_row below $row_top [lindex $input_rows 0] [tracks_at $centre]] pins gates far
+set half [expr {max($half, [lindex [row_extent [lindex $input_rows 0]] 1])}]
+set input_gates $gates
+
+set cursor [expr {$far - 0.2}]
+set input_gate_tracks [channel {inp vss inn}]
+connect $input_gates $input_gate_tracks
+set row_bottom [expr {$cursor - 0.2 - 0.39 - $finger_w}]
+set centre [expr {$row_bottom + $finger_w / 2.0}]
+lassign [device_row above $row_bottom [lindex $input_rows 1] [tracks_at $centre]] pins gates far
+connect $gates $input_gate_tracks
+set cursor [expr {$row_bottom - 0.3}]
+tap_gap
+
+# ----------------------------------------------------------------------------
+# Tail
+# ----------------------------------------------------------------------------
+
+# Two mirrored halves on the axis, so that the tail current divides evenly
+# between the two tail lanes
+set tail_span [diffusion_width $tail_l 1]
+set tail_left [list [list Mtail $nfet [expr {$tail_w / 2.0}] $tail_l 1 \
+    [expr {-($tail_span + 0.8) / 2.0}] {vss tail} clk 0.0]]
+set tail_slots {}
+foreach slot [concat $tail_left [mirror $tail_left]] {
+    lset slot 0 "[lindex $slot 0]_[incr index]"
+    lappend tail_slots $slot
+}
+
+set cursor [expr {$cursor + 0.4}]
+set tail_gate_tracks [channel {clk}]
+set row_bottom [expr {$cursor - 0.2 - 0.39 - $tail_w / 2.0}]
+lassign [device_row above $row_bottom $tail_slots] pins gates far
+connect $gates $tail_gate_tracks
+set cursor [expr {$row_bottom - 0.3}]
+set tail_bottom_tracks [channel {tail vss}]
+connect $pins $tail_bottom_tracks
+set bottom_y [expr {$cursor - 0.3}]
+
+# ----------------------------------------------------------------------------
+# Lanes and tracks
+# ----------------------------------------------------------------------------
+
+# Each net of the ln side has its lane on the left and its mirror image on
+# the right. tail and vdd have a wide lane on both sides, clk one on the axis.
+set lanes [dict create]
+set x [expr {$half + 0.8}]
+foreach {left right} {ln lp dn dp ln_b lp_b ln_s lp_s outp outn} {
+    dict set lanes $left  [expr {-$x}]
+    dict set lanes $right $x
+    set x [expr {$x + $lane_pitch}]
+}
+set x [expr {$x + 0.3}]
+set tail_lane $x
+set x [expr {$x + 1.6}]
+set vdd_lane $x
+set ring_x [expr {$x + 1.6}]
+
+foreach key [lsort [array names spans]] {
+    lassign $key net y
+    lassign $spans($key) x1 x2
+    set x1 [expr {$x1 - 0.3}]
+    set x2 [expr {$x2 + 0.3}]
+    set h  [half_of $net]
+
+    switch $net {
+        inp {set x1 [expr {-$half}]}
+        inn {set x2 $half}
+    }
+    if {$net eq "vss"} {
+        set x1 [expr {-$ring_x}]
+        set x2 $ring_x
+        via1 $x1 $y
+        via1 $x2 $y
+    } elseif {$net eq "vdd" || $net eq "tail"} {
+        set lane [set ${net}_lane]
+        set x1 [expr {-$lane - 0.6}]
+        set x2 [expr {$lane + 0.6}]
+        via2 -$lane $y 0.8
+        via2 $lane $y 0.8
+        lappend lane_y($net) $y
+    } elseif {$net eq "clk"} {
+        via2 0.0 $y
+        lappend lane_y(clk) $y
+    } elseif {[dict exists $lanes $net]} {
+        set lane [dict get $lanes $net]
+        set x1 [expr {min($x1, $lane - 0.3)}]
+        set x2 [expr {max($x2, $lane + 0.3)}]
+        via2 $lane $y
+        lappend lane_y($net) $y
+    }
+    rect metal2 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    lappend drawn($y) [list $net $x1 $x2]
+}
+
+# mirrored nets that share a track must stay apart
+foreach y [array names drawn] {
+    set sorted [lsort -real -index 1 $drawn($y)]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted [expr {$i - 1}]] net_a a1 a2
+        lassign [lindex $sorted $i] net_b b1 b2
+        if {$b1 < $a2 + 0.3} {
+            error "tracks of $net_a and $net_b overlap at y = $y"
+        }
+    }
+}
+
+proc lane {x ys h} {
+    rect metal3 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+dict for {net x} $lanes {
+    lane $x $lane_y($net) $lane_half
+}
+foreach net {tail vdd} {
+    set x [set ${net}_lane]
+    lane -$x $lane_y($net) $wide_lane
+    lane $x $lane_y($net) $wide_lane
+}
+lane 0.0 $lane_y(clk) $lane_half
+
+# ----------------------------------------------------------------------------
+# Substrate ring (vss)
+# ----------------------------------------------------------------------------
+
+set ring_top    [expr {[dict get $logic_top_tracks ln_b] + 2.2}]
+set ring_bottom [expr {$bottom_y - 0.6}]
+foreach {x1 y1 x2 y2} [list \
+    [expr {-$ring_x - 0.5}] [expr {$ring_bottom - 0.5}] [expr {$ring_x + 0.5}] [expr {$ring_bottom + 0.5}] \
+    [expr {-$ring_x - 0.5}] [expr {$ring_top - 0.5}]    [expr {$ring_x + 0.5}] [expr {$ring_top + 0.5}] \
+    [expr {-$ring_x - 0.5}] [expr {$ring_bottom - 0.5}] [expr {-$ring_x + 0.5}] [expr {$ring_top + 0.5}] \
+    [expr {$ring_x - 0.5}]  [expr {$ring_bottom - 0.5}] [expr {$ring_x + 0.5}]  [expr {$ring_top + 0.5}]] {
+    rect psd    $x1 $y1 $x2 $y2
+    rect psc    [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+    rect mcon   [expr {$x1 + 0.3}]  [expr {$y1 + 0.3}]  [expr {$x2 - 0.3}]  [expr {$y2 - 0.3}]
+    rect metal1 [expr {$x1 + 0.2}]  [expr {$y1 + 0.2}]  [expr {$x2 - 0.2}]  [expr {$y2 - 0.2}]
+}
+
+foreach y $strips {
+    rect psd  [expr {-$ring_x}] [expr {$y - 0.3}] $ring_x [expr {$y + 0.3}]
+    rect psc  [expr {-$ring_x}] [expr {$y - 0.15}] $ring_x [expr {$y + 0.15}]
+}
+
+# ----------------------------------------------------------------------------
+# Port labels
+# ----------------------------------------------------------------------------
+
+proc port_label {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+port_label vdd  metal3 -$vdd_lane [tcl::mathfunc::max {*}$lane_y(vdd)]
+port_label vss  metal1 [expr {-$ring_x}] $ring_top
+port_label inp  metal2 [expr {-$half + 0.2}] [dict get $input_gate_tracks inp]
+port_label inn  metal2 [expr {$half - 0.2}]  [dict get $input_gate_tracks inn]
+port_label clk  metal3 0.0 [tcl::mathfunc::min {*}$lane_y(clk)]
+port_label outp metal3 [dict get $lanes outp] [tcl::mathfunc::max {*}$lane_y(outp)]
+port_label outn metal3 [dict get $lanes outn] [tcl::mathfunc::max {*}$lane_y(outn)]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+puts "mt_comp: [box values]"
+file mkdir build/layout
+cd build/layout
+gds write mt_comp.gds
+feedback why
+quit -noprompt
