@@ -101,13 +101,17 @@ proc stub {net x y_pin y_track} {
 }
 
 # Tracks of a routing channel, from the top down. A pair in braces shares
-# one track, for mirrored nets that never reach the axis.
+# one track, for mirrored nets that never reach the axis. Supply tracks run
+# across the block even where no pin uses them, as shields.
 proc channel {nets} {
     set tracks [dict create]
     set y [expr {$::cursor - 0.7}]
     foreach group $nets {
         foreach net $group {
             dict set tracks $net $y
+            if {$net eq "vdd" || $net eq "vss"} {
+                touch $net $y 0.0
+            }
         }
         set y [expr {$y - $::track_pitch}]
     }
@@ -304,7 +308,8 @@ set strips {}
 
 # Columns from the outside in: first inverter, second inverter, NAND input,
 # NAND feedback. The p and n device of each column share a gate net, so one
-# vertical stub serves both.
+# vertical stub serves both. outp and outn cross the axis on tracks of their
+# own, with a vss track on either side so that both see the same neighbours.
 set columns {
     {Mb1lnp 0.84 {vdd ln_b}    Mb1lnn 0.42 {vss ln_b}     ln}
     {Mb2lnp 1.68 {vdd ln_s}    Mb2lnn 0.84 {vss ln_s}     ln_b}
@@ -345,7 +350,7 @@ connect $pins [dict create vdd $strip_y {*}$logic_top_tracks]
 set logic_p_gates $gates
 
 set cursor [expr {$far - 0.2}]
-set logic_gate_tracks [channel {{ln lp} {ln_b lp_b} {ln_s lp_s} outn outp}]
+set logic_gate_tracks [channel {{ln lp} {ln_b lp_b} {ln_s lp_s} vss outn outp vss}]
 set row_bottom [expr {$cursor - 0.2 - 0.39 - [widest $n_slots]}]
 lassign [device_row above $row_bottom $n_slots] pins gates far
 
@@ -371,6 +376,11 @@ tap_gap
 # across the axis (A = the ln side). The row is its own mirror image with
 # A and B exchanged, so ln and lp are wired alike. Dummies close both ends,
 # and the precharge devices sit outside them.
+#
+# Mirrored nets take mirrored places in every channel (ln dn dp lp, then a
+# vdd track, so that both ends face a supply), which keeps the wiring
+# capacitance of ln and lp, and of dn and dp, equal within 0.1 fF. The pfet
+# sources reach that vdd track and the n tap strip joins it at the lanes.
 set unit_w      [expr {$latch_w / $latch_units}]
 set unit_span   [diffusion_width $latch_l 1]
 set unit_pitch  [expr {$unit_span + 0.8}]
@@ -401,7 +411,7 @@ foreach list_name {latch_p_left latch_n_left} {
 
 set strip_y [expr {$cursor - 0.7}]
 set cursor  [expr {$strip_y - 0.1}]
-set latch_top_tracks [channel {ln lp {dn dp}}]
+set latch_top_tracks [channel {ln dn dp lp vdd}]
 set row_top [expr {$cursor - 0.3}]
 lassign [device_row below $row_top $latch_p_slots] pins gates far
 lassign [row_extent $latch_p_slots] x1 x2
