@@ -59,12 +59,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
+# A via1 of length long along its track gets several cuts
+proc via1 {x y {long 0.26}} {
     set x [on_grid $x]
     set y [on_grid $y]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    set half [expr {$long / 2.0}]
+    rect metal1 [expr {$x - $half}]        [expr {$y - 0.16}] [expr {$x + $half}]        [expr {$y + 0.16}]
+    rect metal2 [expr {$x - $half - 0.03}] [expr {$y - 0.13}] [expr {$x + $half + 0.03}] [expr {$y + 0.13}]
+    rect via1   [expr {$x - $half}]        [expr {$y - 0.13}] [expr {$x + $half}]        [expr {$y + 0.13}]
 }
 
 # A via2 of length long along its track gets several cuts
@@ -510,6 +512,12 @@ connect $gates $tail_gate_tracks
 set cursor [expr {$row_bottom - 0.3}]
 set tail_bottom_tracks [channel {tail vss}]
 connect $pins $tail_bottom_tracks
+
+# the two drains meet in one bar with a row of cuts onto the tail track
+set tail_y [dict get $tail_bottom_tracks tail]
+set reach  [expr {abs([lindex [lindex $pins 1] 1]) + 0.13}]
+rect metal1 -$reach [expr {$tail_y - 0.16}] $reach [expr {$tail_y + 0.16}]
+via1 0.0 $tail_y [expr {2.0 * $reach - 0.3}]
 set bottom_y [expr {$cursor - 0.3}]
 
 # ----------------------------------------------------------------------------
@@ -545,8 +553,8 @@ foreach key [lsort [array names spans]] {
     if {$net eq "vss"} {
         set x1 [expr {-$ring_x}]
         set x2 $ring_x
-        via1 $x1 $y
-        via1 $x2 $y
+        via1 $x1 $y 0.58
+        via1 $x2 $y 0.58
     } elseif {$net eq "vdd" || $net eq "tail"} {
         set lane [set ${net}_lane]
         set x1 [expr {-$lane - 0.6}]
