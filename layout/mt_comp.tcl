@@ -85,14 +85,19 @@ proc half_of {net} {
 
 # Every metal2 track is collected first and drawn at the end, so that each
 # one can run on to its net's lane or to the substrate ring.
-proc touch {net y x} {
+proc touch {net y x {pad 0.2}} {
     set key "$net $y"
-    if {[info exists ::spans($key)]} {
-        lassign $::spans($key) x1 x2
-        set ::spans($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        set ::spans($key) [list $x $x]
+    if {[info exists ::split($key)]} {
+        lappend key [expr {$x < 0 ? "left" : "right"}]
     }
+    set x1 [expr {$x - $pad}]
+    set x2 [expr {$x + $pad}]
+    if {[info exists ::spans($key)]} {
+        lassign $::spans($key) a1 a2
+        set x1 [expr {min($x1, $a1)}]
+        set x2 [expr {max($x2, $a2)}]
+    }
+    set ::spans($key) [list $x1 $x2]
 }
 
 proc stub {net x y_pin y_track} {
@@ -102,14 +107,76 @@ proc stub {net x y_pin y_track} {
     touch $net $y_track $x
 }
 
+# Track of a net at x. A twisted pair holds a net's left half on one track
+# and its right half on another (keys net< and net>).
+proc track_of {tracks net x} {
+    if {[dict exists $tracks $net]} {
+        return [dict get $tracks $net]
+    }
+    return [dict get $tracks [expr {$x < 0 ? "$net<" : "$net>"}]]
+}
+
+proc has_track {tracks net} {
+    return [expr {[dict exists $tracks $net] || [dict exists $tracks "$net<"]}]
+}
+
+# Crossing of a twisted pair on the axis. The first net steps between its
+# tracks in metal1 at x = 0, and its twin passes it in metal3 from 0.6 um to
+# the right to 0.6 um to the left. This is the only place where the wiring
+# of the two sides differs.
+proc twist {first second y_left y_right} {
+    via1 0.0 $y_left
+    via1 0.0 $y_right
+    rect metal1 -0.13 $y_left 0.13 $y_right
+    touch $first $y_left 0.0 0.16
+    touch $first $y_right 0.0 0.16
+
+    via2 0.6 $y_left
+    via2 -0.6 $y_right
+    rect metal3 0.45 $y_left 0.75 $y_right
+    rect metal3 -0.75 [expr {$y_right - 0.15}] 0.75 [expr {$y_right + 0.15}]
+    touch $second $y_left 0.6 0.185
+    touch $second $y_right -0.6 0.185
+}
+
+# Tracks of a pair twisted on the axis: {a|b} holds the left half of a and
+# the right half of b, and {b|a} the other halves
+proc twisted_tracks {tracks} {
+    set pairs {}
+    dict for {key y} $tracks {
+        if {[string index $key end] eq "<"} {
+            set net [string range $key 0 end-1]
+            set twin [dict get $::mirror_nets $net]
+            if {[lsearch $pairs $twin] < 0} {
+                lappend pairs $net
+            }
+        }
+    }
+    return $pairs
+}
+
 # Tracks of a routing channel, from the top down. A pair in braces shares
 # one track, for mirrored nets that never reach the axis. Supply tracks run
 # across the block even where no pin uses them, as shields.
-proc channel {nets} {
+proc channel {nets {steps {}}} {
     set tracks [dict create]
     set y [expr {$::cursor - 0.7}]
     foreach group $nets {
+        if {[string match *|* $group]} {
+            lassign [split $group |] left right
+            if {$left eq $right} {
+                set ::split([list $left $y]) 1
+                dict set tracks $left $y
+                set y [expr {$y - $::track_pitch}]
+                continue
+            }
+            dict set tracks "$left<" $y
+            dict set tracks "$right>" $y
+        }
         foreach net $group {
+            if {[string match *|* $net]} {
+                continue
+            }
             dict set tracks $net $y
             if {$net eq "vdd" || $net eq "vss"} {
                 touch $net $y 0.0
@@ -118,14 +185,31 @@ proc channel {nets} {
         set y [expr {$y - $::track_pitch}]
     }
     set ::cursor [expr {$y + $::track_pitch - 0.7}]
+    twist_all $tracks $steps
     return $tracks
+}
+
+proc twist_all {tracks steps} {
+    dict for {key y} $tracks {
+        switch [string index $key end] {
+            < {set ::halves([list [string range $key 0 end-1] $y]) left}
+            > {set ::halves([list [string range $key 0 end-1] $y]) right}
+        }
+    }
+    foreach net [twisted_tracks $tracks] {
+        set twin [dict get $::mirror_nets $net]
+        if {[lsearch $steps $twin] >= 0} {
+            lassign [list $twin $net] net twin
+        }
+        twist $net $twin [dict get $tracks "$net<"] [dict get $tracks "$net>"]
+    }
 }
 
 proc connect {pins tracks} {
     foreach pin $pins {
         lassign $pin net x y
-        if {[dict exists $tracks $net]} {
-            stub $net $x $y [dict get $tracks $net]
+        if {[has_track $tracks $net]} {
+            stub $net $x $y [track_of $tracks $net $x]
         }
     }
 }
@@ -234,8 +318,8 @@ proc device_row {side edge_y slots {over_tracks {}}} {
                 rect metal1 [expr {$sx - 0.115}] $bar_y [expr {$sx + 0.115}] $inner
             }
             if {[llength $over_tracks]} {
-                if {[dict exists $over_tracks $net]} {
-                    set ty [dict get $over_tracks $net]
+                if {[has_track $over_tracks $net]} {
+                    set ty [track_of $over_tracks $net $sx]
                     via1 $sx $ty
                     touch $net $ty $sx
                 }
@@ -352,7 +436,7 @@ connect $pins [dict create vdd $strip_y {*}$logic_top_tracks]
 set logic_p_gates $gates
 
 set cursor [expr {$far - 0.2}]
-set logic_gate_tracks [channel {{ln lp} {ln_b lp_b} {ln_s lp_s} vss outn outp vss}]
+set logic_gate_tracks [channel {ln|lp lp|ln {ln_b lp_b} {ln_s lp_s} vss outn outp vss} lp]
 set row_bottom [expr {$cursor - 0.2 - 0.39 - [widest $n_slots]}]
 lassign [device_row above $row_bottom $n_slots] pins gates far
 
@@ -361,8 +445,9 @@ foreach top $logic_p_gates bottom $gates {
     lassign $top net x y1
     lassign $bottom net x y2
     rect metal1 [expr {[on_grid $x] - 0.13}] $y1 [expr {[on_grid $x] + 0.13}] $y2
-    via1 $x [dict get $logic_gate_tracks $net]
-    touch $net [dict get $logic_gate_tracks $net] $x
+    set y [track_of $logic_gate_tracks $net $x]
+    via1 $x $y
+    touch $net $y $x
 }
 
 set cursor [expr {$row_bottom - 0.3}]
@@ -413,7 +498,7 @@ foreach list_name {latch_p_left latch_n_left} {
 
 set strip_y [expr {$cursor - 0.7}]
 set cursor  [expr {$strip_y - 0.1}]
-set latch_top_tracks [channel {ln dn dp lp vdd}]
+set latch_top_tracks [channel {dn|dp dp|dn ln|lp lp|ln vdd} {dn ln}]
 set row_top [expr {$cursor - 0.3}]
 lassign [device_row below $row_top $latch_p_slots] pins gates far
 lassign [row_extent $latch_p_slots] x1 x2
@@ -423,14 +508,14 @@ connect $pins [dict create vdd $strip_y {*}$latch_top_tracks]
 set latch_p_gates $gates
 
 set cursor [expr {$far - 0.2}]
-set latch_gate_tracks [channel {ln clk lp}]
+set latch_gate_tracks [channel {ln|lp lp|ln clk|clk} ln]
 connect $latch_p_gates $latch_gate_tracks
 set row_bottom [expr {$cursor - 0.2 - 0.39 - $unit_w}]
 lassign [device_row above $row_bottom $latch_n_slots] pins gates far
 connect $gates $latch_gate_tracks
 
 set cursor [expr {$row_bottom - 0.3}]
-set latch_bottom_tracks [channel {dn ln vss lp dp}]
+set latch_bottom_tracks [channel {dp|dn dn|dp lp|ln ln|lp vss} {dp lp}]
 connect $pins $latch_bottom_tracks
 tap_gap
 
@@ -447,8 +532,12 @@ set unit_span   [diffusion_width $input_l $unit_nf]
 set unit_pitch  [expr {$unit_span + 0.8}]
 set gate_dx     0.5
 
+# The two middle units stand 1.6 um further apart than the others, so that
+# the crossing of dn and dp on the axis keeps clear of their tail stripes.
+set centre_gap  1.6
+
 proc input_unit {side position} {
-    set x [expr {$position * $::unit_pitch}]
+    set x [expr {$position * $::unit_pitch + ($position < 0 ? -0.5 : 0.5) * $::centre_gap}]
     if {$side eq "A"} {
         return [list Minp $::lvt $::finger_w $::input_l $::unit_nf $x {tail dn tail} inp -$::gate_dx]
     }
@@ -457,7 +546,8 @@ proc input_unit {side position} {
 
 set input_rows {}
 foreach pattern {{A B} {B A}} {
-    set left [list [list Mdi $lvt $finger_w $input_l $unit_nf [expr {-2.5 * $unit_pitch}] {vss vss vss} vss 0.0]]
+    set left [list [list Mdi $lvt $finger_w $input_l $unit_nf \
+        [expr {-2.5 * $unit_pitch - 0.5 * $centre_gap}] {vss vss vss} vss 0.0]]
     lappend left [input_unit [lindex $pattern 0] -1.5]
     lappend left [input_unit [lindex $pattern 1] -0.5]
     set slots {}
@@ -468,7 +558,7 @@ foreach pattern {{A B} {B A}} {
     lappend input_rows $slots
 }
 
-set over [dict create dn [expr {-0.75}] tail 0.0 dp 0.75]
+set over [dict create dn< -0.75 dp> -0.75 tail 0.0 dp< 0.75 dn> 0.75]
 proc tracks_at {centre} {
     return [dict map {net offset} $::over {expr {$centre + $offset}}]
 }
@@ -476,15 +566,17 @@ proc tracks_at {centre} {
 set row_top [expr {$cursor - 0.6}]
 set centre  [expr {$row_top - $finger_w / 2.0}]
 lassign [device_row below $row_top [lindex $input_rows 0] [tracks_at $centre]] pins gates far
+twist_all [tracks_at $centre] dn
 set half [expr {max($half, [lindex [row_extent [lindex $input_rows 0]] 1])}]
 set input_gates $gates
 
 set cursor [expr {$far - 0.2}]
-set input_gate_tracks [channel {inp vss inn}]
+set input_gate_tracks [channel {inn|inp inp|inn vss}]
 connect $input_gates $input_gate_tracks
 set row_bottom [expr {$cursor - 0.2 - 0.39 - $finger_w}]
 set centre [expr {$row_bottom + $finger_w / 2.0}]
 lassign [device_row above $row_bottom [lindex $input_rows 1] [tracks_at $centre]] pins gates far
+twist_all [tracks_at $centre] dp
 connect $gates $input_gate_tracks
 set cursor [expr {$row_bottom - 0.3}]
 tap_gap
@@ -525,7 +617,7 @@ set bottom_y [expr {$cursor - 0.3}]
 # ----------------------------------------------------------------------------
 
 # Each net of the ln side has its lane on the left and its mirror image on
-# the right. tail and vdd have a wide lane on both sides, clk one on the axis.
+# the right. clk has a lane on both sides, and so have tail and vdd, wide.
 set lanes [dict create]
 set x [expr {$half + 0.8}]
 foreach {left right} {ln lp dn dp ln_b lp_b ln_s lp_s outp outn} {
@@ -533,28 +625,42 @@ foreach {left right} {ln lp dn dp ln_b lp_b ln_s lp_s outp outn} {
     dict set lanes $right $x
     set x [expr {$x + $lane_pitch}]
 }
-set x [expr {$x + 0.3}]
+set clk_lane $x
+set x [expr {$x + 1.3}]
 set tail_lane $x
 set x [expr {$x + 1.6}]
 set vdd_lane $x
 set ring_x [expr {$x + 1.6}]
 
 foreach key [lsort [array names spans]] {
-    lassign $key net y
+    lassign $key net y part
     lassign $spans($key) x1 x2
-    set x1 [expr {$x1 - 0.3}]
-    set x2 [expr {$x2 + 0.3}]
     set h  [half_of $net]
+    set side [expr {[info exists halves([list $net $y])] ? $halves([list $net $y]) : "both"}]
+    if {$part ne ""} {
+        set side $part
+    }
 
+    # a twisted half reaches only the lane on its own side
     switch $net {
-        inp {set x1 [expr {-$half}]}
-        inn {set x2 $half}
+        inp {if {$side ne "right"} {set x1 [expr {-$half}]}}
+        inn {if {$side ne "left"}  {set x2 $half}}
     }
     if {$net eq "vss"} {
         set x1 [expr {-$ring_x}]
         set x2 $ring_x
         via1 $x1 $y 0.58
         via1 $x2 $y 0.58
+    } elseif {$net eq "clk"} {
+        if {$side ne "right"} {
+            set x1 [expr {-$clk_lane - 0.3}]
+            via2 -$clk_lane $y
+        }
+        if {$side ne "left"} {
+            set x2 [expr {$clk_lane + 0.3}]
+            via2 $clk_lane $y
+        }
+        lappend lane_y($net) $y
     } elseif {$net eq "vdd" || $net eq "tail"} {
         set lane [set ${net}_lane]
         set x1 [expr {-$lane - 0.6}]
@@ -562,15 +668,14 @@ foreach key [lsort [array names spans]] {
         via2 -$lane $y 0.8
         via2 $lane $y 0.8
         lappend lane_y($net) $y
-    } elseif {$net eq "clk"} {
-        via2 0.0 $y
-        lappend lane_y(clk) $y
     } elseif {[dict exists $lanes $net]} {
         set lane [dict get $lanes $net]
-        set x1 [expr {min($x1, $lane - 0.3)}]
-        set x2 [expr {max($x2, $lane + 0.3)}]
-        via2 $lane $y
-        lappend lane_y($net) $y
+        if {$side eq "both" || ($side eq "left") == ($lane < 0)} {
+            set x1 [expr {min($x1, $lane - 0.3)}]
+            set x2 [expr {max($x2, $lane + 0.3)}]
+            via2 $lane $y
+            lappend lane_y($net) $y
+        }
     }
     rect metal2 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     lappend drawn($y) [list $net $x1 $x2]
@@ -582,7 +687,7 @@ foreach y [array names drawn] {
     for {set i 1} {$i < [llength $sorted]} {incr i} {
         lassign [lindex $sorted [expr {$i - 1}]] net_a a1 a2
         lassign [lindex $sorted $i] net_b b1 b2
-        if {$b1 < $a2 + 0.3} {
+        if {$b1 < $a2 + 0.14} {
             error "tracks of $net_a and $net_b overlap at y = $y"
         }
     }
@@ -600,7 +705,8 @@ foreach net {tail vdd} {
     lane -$x $lane_y($net) $wide_lane
     lane $x $lane_y($net) $wide_lane
 }
-lane 0.0 $lane_y(clk) $lane_half
+lane -$clk_lane $lane_y(clk) $lane_half
+lane $clk_lane $lane_y(clk) $lane_half
 
 # ----------------------------------------------------------------------------
 # Substrate ring (vss)
@@ -636,9 +742,9 @@ proc port_label {name layer x y} {
 
 port_label vdd  metal3 -$vdd_lane [tcl::mathfunc::max {*}$lane_y(vdd)]
 port_label vss  metal1 [expr {-$ring_x}] $ring_top
-port_label inp  metal2 [expr {-$half + 0.2}] [dict get $input_gate_tracks inp]
-port_label inn  metal2 [expr {$half - 0.2}]  [dict get $input_gate_tracks inn]
-port_label clk  metal3 0.0 [tcl::mathfunc::min {*}$lane_y(clk)]
+port_label inp  metal2 [expr {-$half + 0.2}] [dict get $input_gate_tracks inp<]
+port_label inn  metal2 [expr {$half - 0.2}]  [dict get $input_gate_tracks inn>]
+port_label clk  metal3 -$clk_lane [tcl::mathfunc::min {*}$lane_y(clk)]
 port_label outp metal3 [dict get $lanes outp] [tcl::mathfunc::max {*}$lane_y(outp)]
 port_label outn metal3 [dict get $lanes outn] [tcl::mathfunc::max {*}$lane_y(outn)]
 
