@@ -431,12 +431,13 @@ set row_top [expr {$cursor - 0.3}]
 lassign [device_row below $row_top $p_slots] pins gates far
 lassign [row_extent $p_slots] x1 x2
 well $x1 $x2 $strip_y [expr {$row_top - [widest $p_slots] - 0.5}]
+set logic_half $x2
 set half [expr {max($half, $x2)}]
 connect $pins [dict create vdd $strip_y {*}$logic_top_tracks]
 set logic_p_gates $gates
 
 set cursor [expr {$far - 0.2}]
-set logic_gate_tracks [channel {ln|lp lp|ln {ln_b lp_b} {ln_s lp_s} vss outn outp vss} lp]
+set logic_gate_tracks [channel {{ln lp} {ln_b lp_b} {ln_s lp_s} vss outn outp vss}]
 set row_bottom [expr {$cursor - 0.2 - 0.39 - [widest $n_slots]}]
 lassign [device_row above $row_bottom $n_slots] pins gates far
 
@@ -498,11 +499,12 @@ foreach list_name {latch_p_left latch_n_left} {
 
 set strip_y [expr {$cursor - 0.7}]
 set cursor  [expr {$strip_y - 0.1}]
-set latch_top_tracks [channel {dn|dp dp|dn ln|lp lp|ln vdd} {dn ln}]
+set latch_top_tracks [channel {{dn dp} ln|lp lp|ln vdd} ln]
 set row_top [expr {$cursor - 0.3}]
 lassign [device_row below $row_top $latch_p_slots] pins gates far
 lassign [row_extent $latch_p_slots] x1 x2
 well $x1 $x2 $strip_y [expr {$row_top - [widest $latch_p_slots] - 0.5}]
+set latch_half $x2
 set half [expr {max($half, $x2)}]
 connect $pins [dict create vdd $strip_y {*}$latch_top_tracks]
 set latch_p_gates $gates
@@ -515,7 +517,7 @@ lassign [device_row above $row_bottom $latch_n_slots] pins gates far
 connect $gates $latch_gate_tracks
 
 set cursor [expr {$row_bottom - 0.3}]
-set latch_bottom_tracks [channel {dp|dn dn|dp lp|ln ln|lp vss} {dp lp}]
+set latch_bottom_tracks [channel {dp|dn dn|dp lp|ln ln|lp vss} {dn lp}]
 connect $pins $latch_bottom_tracks
 tap_gap
 
@@ -617,14 +619,17 @@ set bottom_y [expr {$cursor - 0.3}]
 # ----------------------------------------------------------------------------
 
 # Each net of the ln side has its lane on the left and its mirror image on
-# the right. clk has a lane on both sides, and so have tail and vdd, wide.
+# the right. The lanes of the signal nets run over the rows, close to the
+# axis and between the output logic columns, because a lane outside the
+# rows added up to 10 fF to ln and slowed the decision. They keep clear of
+# the crossings on the axis. clk has a lane on both sides outside the rows,
+# and so have tail and vdd, wide.
 set lanes [dict create]
-set x [expr {$half + 0.8}]
-foreach {left right} {ln lp dn dp ln_b lp_b ln_s lp_s outp outn} {
-    dict set lanes $left  [expr {-$x}]
-    dict set lanes $right $x
-    set x [expr {$x + $lane_pitch}]
+foreach {left right} {outp outn ln lp ln_s lp_s dn dp ln_b lp_b} k {1 1.5 2 2 3} {
+    dict set lanes $left  [expr {-$k * $logic_pitch}]
+    dict set lanes $right [expr {$k * $logic_pitch}]
 }
+set x [expr {$half + 0.8}]
 set clk_lane $x
 set x [expr {$x + 1.3}]
 set tail_lane $x
