@@ -139,8 +139,7 @@ proc twist {first second y_left y_right} {
     touch $second $y_right -0.6 0.185
 }
 
-# Tracks of a pair twisted on the axis: {a|b} holds the left half of a and
-# the right half of b, and {b|a} the other halves
+# Pairs twisted in a channel, each named once
 proc twisted_tracks {tracks} {
     set pairs {}
     dict for {key y} $tracks {
@@ -156,8 +155,12 @@ proc twisted_tracks {tracks} {
 }
 
 # Tracks of a routing channel, from the top down. A pair in braces shares
-# one track, for mirrored nets that never reach the axis. Supply tracks run
-# across the block even where no pin uses them, as shields.
+# one track, for mirrored nets that never reach the axis. A pair that
+# crosses the axis is twisted: a|b holds the left half of a and the right
+# half of b, b|a the other halves, and steps names the net of each pair
+# that takes the metal1 step at the crossing. a|a is one net split at the
+# axis, each half reaching its own lane. Supply tracks run across the block
+# even where no pin uses them, as shields.
 proc channel {nets {steps {}}} {
     set tracks [dict create]
     set y [expr {$::cursor - 0.7}]
@@ -228,7 +231,7 @@ proc cell_offset {device side} {
     return [expr {$side eq "below" ? {0.0 0.44} : {0.0 0.13}}]
 }
 
-proc pad_span {device side} {
+proc pad_span {device} {
     if {[string match *pfet* $device]} {
         return {0.205 0.435}
     }
@@ -288,7 +291,7 @@ proc device_row {side edge_y slots {over_tracks {}}} {
         select clear
 
         # gate contacts joined into one bar
-        lassign [pad_span $device $side] near outer
+        lassign [pad_span $device] near outer
         if {$side eq "below"} {
             set bar_y1 [expr {$bottom - $outer}]
             set bar_y2 [expr {$bottom - $near}]
@@ -465,10 +468,12 @@ tap_gap
 # A and B exchanged, so ln and lp are wired alike. Dummies close both ends,
 # and the precharge devices sit outside them.
 #
-# Mirrored nets take mirrored places in every channel (ln dn dp lp, then a
-# vdd track, so that both ends face a supply), which keeps the wiring
-# capacitance of ln and lp, and of dn and dp, equal within 0.1 fF. The pfet
-# sources reach that vdd track and the n tap strip joins it at the lanes.
+# ln and lp, and dn and dp, cross the axis on twisted track pairs. Each
+# crossing moves the nominal trip point by up to 1 mV, depending on the net
+# that takes the metal1 step, so the steps below were chosen by simulation
+# to leave it where the schematic has it at tt, ss and ff. The pfet sources
+# reach the vdd track at the foot of the upper channel, and the n tap strip
+# joins it at the lanes.
 set unit_w      [expr {$latch_w / $latch_units}]
 set unit_span   [diffusion_width $latch_l 1]
 set unit_pitch  [expr {$unit_span + 0.8}]
@@ -560,6 +565,8 @@ foreach pattern {{A B} {B A}} {
     lappend input_rows $slots
 }
 
+# dn and dp are twisted over the fingers, and the two rows give the metal1
+# step to different nets, so that their crossings cancel
 set over [dict create dn< -0.75 dp> -0.75 tail 0.0 dp< 0.75 dn> 0.75]
 proc tracks_at {centre} {
     return [dict map {net offset} $::over {expr {$centre + $offset}}]
