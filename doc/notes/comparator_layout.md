@@ -57,7 +57,7 @@ The ports are labelled on metal in the top cell: vss on the ring, inp and inn on
 
 ## 4 Results
 
-`signoff run signoff/mt_comp.toml -j 2` at commit f0b341a gave the figures below in 5.1 minutes of wall time and 9.8 CPU minutes.
+`signoff run signoff/mt_comp.toml -j 2` at commit 331049c, whose layout is that of commit f0b341a, gave the figures below in 5.0 minutes of wall time and 9.5 CPU minutes.
 
 | check | result |
 |---|---|
@@ -67,7 +67,7 @@ The ports are labelled on metal in the top cell: vss on the ring, inp and inn on
 | area | 2,196.3 um² |
 | comparator_offset, 90 runs | 9 runs at ss gave no value |
 
-At tt and ff alone, `signoff sim signoff/mt_comp.toml comparator --corner tt,ff --samples 30 -j 2` at the same commit gave the sigma of the trip point listed below, against the schematic with estimated wire loads in the CI run of commit 55e38f7. The limit is 5 mV.
+At tt and ff alone, `signoff sim signoff/mt_comp.toml comparator --corner tt,ff --samples 30 -j 2` at commit f0b341a gave the sigma of the trip point listed below, against the schematic with estimated wire loads in the CI run of commit 55e38f7. The limit is 5 mV.
 
 | corner | extracted layout | schematic |
 |---|---|---|
@@ -75,3 +75,4 @@ At tt and ff alone, `signoff sim signoff/mt_comp.toml comparator --corner tt,ff 
 | ff | 2.234 mV | 2.266 mV |
 
 The nine runs at ss fail in the comparator testbench, not in the comparator, as the note on the testbench's long rerun after an unstopped trial explains. Without mismatch the extracted comparator trips at -0.01 mV at tt, ss and ff, where the schematic does (`signoff sim signoff/mt_comp.toml comparator --corner tt,ss,ff --samples 0`, commit f0b341a). Its decision takes 2.60, 4.94 and 2.36 ns at tt, ss and ff in that run, and 1.9 to 3.8 ns at tt, 4.7 to 5.6 ns at ss and 1.5 to 3.0 ns at ff over the mismatch runs of the sign-off that gave a value, against 1.7 to 3.0, 3.4 to 5.5 and 1.3 to 2.5 ns for the schematic with estimated wire loads in the datasheet.
+The drawn wiring puts 18.7 fF on ln and 16.0 fF on dn, against the 4.5 and 2.5 fF of the wire-load estimate, which accounts for the slower decision. Without the wiring capacitance of ln and lp the extracted comparator decides in 3.8 ns instead of 4.9 ns at ss (copy of the extracted netlist, commit f0b341a).
