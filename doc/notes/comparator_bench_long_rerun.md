@@ -6,4 +6,4 @@ The failing trials lie within 0.1 mV of the trip point, where the latch regenera
 
 Copies of the nine failing decks with `delete all` and the `save` line of the other rerun put before the 12.7 ns transient each printed an offset. The CI runs of the channel configuration, whose comparator is the schematic with estimated wire loads, gave a value in every run. That comparator decides 10 to 25 % faster at ss than the drawn one (note on the comparator layout, section 4).
 
-benches/comparator.sp needs that change, and the comparator_offset row of signoff/mt_comp.toml gives no figure at ss until it is made.
+The 12.7 ns rerun now clears the stop condition and gives its `save` line first, as the 7.7 ns rerun does. The runs that gave a figure before the change took the same path as before, because a stopped rerun could only fail.
