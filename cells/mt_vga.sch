@@ -234,66 +234,6 @@ C {lab_pin.sym} 1620 1400 0 1 {name=l301 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1660 1430 0 0 {name=l302 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1660 1400 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {50 fingers of 12/1.5, Vdsat 78 mV for 0.85 V input CM} 1580 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1400 0 0 {name=Rtp1 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1370 0 0 {name=l306 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 2000 1430 0 0 {name=l307 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 1400 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 1940 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1400 0 0 {name=Rtp2 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2360 1370 0 0 {name=l311 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 2360 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2340 1400 0 1 {name=l313 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 2300 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1400 0 0 {name=Rtp3 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1370 0 0 {name=l316 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 2720 1430 0 0 {name=l317 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2700 1400 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 2660 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1700 0 0 {name=Rtp4 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1670 0 0 {name=l321 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 200 1730 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 1700 0 1 {name=l323 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 140 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 560 1700 0 0 {name=Rtp5 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 560 1670 0 0 {name=l326 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 560 1730 0 0 {name=l327 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1700 0 1 {name=l328 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 500 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 920 1700 0 0 {name=Rtn1 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1670 0 0 {name=l331 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 920 1730 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 1700 0 1 {name=l333 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 860 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1280 1700 0 0 {name=Rtn2 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 1670 0 0 {name=l336 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1280 1730 0 0 {name=l337 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 1700 0 1 {name=l338 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 1220 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1640 1700 0 0 {name=Rtn3 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1640 1670 0 0 {name=l341 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1640 1730 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1700 0 1 {name=l343 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 1580 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 1700 0 0 {name=Rtn4 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1670 0 0 {name=l346 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 2000 1730 0 0 {name=l347 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 1700 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 1940 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 1700 0 0 {name=Rtn5 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2360 1670 0 0 {name=l351 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 2360 1730 0 0 {name=l352 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2340 1700 0 1 {name=l353 sig_type=std_logic lab=vss}
-T {tail unit, 5 in parallel, 73 mV} 2300 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2720 1700 0 0 {name=Rlp L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1670 0 0 {name=l356 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 1730 0 0 {name=l357 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2700 1700 0 1 {name=l358 sig_type=std_logic lab=vss}
-T {3.2 kOhm, I RL sets IM3 hot} 2660 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 2000 0 0 {name=Rln L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1970 0 0 {name=l361 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 2030 0 0 {name=l362 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 180 2000 0 1 {name=l363 sig_type=std_logic lab=vss}
-T {3.2 kOhm, I RL sets IM3 hot} 140 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1280 2000 0 0 {name=Rd0 L=19.98 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1970 0 0 {name=l376 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1280 2030 0 0 {name=l377 sig_type=std_logic lab=sn}
@@ -363,3 +303,243 @@ C {lab_pin.sym} 2720 2270 0 0 {name=l440 sig_type=std_logic lab=d4b}
 C {lab_pin.sym} 2720 2330 0 0 {name=l441 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2700 2300 0 1 {name=l442 sig_type=std_logic lab=vss}
 T {half of section 4, set at 1 MHz} 2660 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 2600 0 0 {name=Rlp1 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2570 0 0 {name=l1001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 2630 0 0 {name=l1002 sig_type=std_logic lab=lp1}
+C {lab_pin.sym} 180 2600 0 1 {name=l1003 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 140 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2600 0 0 {name=Rlp2 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 2570 0 0 {name=l1004 sig_type=std_logic lab=lp1}
+C {lab_pin.sym} 560 2630 0 0 {name=l1005 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 540 2600 0 1 {name=l1006 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 500 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 2600 0 0 {name=Rlp3 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2570 0 0 {name=l1007 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 2630 0 0 {name=l1008 sig_type=std_logic lab=lp2}
+C {lab_pin.sym} 900 2600 0 1 {name=l1009 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 860 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 2600 0 0 {name=Rlp4 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 2570 0 0 {name=l1010 sig_type=std_logic lab=lp2}
+C {lab_pin.sym} 1280 2630 0 0 {name=l1011 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1260 2600 0 1 {name=l1012 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 1220 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 2600 0 0 {name=Rln1 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 2570 0 0 {name=l1013 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1640 2630 0 0 {name=l1014 sig_type=std_logic lab=ln1}
+C {lab_pin.sym} 1620 2600 0 1 {name=l1015 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 1580 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 2600 0 0 {name=Rln2 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2570 0 0 {name=l1016 sig_type=std_logic lab=ln1}
+C {lab_pin.sym} 2000 2630 0 0 {name=l1017 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1980 2600 0 1 {name=l1018 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 1940 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 2600 0 0 {name=Rln3 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 2570 0 0 {name=l1019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2360 2630 0 0 {name=l1020 sig_type=std_logic lab=ln2}
+C {lab_pin.sym} 2340 2600 0 1 {name=l1021 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 2300 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 2600 0 0 {name=Rln4 L=12.83 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2570 0 0 {name=l1022 sig_type=std_logic lab=ln2}
+C {lab_pin.sym} 2720 2630 0 0 {name=l1023 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2700 2600 0 1 {name=l1024 sig_type=std_logic lab=vss}
+T {load unit, 2 in series by 2 in parallel, 3.2 kOhm exactly as one bar, I RL sets IM3 hot} 2660 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 2900 0 0 {name=Rtp1 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2870 0 0 {name=l1025 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 200 2930 0 0 {name=l1026 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 180 2900 0 1 {name=l1027 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 140 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 2900 0 0 {name=Rtp11 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 2870 0 0 {name=l1028 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 560 2930 0 0 {name=l1029 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2900 0 1 {name=l1030 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 500 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 2900 0 0 {name=Rtp2 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2870 0 0 {name=l1031 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 920 2930 0 0 {name=l1032 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 900 2900 0 1 {name=l1033 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 860 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 2900 0 0 {name=Rtp12 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 2870 0 0 {name=l1034 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 1280 2930 0 0 {name=l1035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 2900 0 1 {name=l1036 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1220 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 2900 0 0 {name=Rtp3 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 2870 0 0 {name=l1037 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1640 2930 0 0 {name=l1038 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 1620 2900 0 1 {name=l1039 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1580 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 2900 0 0 {name=Rtp13 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2870 0 0 {name=l1040 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 2000 2930 0 0 {name=l1041 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 2900 0 1 {name=l1042 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1940 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 2900 0 0 {name=Rtp4 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 2870 0 0 {name=l1043 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 2360 2930 0 0 {name=l1044 sig_type=std_logic lab=tp4}
+C {lab_pin.sym} 2340 2900 0 1 {name=l1045 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2300 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 2900 0 0 {name=Rtp14 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2870 0 0 {name=l1046 sig_type=std_logic lab=tp4}
+C {lab_pin.sym} 2720 2930 0 0 {name=l1047 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 2900 0 1 {name=l1048 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2660 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 3200 0 0 {name=Rtp5 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 3170 0 0 {name=l1049 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 200 3230 0 0 {name=l1050 sig_type=std_logic lab=tp5}
+C {lab_pin.sym} 180 3200 0 1 {name=l1051 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 140 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 3200 0 0 {name=Rtp15 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 3170 0 0 {name=l1052 sig_type=std_logic lab=tp5}
+C {lab_pin.sym} 560 3230 0 0 {name=l1053 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3200 0 1 {name=l1054 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 500 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 3200 0 0 {name=Rtp6 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 3170 0 0 {name=l1055 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 920 3230 0 0 {name=l1056 sig_type=std_logic lab=tp6}
+C {lab_pin.sym} 900 3200 0 1 {name=l1057 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 860 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 3200 0 0 {name=Rtp16 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 3170 0 0 {name=l1058 sig_type=std_logic lab=tp6}
+C {lab_pin.sym} 1280 3230 0 0 {name=l1059 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 3200 0 1 {name=l1060 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1220 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 3200 0 0 {name=Rtp7 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 3170 0 0 {name=l1061 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1640 3230 0 0 {name=l1062 sig_type=std_logic lab=tp7}
+C {lab_pin.sym} 1620 3200 0 1 {name=l1063 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1580 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 3200 0 0 {name=Rtp17 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 3170 0 0 {name=l1064 sig_type=std_logic lab=tp7}
+C {lab_pin.sym} 2000 3230 0 0 {name=l1065 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 3200 0 1 {name=l1066 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1940 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 3200 0 0 {name=Rtp8 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 3170 0 0 {name=l1067 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 2360 3230 0 0 {name=l1068 sig_type=std_logic lab=tp8}
+C {lab_pin.sym} 2340 3200 0 1 {name=l1069 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2300 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 3200 0 0 {name=Rtp18 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 3170 0 0 {name=l1070 sig_type=std_logic lab=tp8}
+C {lab_pin.sym} 2720 3230 0 0 {name=l1071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 3200 0 1 {name=l1072 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2660 3245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 3500 0 0 {name=Rtp9 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 3470 0 0 {name=l1073 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 200 3530 0 0 {name=l1074 sig_type=std_logic lab=tp9}
+C {lab_pin.sym} 180 3500 0 1 {name=l1075 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 140 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 3500 0 0 {name=Rtp19 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 3470 0 0 {name=l1076 sig_type=std_logic lab=tp9}
+C {lab_pin.sym} 560 3530 0 0 {name=l1077 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3500 0 1 {name=l1078 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 500 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 3500 0 0 {name=Rtp10 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 3470 0 0 {name=l1079 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 920 3530 0 0 {name=l1080 sig_type=std_logic lab=tp10}
+C {lab_pin.sym} 900 3500 0 1 {name=l1081 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 860 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 3500 0 0 {name=Rtp20 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 3470 0 0 {name=l1082 sig_type=std_logic lab=tp10}
+C {lab_pin.sym} 1280 3530 0 0 {name=l1083 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 3500 0 1 {name=l1084 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1220 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 3500 0 0 {name=Rtn1 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 3470 0 0 {name=l1085 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1640 3530 0 0 {name=l1086 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} 1620 3500 0 1 {name=l1087 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1580 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 3500 0 0 {name=Rtn11 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 3470 0 0 {name=l1088 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} 2000 3530 0 0 {name=l1089 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 3500 0 1 {name=l1090 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1940 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 3500 0 0 {name=Rtn2 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 3470 0 0 {name=l1091 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2360 3530 0 0 {name=l1092 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 2340 3500 0 1 {name=l1093 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2300 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 3500 0 0 {name=Rtn12 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 3470 0 0 {name=l1094 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 2720 3530 0 0 {name=l1095 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 3500 0 1 {name=l1096 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2660 3545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 3800 0 0 {name=Rtn3 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 3770 0 0 {name=l1097 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 200 3830 0 0 {name=l1098 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 180 3800 0 1 {name=l1099 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 140 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 3800 0 0 {name=Rtn13 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 3770 0 0 {name=l1100 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 560 3830 0 0 {name=l1101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3800 0 1 {name=l1102 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 500 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 3800 0 0 {name=Rtn4 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 3770 0 0 {name=l1103 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 920 3830 0 0 {name=l1104 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} 900 3800 0 1 {name=l1105 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 860 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 3800 0 0 {name=Rtn14 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 3770 0 0 {name=l1106 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} 1280 3830 0 0 {name=l1107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 3800 0 1 {name=l1108 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1220 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 3800 0 0 {name=Rtn5 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 3770 0 0 {name=l1109 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1640 3830 0 0 {name=l1110 sig_type=std_logic lab=tn5}
+C {lab_pin.sym} 1620 3800 0 1 {name=l1111 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1580 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 3800 0 0 {name=Rtn15 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 3770 0 0 {name=l1112 sig_type=std_logic lab=tn5}
+C {lab_pin.sym} 2000 3830 0 0 {name=l1113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 3800 0 1 {name=l1114 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1940 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 3800 0 0 {name=Rtn6 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 3770 0 0 {name=l1115 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2360 3830 0 0 {name=l1116 sig_type=std_logic lab=tn6}
+C {lab_pin.sym} 2340 3800 0 1 {name=l1117 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2300 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 3800 0 0 {name=Rtn16 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 3770 0 0 {name=l1118 sig_type=std_logic lab=tn6}
+C {lab_pin.sym} 2720 3830 0 0 {name=l1119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 3800 0 1 {name=l1120 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2660 3845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 4100 0 0 {name=Rtn7 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 4070 0 0 {name=l1121 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 200 4130 0 0 {name=l1122 sig_type=std_logic lab=tn7}
+C {lab_pin.sym} 180 4100 0 1 {name=l1123 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 140 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 4100 0 0 {name=Rtn17 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 560 4070 0 0 {name=l1124 sig_type=std_logic lab=tn7}
+C {lab_pin.sym} 560 4130 0 0 {name=l1125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4100 0 1 {name=l1126 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 500 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 4100 0 0 {name=Rtn8 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 4070 0 0 {name=l1127 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 920 4130 0 0 {name=l1128 sig_type=std_logic lab=tn8}
+C {lab_pin.sym} 900 4100 0 1 {name=l1129 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 860 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 4100 0 0 {name=Rtn18 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 4070 0 0 {name=l1130 sig_type=std_logic lab=tn8}
+C {lab_pin.sym} 1280 4130 0 0 {name=l1131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 4100 0 1 {name=l1132 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1220 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1640 4100 0 0 {name=Rtn9 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 4070 0 0 {name=l1133 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1640 4130 0 0 {name=l1134 sig_type=std_logic lab=tn9}
+C {lab_pin.sym} 1620 4100 0 1 {name=l1135 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1580 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 4100 0 0 {name=Rtn19 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 4070 0 0 {name=l1136 sig_type=std_logic lab=tn9}
+C {lab_pin.sym} 2000 4130 0 0 {name=l1137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 4100 0 1 {name=l1138 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 1940 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2360 4100 0 0 {name=Rtn10 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 4070 0 0 {name=l1139 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 2360 4130 0 0 {name=l1140 sig_type=std_logic lab=tn10}
+C {lab_pin.sym} 2340 4100 0 1 {name=l1141 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2300 4145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2720 4100 0 0 {name=Rtn20 L=6.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 4070 0 0 {name=l1142 sig_type=std_logic lab=tn10}
+C {lab_pin.sym} 2720 4130 0 0 {name=l1143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 4100 0 1 {name=l1144 sig_type=std_logic lab=vss}
+T {tail unit, 2 in series by 10 in parallel, 327 Ohm a tail exactly as 5 in parallel, 73 mV} 2660 4145 0 0 0.2 0.2 {}
