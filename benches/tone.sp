@@ -29,6 +29,10 @@ set gains = ( 0 1 2 3 4 )
 .control
 set wr_singlescale
 set wr_vecnames
+* input common mode of the sources, for the offset run at the end
+let vcm_mid = (v(srcp) + v(srcn)) / 2
+set vcm_mid = "$&vcm_mid"
+
 alter vrst dc = 0
 save outp outn srcp srcn vdd#branch xchan.xcore.int_rst xchan.xcore.gsel0 xchan.xcore.gsel1 xchan.xcore.gsel2 xchan.xcore.gsel3
 
@@ -105,6 +109,37 @@ end
 meas tran idd avg vdd#branch from=2u to=4u
 let idd_full_scale_ua = -idd * 1e6
 echo "idd_full_scale_ua = $&idd_full_scale_ua"
+
+* ----------------------------------------------------------------------------
+* Systematic output offset
+* ----------------------------------------------------------------------------
+* No input offset, the DAC at zero magnitude and the integrator in reset,
+* at 16 dB. Run last, so that it changes no figure above.
+alter vsp dc = $vcm_mid
+alter vsn dc = $vcm_mid
+foreach k 0 1 2 3 4 5
+  alter vd$k dc = 0
+end
+alter vrst dc = $vhi
+save outp outn srcp srcn xchan.xcore.int_rst xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5
+op
+
+let wrong = abs(v(xchan.xcore.int_rst) - $vhi) gt 0.1 * $vhi
+foreach k 0 1 2 3 4 5
+  let wrong = wrong + (v(xchan.xcore.dac$k) gt 0.1 * $vhi)
+end
+if wrong gt 0
+  echo "error: control nets do not read back as DAC off and servo held"
+  quit 1
+end
+if abs(v(srcp) - v(srcn)) gt 1u
+  echo "error: the input offset is not zero"
+  quit 1
+end
+let out_offset_mv = (v(outp) - v(outn)) * 1e3
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "out_offset_mv = $&out_offset_mv"
+echo "out_cm_v = $&out_cm_v"
 .endc
 
 .end
