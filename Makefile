@@ -253,6 +253,23 @@ plots: build settling
 	$(PYTHON) tools/plots.py
 
 # ----------------------------------------------------------------------------
+# Wire resistance of the drawn blocks, outside CI
+# ----------------------------------------------------------------------------
+
+# Each drawn block extracted with resistance (Magic's extresist), then the
+# tone testbench at tt and the noise testbench at ss and 85 C, once with
+# sign-off's capacitance-only netlists and once with the resistance ones.
+# The runs stay in build/rc_record.
+RC_JOBS ?= 3
+
+.PHONY: rc-record
+rc-record: build
+	@mkdir -p $(RECORD_OUT)
+	$(PYTHON) tools/rc_record.py $(DRAWN:%=--block %) -j $(RC_JOBS) \
+	    --out $(RECORD_OUT)/rc_record.txt; status=$$?; \
+	cp $(RECORD_OUT)/rc_record.txt records/; exit $$status
+
+# ----------------------------------------------------------------------------
 # Layout of mt_vga
 # ----------------------------------------------------------------------------
 
