@@ -35,16 +35,19 @@ set lane_half     0.2
 
 # Track widths by net (metal2), 0.32 unless listed. Nets in the overlay
 # list also get metal3 on top with a via2 strip along the whole track.
-set track_widths  [dict create vdd 1.6 outn 1.0 outp 1.0 sp 0.9 sn 0.9 tp 1.0 tn 1.0 inp 0.5 inn 0.5]
+set track_widths  [dict create vdd 1.6 outn 0.8 outp 0.8 sp 1.3 sn 1.3 tp 1.3 tn 1.3 inp 0.5 inn 0.5]
 set overlay_nets  {vdd outn outp sp sn tp tn}
 
 # Vertical metal4 spines, mirrored between the two halves. sp and sn have
-# two each so that no input unit is more than half a row from one.
+# two each so that no input unit is more than half a row from one. The
+# spines of sp, sn, tp and tn carry metal5 as well, joined by via4 along
+# their length.
 set spines [dict create \
     outn {-3.615 3.615} outp {-1.205 1.205} \
-    sp   {-20.5 17.0}   sn   {20.5 -17.0} \
-    tp   {-9.0 6.0}     tn   {9.0 -6.0}]
-set spine_widths  [dict create outn 1.2 outp 1.2 sp 2.0 sn 2.0 tp 1.5 tn 1.5]
+    sp   {-21.0 16.0}   sn   {21.0 -16.0} \
+    tp   {-11.0 5.0}    tn   {11.0 -5.0}]
+set spine_widths  [dict create outn 1.2 outp 1.2 sp 3.4 sn 3.4 tp 2.4 tn 2.4]
+set thick_spines  {sp sn tp tn}
 
 # Generator geometry: a transistor's outline is nf stripe pitches plus its
 # end diffusion, each poly resistor type has a fixed outline width, and a
@@ -348,14 +351,15 @@ proc lying_resistor {name device l cx cy} {
 # via2 arrays on the head and a metal3 strap out to the spine. The strap
 # carries the signal current of its section only.
 proc head_to_spine {net x y half_height} {
-    set head [expr {min($half_height - 0.25, 1.5)}]
+    set head  [expr {min($half_height - 0.25, 1.5)}]
+    set strap 1.5
     via_array via1 $x $y 1.4 [expr {2 * $head}]
     via_array via2 $x $y 1.3 [expr {2 * $head - 0.1}]
     foreach spine [dict get $::spines $net] {
         if {($spine < 0) == ($x < 0) && abs($spine) > abs($x)} {
             set half [expr {[dict get $::spine_widths $net] / 2.0}]
-            rect metal3 $x [expr {$y - $head}] [expr {$spine + ($spine < 0 ? -$half : $half)}] [expr {$y + $head}]
-            via_array via3 $spine $y [expr {2 * $half - 0.1}] [expr {2 * $head - 0.1}]
+            rect metal3 $x [expr {$y - $strap}] [expr {$spine + ($spine < 0 ? -$half : $half)}] [expr {$y + $strap}]
+            via_array via3 $spine $y [expr {2 * $half - 0.1}] [expr {2 * $strap - 0.1}]
             lappend ::spine_y($net,$spine) $y
         }
     }
@@ -367,7 +371,7 @@ proc head_to_spine {net x y half_height} {
 # stripe through a metal2 plate. Rd0 is the same row with no switch.
 proc degeneration_row {k device l switch gate} {
     set hh [expr {[dict get $::res_outline $device] / 2.0}]
-    set half_row [expr {max($hh, $switch / 2.0)}]
+    set half_row [expr {max($hh, $switch / 2.0, 1.6)}]
     set cy [expr {$::cursor - 0.3 - $half_row}]
     if {$switch == 0} {
         lassign [lying_resistor Rd$k $device $l 0.0 $cy] half_length
@@ -521,12 +525,15 @@ tap_gap
 # Every row lies mirrored about the centre line, sp heads to the left and sn
 # heads to the right, so that both heads of each resistor tap the sp and sn
 # spines at the same height.
+# The sections stand in order of falling conductance from the array down,
+# because the spine's resistance to a section counts most in the one that
+# carries most of the signal current at 16 dB.
 foreach {k device length switch} [list \
-    0 $res_narrow $rd0_l 0 \
-    1 $res_narrow $rd1_l [lindex $switch_w 0] \
-    2 $res_narrow $rd2_l [lindex $switch_w 1] \
+    4 $res_wide   $rd4_l [lindex $switch_w 3] \
     3 $res_narrow $rd3_l [lindex $switch_w 2] \
-    4 $res_wide   $rd4_l [lindex $switch_w 3]] {
+    2 $res_narrow $rd2_l [lindex $switch_w 1] \
+    1 $res_narrow $rd1_l [lindex $switch_w 0] \
+    0 $res_narrow $rd0_l 0] {
     set width [degeneration_row $k $device $length $switch gsel[expr {$k - 1}]]
     set half [expr {max($half, $width)}]
     tap_gap
@@ -665,8 +672,14 @@ foreach key [array names spine_y] {
     lassign [split $key ,] net x
     set ys   $spine_y($key)
     set half_spine [expr {[dict get $spine_widths $net] / 2.0}]
-    rect metal4 [expr {$x - $half_spine}] [expr {[tcl::mathfunc::min {*}$ys] - 0.6}] \
-        [expr {$x + $half_spine}] [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
+    rect metal4 [expr {$x - $half_spine}] $y1 [expr {$x + $half_spine}] $y2
+    if {[lsearch $thick_spines $net] >= 0} {
+        rect metal5 [expr {$x - $half_spine}] $y1 [expr {$x + $half_spine}] $y2
+        rect via4   [expr {$x - $half_spine + 0.12}] [expr {$y1 + 0.12}] \
+            [expr {$x + $half_spine - 0.12}] [expr {$y2 - 0.12}]
+    }
 }
 
 set ys $lane_y(vtail)
