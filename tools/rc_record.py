@@ -34,7 +34,7 @@ GAIN_CODES = 5
 # Each run: label, bench, signoff sim arguments
 RUNS = [
     ("tone_tt", "tone", ["--corner", "tt", "--samples", "0"]),
-    ("noise_ss_85", "noise", ["--corner", "ss", "--at", "temp=85", "--samples", "0"]),
+    ("noise_ss_85", "noise", ["--corner", "ss", "--at", "temp=85", "--at", "vos_in_mv=15", "--samples", "0"]),
 ]
 
 
