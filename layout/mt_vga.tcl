@@ -35,8 +35,8 @@ set lane_half     0.2
 
 # Track widths by net (metal2), 0.32 unless listed. Nets in the overlay
 # list also get metal3 on top with a via2 strip along the whole track.
-set track_widths  [dict create vdd 1.6 outn 0.8 outp 0.8 sp 1.3 sn 1.3 tp 1.3 tn 1.3 inp 0.5 inn 0.5]
-set overlay_nets  {vdd outn outp sp sn tp tn}
+set track_widths  [dict create vdd 1.6 outn 0.8 outp 0.8 sp 1.3 sn 1.3 tp 1.3 tn 1.3 inp 1.0 inn 1.0]
+set overlay_nets  {vdd outn outp sp sn tp tn inp inn}
 
 # Vertical metal4 spines, mirrored between the two halves. sp and sn have
 # two each so that no input unit is more than half a row from one. The
@@ -371,7 +371,8 @@ proc head_to_spine {net x y half_height} {
 # stripe through a metal2 plate. Rd0 is the same row with no switch.
 proc degeneration_row {k device l switch gate} {
     set hh [expr {[dict get $::res_outline $device] / 2.0}]
-    set half_row [expr {max($hh, $switch / 2.0, 1.6)}]
+    set parts [expr {$switch > 0 ? int(ceil($switch / 10.0)) : 0}]
+    set half_row [expr {max($hh, ($switch + max($parts - 1, 0) * 0.6) / 2.0, 1.6)}]
     set cy [expr {$::cursor - 0.3 - $half_row}]
     if {$switch == 0} {
         lassign [lying_resistor Rd$k $device $l 0.0 $cy] half_length
@@ -383,15 +384,34 @@ proc degeneration_row {k device l switch gate} {
         return [expr {$half_length}]
     }
 
-    # switch, one finger, gate contact below
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$::nfet Ms$k w $switch l $::switch_l nf 1 guard 0 topc 0 botc 1
-    place_cell Ms$k -0.365 [expr {$cy - $switch / 2.0 - 0.44}]
-    foreach side {-1 1} {
-        set sx [expr {$side * 0.22}]
-        rect metal1 [expr {$sx - 0.13}] [expr {$cy - $switch / 2.0 + 0.02}] [expr {$sx + 0.13}] [expr {$cy + $switch / 2.0 - 0.02}]
-        rect via1   [expr {$sx - 0.13}] [expr {$cy - $switch / 2.0 + 0.05}] [expr {$sx + 0.13}] [expr {$cy + $switch / 2.0 - 0.05}]
+    # The switch is a stack of one-finger devices of at most 10 um on one
+    # poly line, gate contact below the lowest. Magic's resistance
+    # extraction joins each device at one point of its diffusion, and for
+    # some finger widths (3, 5 and 20 um among them) that point lies about
+    # 90 Ohm of diffusion and contacts from the stripe; 4, 6 and 10 um come
+    # out at 23, 15 and 9 Ohm.
+    set parts  [expr {int(ceil($switch / 10.0))}]
+    set part_w [expr {$switch / $parts}]
+    set stack  [expr {$parts * $part_w + ($parts - 1) * 0.6}]
+    set bottom [expr {$cy - $stack / 2.0}]
+    for {set i 0} {$i < $parts} {incr i} {
+        set low [expr {$bottom + $i * ($part_w + 0.6)}]
+        box 0um 0um 0um 0um
+        if {$i == 0} {
+            magic::gencell sky130::$::nfet Ms${k}_$i w $part_w l $::switch_l nf 1 guard 0 topc 0 botc 1
+            place_cell Ms${k}_$i -0.365 [expr {$low - 0.44}]
+        } else {
+            magic::gencell sky130::$::nfet Ms${k}_$i w $part_w l $::switch_l nf 1 guard 0 topc 0 botc 0
+            place_cell Ms${k}_$i -0.365 [expr {$low - 0.13}]
+            rect poly -0.075 [expr {$low - 0.6}] 0.075 $low
+        }
+        foreach side {-1 1} {
+            set sx [expr {$side * 0.22}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$low + 0.02}] [expr {$sx + 0.13}] [expr {$low + $part_w - 0.02}]
+            rect via1   [expr {$sx - 0.13}] [expr {$low + 0.05}] [expr {$sx + 0.13}] [expr {$low + $part_w - 0.05}]
+        }
     }
+    set switch $stack
 
     set outline [dict get [dict create sky130_fd_pr__res_high_po_1p41 4.16 sky130_fd_pr__res_high_po_5p73 4.16] $device]
     set half_length [expr {($l + $outline) / 2.0}]
@@ -735,8 +755,8 @@ proc port_label {name layer x y} {
 
 port_label vdd   metal2 0.0 [dict get $top_tracks vdd]
 port_label vss   metal2 0.0 $bus_y
-port_label inp   metal2 [expr {-$half + 0.2}] [dict get $gate_tracks inp]
-port_label inn   metal2 [expr {$half - 0.2}]  [dict get $gate_tracks inn]
+port_label inp   metal2 0.0 [dict get $gate_tracks inp]
+port_label inn   metal2 0.0 [dict get $gate_tracks inn]
 port_label injp  metal2 [expr {-$half + 0.2}] [dict get $gate_tracks injp]
 port_label injn  metal2 [expr {$half - 0.2}]  [dict get $gate_tracks injn]
 port_label outp  metal2 0.0 [dict get $load_tracks outp]
