@@ -10,8 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from rc_record import (RecordError, collect, judge, rc_config, rename_subckt, run_folder,  # noqa: E402
-                       subckt_ports)
+from rc_record import (RecordError, collect, judge, kit_heads, rc_config, rename_subckt,  # noqa: E402
+                       run_folder, subckt_ports, table)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -153,3 +153,36 @@ def test_limits_in_both_directions():
     rows, missed = judge(figures(vn_1mhz_nv=6.7), figures(vn_1mhz_nv=6.95))
     assert rows[5][3] == pytest.approx(0.25)
     assert rows[5][5] == "missed"
+
+
+# ----------------------------------------------------------------------------
+# Resistor heads as the kit models them
+# ----------------------------------------------------------------------------
+
+def test_head_contacts_only_set_to_a_milliohm():
+    text = (CASES / "rc_record_extracted.spice").read_text()
+    lines = kit_heads(text).splitlines()
+    assert "R0 out out.t0 0.001" in lines
+    assert "R2 vdd vdd.t1 0.001" in lines
+    assert "R1 out out.t1 0.5" in lines
+
+
+def test_head_with_two_contact_resistors_fails():
+    text = (CASES / "rc_record_extracted.spice").read_text().replace("R1 out out.t1 0.5", "R1 out.t0 out.t1 0.5")
+    with pytest.raises(RecordError, match="exactly one"):
+        kit_heads(text)
+
+
+def test_netlist_without_poly_resistor_fails():
+    text = "\n".join(line for line in (CASES / "rc_record_extracted.spice").read_text().splitlines()
+                     if "res_high_po" not in line)
+    with pytest.raises(RecordError):
+        kit_heads(text)
+
+
+def test_table_with_heads_columns():
+    rows, missed = judge(figures(), figures(gain_g4_db=15.85))
+    lines = table(rows, figures(gain_g4_db=15.95))
+    code_4 = [line for line in lines if line.startswith("gain, code 4")][0].split()
+    assert "missed" in code_4
+    assert code_4[-2:] == ["15.9500", "-0.0500"]

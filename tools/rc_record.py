@@ -130,7 +130,40 @@ def extract(cell, gds, schematic, folder):
     text, resistors = rename_subckt(raw.read_text(), f"{cell}_rc", cell, ports)
     netlist = folder / f"{cell}.spice"
     netlist.write_text(text)
+    (folder / f"{cell}_kit_heads.spice").write_text(kit_heads(text))
     return netlist, resistors
+
+
+def kit_heads(text):
+    """The netlist with the contact resistance of each poly resistor's heads at 1 mOhm.
+
+    The kit's res_high_po model holds an end resistance for its heads, and
+    Magic adds the heads' poly contacts again, as the one wire resistor that
+    joins each resistor terminal to the rest of its net.
+    """
+    terminals = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X") and any("res_high_po" in word for word in words):
+            nodes = [word for word in words[1:] if "=" not in word]
+            terminals.update(nodes[:2])
+    found = {terminal: 0 for terminal in terminals}
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.match(r"^R\S*$", words[0]) and len(words) >= 4:
+            touched = [node for node in words[1:3] if node in found]
+            if touched:
+                for node in touched:
+                    found[node] += 1
+                line = f"{words[0]} {words[1]} {words[2]} 0.001"
+        out.append(line)
+    if not terminals:
+        raise RecordError("no poly resistor in the netlist")
+    odd = sorted(node for node, count in found.items() if count != 1 and "." in node)
+    if odd:
+        raise RecordError(f"resistor terminals without exactly one contact resistor: {odd[:3]}")
+    return "\n".join(out) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -245,12 +278,17 @@ def judge(c_only, with_r):
     return rows, missed
 
 
-def table(rows):
+def table(rows, heads=None):
+    """The record's table; heads adds the run with the kit's resistor heads."""
     width = max(len(row[0]) for row in rows)
-    lines = [f"{'figure':<{width}}  {'C only':>10}  {'with R':>10}  {'diff':>9}  {'limit':<16}  verdict"]
-    for name, c_value, r_value, difference, bound, verdict in rows:
-        lines.append(f"{name:<{width}}  {c_value:>10.4f}  {r_value:>10.4f}  {difference:>+9.4f}  "
-                     f"{bound:<16}  {verdict}".rstrip())
+    extra = f"  {'kit heads':>10}  {'diff':>9}" if heads else ""
+    lines = [f"{'figure':<{width}}  {'C only':>10}  {'with R':>10}  {'diff':>9}  {'limit':<16}  {'verdict':<7}" + extra]
+    for (name, c_value, r_value, difference, bound, verdict), key in zip(rows, [row[0] for row in ROWS]):
+        line = (f"{name:<{width}}  {c_value:>10.4f}  {r_value:>10.4f}  {difference:>+9.4f}  "
+                f"{bound:<16}  {verdict:<7}")
+        if heads:
+            line += f"  {heads[key]:>10.4f}  {heads[key] - c_value:>+9.4f}"
+        lines.append(line.rstrip())
     return lines
 
 
@@ -277,23 +315,30 @@ def main():
             netlists[block] = netlist.relative_to(ROOT)
             lines.append(f"#   {block}: {resistors} wire resistors in {netlists[block]}")
 
+        base = (ROOT / args.config).read_text()
         config = args.work / "mastertrim_rc.toml"
-        (ROOT / config).write_text(rc_config((ROOT / args.config).read_text(), netlists, str(args.config)))
+        (ROOT / config).write_text(rc_config(base, netlists, str(args.config)))
+        heads_netlists = {block: path.with_name(f"{block}_kit_heads.spice") for block, path in netlists.items()}
+        heads_config = args.work / "mastertrim_rc_heads.toml"
+        (ROOT / heads_config).write_text(rc_config(base, heads_netlists, str(args.config)))
 
         calls = []
-        for label, config_path in (("c", args.config), ("rc", config)):
+        for label, config_path in (("c", args.config), ("rc", config), ("heads", heads_config)):
             for run, bench, arguments in RUNS:
                 calls.append((label, run, config_path, bench, arguments, args.work / label / run))
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(lambda call: simulate(call[2], call[3], call[4], call[5]), calls))
 
-        folders = {"c": {}, "rc": {}}
+        # A run whose figures miss a row of the configuration exits 1 and
+        # still prints them, so the record reads the figures, not the status.
+        folders = {"c": {}, "rc": {}, "heads": {}}
         lines.append("")
         for call, (command, status) in zip(calls, results):
             lines.append(f"# {' '.join(command)}: exit status {status}")
             folders[call[0]][call[1]] = run_folder(ROOT / call[5])
         c_only = collect(folders["c"])
         with_r = collect(folders["rc"])
+        heads = collect(folders["heads"])
     except RecordError as error:
         lines += ["", f"failed: {error}"]
         (ROOT / args.out).write_text("\n".join(lines) + "\n")
@@ -302,8 +347,11 @@ def main():
 
     rows, missed = judge(c_only, with_r)
     lines += ["", "# tone at tt and noise at ss, 85 C, every drawn block extracted; the offset",
-              "# is v(outp) - v(outn) with no input offset, the DAC off and the servo held"]
-    lines += table(rows)
+              "# is v(outp) - v(outn) with no input offset, the DAC off and the servo held.",
+              "# The verdicts judge the extraction with resistance. The last two columns",
+              "# repeat it with the poly contacts of each resistor head at 1 mOhm, because",
+              "# the kit's res_high_po model holds an end resistance for its heads."]
+    lines += table(rows, heads)
     (ROOT / args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if missed:
