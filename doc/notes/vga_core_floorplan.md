@@ -1,74 +1,66 @@
 # VGA core floorplan
 
-The drawn mt_vga is one cell of about 76 by 188 um, placed by layout/mt_vga.tcl from the kit's device generators. Every device row is centred on one vertical axis. The inp side of the pair (Mp, Mjp, outn, sp, tp) lies to the left of that axis in its wiring and the inn side mirrors it to the right, so that each matched net has a twin of the same length, layer and crossings.
+The drawn mt_vga is one cell of 70.7 by 227.0 um, placed by layout/mt_vga.tcl from the kit's device generators. Every row is centred on one vertical axis and mirrored about it. The inp side of the pair (Mp, Mjp, outn, sp, tp) has its wiring on the left of that axis and the inn side mirrors it on the right, so that each matched net has a twin of the same length, layer and crossings.
 
 ## 1 Floorplan
 
-The rows are stacked from top to bottom in the order of the current path, so that each net runs between neighbouring rows only. The table lists them.
+The rows are stacked from top to bottom in the order of the current path, so that each net runs between neighbouring rows only. The table gives each group, its drawn area (gate area for transistors, body area for resistors) and the reason for its place.
 
-| row | devices | arrangement |
-|---|---|---|
-| loads | Rln, Rlp | between two dummy resistors of the same length |
-| input array | Mp1-16, Mn1-16, Mjp, Mjn | two rows of 17 units in common centroid, one dummy unit at each end of each row |
-| degeneration | Rd0, Rd1a-Rd4a, Rd1b-Rd4b | mirrored about Rd0, dummy res_high_po_5p73 at both ends |
-| gain switches | Ms1-Ms4 | one row, one finger each |
-| tails | Mtp, Mtn | four rows of five segments in common centroid, a one-finger dummy at each row end |
-| tail resistors | Rtp1-5, Rtn1-5 | interdigitated ABBA, dummy resistor at each end |
+| row | devices | area | arrangement and reason |
+|---|---|---|---|
+| loads | Rln1-4, Rlp1-4, two dummy columns | 72.4 um² a side | four columns of two bars in series, A B B A; vdd enters at the top and the outputs leave at the bottom, next to the array |
+| input array | Mp1-16, Mn1-16, Mjp, Mjn | 217.6 um² a side, 13.6 um² each injection unit | two rows of 18 units, common centroid; the injection units share the array's centroid |
+| degeneration | Rd4, Rd3, Rd2, Rd1 sections, Rd0 | 21.8, 3.4, 9.2, 19.0 um² a half, 28.2 um² | one row per section, lying, mirrored about the axis, in order of falling conductance from the array down |
+| gain switches | Ms1-Ms4 | 0.6, 0.9, 1.5, 3.0 um² of gate | each between the two inner heads of its own section |
+| tails | Mtp, Mtn | 900 um² a side | four rows of five segments in common centroid, a one-finger dummy at each row end |
+| tail resistors | Rtp1-20, Rtn1-20, two dummy columns | 169.2 um² a side | ten columns of two bars in series per side, ABBA, straight above the ground bus |
 
-A substrate ring of p tap surrounds the cell and carries vss. Tap strips run across the cell between the rows and join the ring at both ends, because Magic's latch-up rule (LU.2) wants every N diffusion within 15 um of a tap. The ring is the only ground that taps the substrate.
+A substrate ring of p tap surrounds the cell. Tap strips cross the cell between the rows and join the ring at both ends, because Magic's latch-up rule (LU.2) wants every N diffusion within 15 um of a tap. The ring and the ground bus form the only ground that taps the substrate.
 
 ## 2 Input and injection array
 
-Each unit is an nfet_01v8_lvt of W=16 L=0.8, drawn as two fingers of 8 um with the drain in the middle. The first row reads A B A B A B A B P B A B A B A B A from left to right (A = Mp, B = Mn, P = Mjp), and the second row is its complement with Mjn at the centre. Each side therefore has its centroid at the centre of the array in both directions, and the injection pair sits on that same centroid, one unit above the other. The dummy units at the row ends have gate, drain and source on vss.
+Each unit is an nfet_01v8_lvt of W=17 L=0.8, drawn as two fingers of 8.5 um with the drain in the middle. The first row reads A B A B A B A B P N B A B A B A B A from left to right (A = Mp, B = Mn, P and N one finger of Mjp and of Mjn), and the second row is its complement. Each side has its centroid at the centre of the array in both directions, and so has each injection unit, whose two fingers stand one in each row in the two centre columns. The dummy units at the row ends have gate, drain and source on vss.
 
-Drains and sources reach five metal2 tracks drawn over the fingers in the order sp, outn, vss, outp, sn, so that outn and outp have the same neighbours. The gates of both rows drop into one channel between them, holding the inp track, the split injection track (injp to the left of the centre, injn to the right) and the inn track. Every inp stub sits 0.47 um left of its unit's centre and every inn stub 0.47 um right of it, so the two gate nets have the same number of stubs of the same lengths.
+Drains and sources reach five metal2 tracks over the fingers in the order sp, outn, vss, outp, sn. The gates of both rows drop into one channel between them with the tracks inp, injp, injn and inn. The inp stubs sit 0.47 um left of each unit's centre and the inn stubs 0.47 um right of it, and the injection stubs 0.27 um either side of their finger, so that the stubs of the two rows never meet.
 
-## 3 Tails and resistors
+## 3 Degeneration and gain switches
 
-The split tails must match, because the degeneration between sp and sn turns any tail current difference into output offset. Each tail is cut into ten segments of five fingers (W=12 L=1.5 a finger), arranged over four rows as A B A B A, B A B A B, B A B A B, A B A B A (A = Mtp). Both sides then share the centroid in x and y. An uneven finger count is spread over the segments by the script.
+Each gain section lies in its own row: Rdka from the sp head on the left, the switch Ms_k on the axis, Rdkb to the sn head on the right. The switch's stripes reach the inner heads through metal2 plates as long as the switch, and a switch wider than 10 um is a stack of fingers on one poly line (Ms4 is two of 10 um). Rd0 lies alone on the axis. Both outer heads of every row are at the same height and reach the metal4 spines of sp and sn through metal3 straps that carry only the signal current of their own section. The section with the most conductance at 16 dB (section 4) sits nearest the array and Rd0 farthest.
 
-The load, degeneration and tail resistors are res_high_po bars standing side by side with their top heads level. The loads are grouped between two dummies. The degeneration halves of each gain step sit at equal distances either side of Rd0, and the tail resistors alternate A B B A between the two sides with a dummy at each end. Dummy resistors have both heads on vss.
+## 4 Tails and resistors
 
-## 4 Wiring
+The split tails must match, because the degeneration between sp and sn turns any tail current difference into output offset. Each tail is cut into ten segments of five fingers (W=12 L=1.5 a finger), arranged over four rows as A B A B A, B A B A B, B A B A B, A B A B A (A = Mtp), so both sides share the centroid in x and y.
 
-Horizontal wiring is metal2 and vertical wiring metal1, except the stubs from the degeneration resistors down to their switch channel, which are metal3 to clear the switch stubs rising into the same tracks. Nets that leave a row reach vertical metal3 lanes outside the array: outn, sp and tp on the left, and outp, sn and tn at the mirrored places on the right. vtail has one lane on the left. The ports are labelled on metal in the top cell: vss on the ring, vdd, inp, inn, injp, injn and gsel0-gsel3 on their metal2 tracks, and outp, outn and vtail on their lanes.
+The loads and the tail resistors are res_high_po_1p41 bars in columns of two in series, so that a side has an even count that can stand ABBA. Each load is two such columns in parallel and each tail resistor ten, which keeps the totals of the schematic exactly at every corner (3.2 kOhm and 327 Ohm) and keeps the tail resistor unit equal to the unit of the replica in mt_vga_bias. Dummy bars have both heads on vss.
 
-## 5 Sizes
+## 5 Wiring
 
-Every size sits in one block at the top of the script (widths, lengths and finger counts of the units, tails, resistors and switches). The rows are built from those values, so a changed tail, resistor length or load needs a one-line edit and `make layout`. The switches are drawn with one finger, because with two fingers at L=0.15 the generator staggers the gate contacts between top and bottom and the gate bar no longer reaches both.
+Horizontal wiring is metal2 and vertical wiring is metal1 inside a row. The tracks of sp, sn, tp, tn, outp, outn, inp, inn and vdd carry metal3 over their whole length. Vertical metal4 spines join the rows: two each for sp and sn (at 21 and 16 um either side of the axis) and for tp and tn (at 11 and 5 um), all four with metal5 on top, and two each for outp and outn under their load columns. vtail has one metal3 lane on the left.
 
-A trial resize in a copy of the project (tails W=240 L=1.5 nf=48, tail resistors L=10.4, loads L=17.2, Rd0 L=26.1, Rd4a/b L=6.3, changed alike in the schematic and in the size block) passed drc and lvs of `signoff run signoff/mt_vga.toml --only drc,lvs` with no other edit.
+The ports are labelled on metal in the top cell. Magic's resistance extraction puts a port's node at its label, so vdd sits on the axis of the vdd bus, vss on the axis of the ground bus under the tail resistors, outp and outn on the axis of their tracks below the loads, and inp and inn on the axis of the gate channel. injp and injn are labelled at the left and right edges of the array, gsel0-gsel3 at the right edge and vtail on its lane. sp, sn, tp and tn carry labels without a port, because the channel testbenches set their starting point by name.
 
-## 6 Results
+## 6 Sizes
 
-The drawn core was checked by `signoff run signoff/mt_vga.toml` at commit 1b41949 (SIGNOFF PASS), after the resize for the input common-mode and trim ends. The table gives its figures.
+Every size sits in one block at the top of the script (widths, lengths and finger counts of the units, tails, resistors and switches). The rows are built from those values, so a changed tail, resistor length or load needs a one-line edit and `make layout`.
+
+## 7 Results
+
+`signoff run signoff/mt_vga.toml -j 1` at commit b1e7822 ended SIGNOFF PASS. The table gives its figures.
 
 | figure | value |
 |---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 |
-| LVS against build/lvs/mt_vga.spice | match |
-| area | 14,311 um² |
-| extracted wiring capacitance | 750 fF |
-| planted layout fault (Mjp gate on injn) | caught by lvs |
+| LVS against build/lvs/mt_vga.spice | 97 devices and 13 ports match |
+| area | 16,127 um² |
+| extracted wiring capacitance | 1,174 fF |
+| planted layout fault (both Mjp fingers on injn) | caught by lvs |
 
 The vga testbench gives the input-referred noise of the extracted core at 1 MHz and 16 dB (row vga_noise, limit 8 nV/√Hz) in the same run, as listed below.
 
 | corner | -40 C | 85 C |
 |---|---|---|
 | tt | 4.55 nV/√Hz | 6.24 nV/√Hz |
-| ss | 4.92 nV/√Hz | 6.72 nV/√Hz |
+| ss | 4.88 nV/√Hz | 6.70 nV/√Hz |
 | ff | 4.19 nV/√Hz | 5.77 nV/√Hz |
 
-Before the resize, with the extracted core in the channel configuration, the channel testbenches at tt gave the figures below (`signoff sim signoff/mastertrim.toml ac --corner tt` and `... noise --corner tt` at commit 402d4f8). The schematic column is the same pair of runs on a copy of that commit with the channel configuration as it was before mt_vga got its layout key, so that the core is its simulation netlist with junction areas and estimated wire loads. The other blocks are schematics in both columns.
-
-| figure | extracted core | schematic |
-|---|---|---|
-| bw_mhz at -40 C | 16.50 | 16.63 |
-| bw_mhz at 85 C | 15.45 | 15.54 |
-| hp_khz at -40 C | 3.14 | 3.13 |
-| hp_khz at 85 C | 3.07 | 3.06 |
-| vn_1mhz_nv at 27 C | 6.03 | 6.05 |
-| vn_1mhz_nv at -40 C | 5.26 | 5.28 |
-| vn_1mhz_nv at 85 C | 6.66 | 6.68 |
-
-Note that `--schematic` in the channel configuration now takes the LVS netlist of mt_vga, which has no junction areas and no wire loads, and reads 17.19 and 16.12 MHz for bw_mhz at tt.
+The wire resistance of this layout is recorded by `make rc-record` in records/rc_record.txt, and the reasons for the wiring are given in the note on the relayout for wire resistance.
