@@ -173,11 +173,10 @@ def test_head_with_two_contact_resistors_fails():
         kit_heads(text)
 
 
-def test_netlist_without_poly_resistor_fails():
+def test_netlist_without_poly_resistor_unchanged():
     text = "\n".join(line for line in (CASES / "rc_record_extracted.spice").read_text().splitlines()
-                     if "res_high_po" not in line)
-    with pytest.raises(RecordError):
-        kit_heads(text)
+                     if "res_high_po" not in line) + "\n"
+    assert kit_heads(text) == text
 
 
 def test_table_with_heads_columns():

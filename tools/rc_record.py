@@ -139,7 +139,8 @@ def kit_heads(text):
 
     The kit's res_high_po model holds an end resistance for its heads, and
     Magic adds the heads' poly contacts again, as the one wire resistor that
-    joins each resistor terminal to the rest of its net.
+    joins each resistor terminal to the rest of its net. A block with no
+    poly resistor comes back unchanged.
     """
     terminals = set()
     for line in text.splitlines():
@@ -158,8 +159,6 @@ def kit_heads(text):
                     found[node] += 1
                 line = f"{words[0]} {words[1]} {words[2]} 0.001"
         out.append(line)
-    if not terminals:
-        raise RecordError("no poly resistor in the netlist")
     odd = sorted(node for node, count in found.items() if count != 1 and "." in node)
     if odd:
         raise RecordError(f"resistor terminals without exactly one contact resistor: {odd[:3]}")
