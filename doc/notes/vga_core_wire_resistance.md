@@ -26,7 +26,7 @@ A one-finger transistor is joined to its net at one point of its diffusion, thro
 
 Each head of a res_high_po resistor is joined through its poly contacts (152 Ohm a cut), which come out at 6 to 12 Ohm for a 1.41 um head and 3 Ohm for a 5.73 um head. The kit's model already holds an end resistance for its heads (rcon, 254.8 Ohm for 1.41 um), so these contacts are counted twice. The sections of 1.41 um resistors carry four heads each, and Rd3 is short, so section 3 gains about 45 Ohm on 1.6 kOhm.
 
-Identical heads do not get the same contact resistance. The join between the two bars of a column of the loads and tail resistors comes out at 11.6 Ohm in some columns and 21.4 Ohm in others, and the lower heads of the loads at 17.9 Ohm to the outn port against 12.1 Ohm to the outp port, which mirror each other. The operating point of the tone testbench with no input offset gave 1.28 mV of systematic offset with these contacts, and 0.06 mV with every head contact at 1 mOhm and the rest of the extraction kept.
+Identical heads do not get the same contact resistance. In the build of b1e7822 the join between the two bars of a column of the loads and tail resistors came out at 11.6 Ohm in some columns and 21.4 Ohm in others, and the lower heads of the loads at 17.9 Ohm to the outn port against 12.1 Ohm to the outp port, although they are drawn alike. The operating point of the tone testbench with no input offset gave 1.28 mV of systematic offset with these contacts, and 0.06 mV with every head contact at 1 mOhm and the rest of the extraction kept.
 
 The record therefore repeats each run with the poly contacts of the resistor heads at 1 mOhm (the last two columns). Its verdicts still judge the extraction as the commands above give it.
 
