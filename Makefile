@@ -257,9 +257,9 @@ plots: build settling
 # ----------------------------------------------------------------------------
 
 # Each drawn block extracted with resistance (Magic's extresist), then the
-# tone testbench at tt and the noise testbench at ss and 85 C, once with
-# sign-off's capacitance-only netlists and once with the resistance ones.
-# The runs stay in build/rc_record.
+# tone testbench at tt and the noise testbench at ss and 85 C with
+# sign-off's capacitance-only netlists, with each block's resistance netlist
+# in turn, and with all of them. The runs stay in build/rc_record.
 RC_JOBS ?= 3
 
 .PHONY: rc-record

@@ -181,7 +181,8 @@ def test_netlist_without_poly_resistor_unchanged():
 
 def test_table_with_heads_columns():
     rows, missed = judge(figures(), figures(gain_g4_db=15.85))
-    lines = table(rows, figures(gain_g4_db=15.95))
+    heads_rows, heads_missed = judge(figures(), figures(gain_g4_db=15.95))
+    lines = table(rows, heads_rows)
     code_4 = [line for line in lines if line.startswith("gain, code 4")][0].split()
-    assert "missed" in code_4
-    assert code_4[-2:] == ["15.9500", "-0.0500"]
+    assert code_4[-7:-2] == ["missed", "15.9500", "-0.0500", "met", "|diff|"]
+    assert missed == ["gain, code 4"] and heads_missed == []

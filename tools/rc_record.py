@@ -277,16 +277,15 @@ def judge(c_only, with_r):
     return rows, missed
 
 
-def table(rows, heads=None):
-    """The record's table; heads adds the run with the kit's resistor heads."""
+def table(rows, heads_rows):
+    """One set's table: the extraction as Magic gives it, then with the heads once."""
     width = max(len(row[0]) for row in rows)
-    extra = f"  {'kit heads':>10}  {'diff':>9}" if heads else ""
-    lines = [f"{'figure':<{width}}  {'C only':>10}  {'with R':>10}  {'diff':>9}  {'limit':<16}  {'verdict':<7}" + extra]
-    for (name, c_value, r_value, difference, bound, verdict), key in zip(rows, [row[0] for row in ROWS]):
-        line = (f"{name:<{width}}  {c_value:>10.4f}  {r_value:>10.4f}  {difference:>+9.4f}  "
-                f"{bound:<16}  {verdict:<7}")
-        if heads:
-            line += f"  {heads[key]:>10.4f}  {heads[key] - c_value:>+9.4f}"
+    lines = [f"{'figure':<{width}}  {'C only':>10}  {'with R':>10}  {'diff':>9}  {'verdict':<7}  "
+             f"{'heads once':>10}  {'diff':>9}  {'verdict':<7}  limit"]
+    for row, heads in zip(rows, heads_rows):
+        name, c_value, r_value, difference, bound, verdict = row
+        line = (f"{name:<{width}}  {c_value:>10.4f}  {r_value:>10.4f}  {difference:>+9.4f}  {verdict:<7}  "
+                f"{heads[2]:>10.4f}  {heads[3]:>+9.4f}  {heads[5]:<7}  {bound}")
         lines.append(line.rstrip())
     return lines
 
@@ -315,14 +314,22 @@ def main():
             lines.append(f"#   {block}: {resistors} wire resistors in {netlists[block]}")
 
         base = (ROOT / args.config).read_text()
-        config = args.work / "mastertrim_rc.toml"
-        (ROOT / config).write_text(rc_config(base, netlists, str(args.config)))
         heads_netlists = {block: path.with_name(f"{block}_kit_heads.spice") for block, path in netlists.items()}
-        heads_config = args.work / "mastertrim_rc_heads.toml"
-        (ROOT / heads_config).write_text(rc_config(base, heads_netlists, str(args.config)))
+
+        # each drawn block alone with resistance, then all of them together
+        sets = [(block, [block]) for block in args.block]
+        if len(args.block) > 1:
+            sets.append(("all", list(args.block)))
+        configs = [("c", args.config)]
+        for name, blocks in sets:
+            for variant, paths in (("rc", netlists), ("heads", heads_netlists)):
+                config = args.work / f"mastertrim_{variant}_{name}.toml"
+                (ROOT / config).write_text(rc_config(base, {block: paths[block] for block in blocks},
+                                                     str(args.config)))
+                configs.append((f"{variant}_{name}", config))
 
         calls = []
-        for label, config_path in (("c", args.config), ("rc", config), ("heads", heads_config)):
+        for label, config_path in configs:
             for run, bench, arguments in RUNS:
                 calls.append((label, run, config_path, bench, arguments, args.work / label / run))
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -330,27 +337,33 @@ def main():
 
         # A run whose figures miss a row of the configuration exits 1 and
         # still prints them, so the record reads the figures, not the status.
-        folders = {"c": {}, "rc": {}, "heads": {}}
+        folders = {label: {} for label, _ in configs}
         lines.append("")
         for call, (command, status) in zip(calls, results):
             lines.append(f"# {' '.join(command)}: exit status {status}")
             folders[call[0]][call[1]] = run_folder(ROOT / call[5])
-        c_only = collect(folders["c"])
-        with_r = collect(folders["rc"])
-        heads = collect(folders["heads"])
+        figures = {label: collect(runs) for label, runs in folders.items()}
     except RecordError as error:
         lines += ["", f"failed: {error}"]
         (ROOT / args.out).write_text("\n".join(lines) + "\n")
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    rows, missed = judge(c_only, with_r)
-    lines += ["", "# tone at tt and noise at ss, 85 C, every drawn block extracted; the offset",
-              "# is v(outp) - v(outn) with no input offset, the DAC off and the servo held.",
-              "# The verdicts judge the extraction with resistance. The last two columns",
-              "# repeat it with the poly contacts of each resistor head at 1 mOhm, because",
-              "# the kit's res_high_po model holds an end resistance for its heads."]
-    lines += table(rows, heads)
+    lines += ["", "# Tone at tt and noise at ss, 85 C. The offset is v(outp) - v(outn) with no",
+              "# input offset, the DAC off and the servo held. 'with R' is Magic's extraction",
+              "# with resistance as it comes. 'heads once' sets the poly contacts of each",
+              "# resistor head to 1 mOhm, because the kit's res_high_po model already holds",
+              "# the heads' end resistance (rhead), contacts included, so Magic's contact",
+              "# resistors count it twice. The record is met when 'heads once' is met."]
+    missed = []
+    for name, blocks in sets:
+        rows, _ = judge(figures["c"], figures[f"rc_{name}"])
+        heads_rows, heads_missed = judge(figures["c"], figures[f"heads_{name}"])
+        title = "every drawn block" if name == "all" else name
+        lines += ["", f"# {title} with resistance, the other drawn blocks capacitance only"
+                  if name != "all" else f"# {title} with resistance"]
+        lines += table(rows, heads_rows)
+        missed += [f"{name}: {label}" for label in heads_missed]
     (ROOT / args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if missed:
