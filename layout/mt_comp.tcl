@@ -761,6 +761,25 @@ port_label outp metal3 [dict get $lanes outp] [tcl::mathfunc::max {*}$lane_y(out
 port_label outn metal3 [dict get $lanes outn] [tcl::mathfunc::max {*}$lane_y(outn)]
 
 # ----------------------------------------------------------------------------
+# Labels of the inner nets
+# ----------------------------------------------------------------------------
+
+# The channel testbenches' nodesets name these nets, and an extraction that
+# does not take the schematic's names (the R and C record) reads them here.
+foreach net {tail dn dp ln lp ln_b lp_b ln_s lp_s moutp moutn} {
+    set keys [lsort [array names spans "$net *"]]
+    if {$keys eq ""} {
+        error "no metal2 track of $net to label"
+    }
+    set key [lindex $keys 0]
+    lassign $spans($key) x1 x2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [lindex $key 1]
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c metal2
+}
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 

@@ -84,10 +84,11 @@ The make targets are listed below.
 
 | command | action |
 |---|---|
-| `make` | builds the netlists, the layout of mt_vga and the Icarus image from source, then runs the whole channel at typical and prints the gain of each code and the three phase margins |
-| `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/, side by side, each into build/test/NAME.log, which is printed when both have ended |
-| `make layout` | draws mt_vga with layout/mt_vga.tcl in Magic into build/layout/mt_vga.gds |
-| `make layout-png` | remakes doc/mt_vga_layout.png from that GDS with layout/plot_layout.py |
+| `make` | builds the netlists, the layouts of the drawn blocks and the Icarus image from source, then runs the whole channel at typical and prints the gain of each code and the three phase margins |
+| `make test` | the test command of CI: pytest, then `signoff run` on each configuration in signoff/, side by side, each into build/test/NAME.log, which is printed when all have ended |
+| `make layout` | draws each block that has a Magic script in layout/ (mt_vga, mt_dac, mt_comp) into build/layout/NAME.gds |
+| `make layout-png` | remakes doc/NAME_layout.png from each GDS with layout/plot_layout.py |
+| `make rc-record` | extracts each drawn block with wire resistance (Magic's extresist) and runs the tone testbench at tt and the noise testbench at ss and 85 C against the capacitance-only netlists of sign-off, into records/rc_record.txt (tools/rc_record.py) |
 | `make model` | compiles model/mt_channel.va with OpenVAF into build/mt_channel.osdi (also part of the build) |
 | `make model-parameters` | runs the model testbench at tt, ss and ff and stores what it printed in model/parameters_tt.txt, _ss and _ff |
 | `make settling` | servo settling on the model after release and after a gain change at tt, ss and ff, into model/results/settling.txt, settling_ss.txt and settling_ff.txt |
