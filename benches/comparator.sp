@@ -84,7 +84,9 @@ let low = -4.5625e-3
 let high = 5.5625e-3
 let low_known = 0
 let high_known = 0
-compose lower_edges values -4.5625e-3 -9.625e-3 -19.75e-3 -40e-3
+* compose reads "-a -b" as one difference, so the lower edges are negated
+compose lower_edges values 4.5625e-3 9.625e-3 19.75e-3 40e-3
+let lower_edges = -lower_edges
 compose upper_edges values 5.5625e-3 10.625e-3 20.75e-3 41e-3
 let lower_next = 1
 let upper_next = 1
