@@ -11,7 +11,7 @@ Mastertrim differential baseband channel
 
 Mastertrim is one differential baseband channel, I or Q, for a direct-conversion UMTS receiver on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A source-degenerated VGA amplifies the mixer output by 0 to 16 dB in 4 dB steps. A DC-offset servo integrates the VGA's output offset and returns it through an injection pair of 1/16 of the input pair's transconductance at the VGA input, which sets a high-pass corner of about 3 kHz at 16 dB. At power-up a 6-bit current-steering trim DAC, searched by the SAR controller mt_ctrl through a StrongARM comparator, cancels the static offset of every gain code before the servo is released. The input-referred noise is below 8 nV/√Hz at 1 MHz at every corner.
 
-The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core is drawn as a common-centroid layout, and every channel figure below is simulated with that core extracted.
+The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core, the trim DAC and the comparator are drawn as common-centroid layouts. The channel figures below were simulated with the first drawing of the VGA core extracted and the DAC and the comparator as schematics. README section 2 gives the worst figure of every row with all three blocks drawn and extracted, and records/rc_record.txt their wire resistance.
 
 2 Pins and modes
 ================

@@ -154,7 +154,7 @@ The first channel was reviewed as a whole, with every testbench also run at the 
 3 Review of the signed-off channel
 ==================================
 
-The channel of the CI run of commit 3fbd43d was reviewed at conditions that its testbenches did not reach: the trim near its full range, the input common mode at the ends of the pin table's 0.9 ± 0.05 V, and the drawn core's wire resistance (R21 to R31). A second review of the repair plan followed (R32 to R36). Each finding is listed below with its failing case, the fix and its cover. The failing cases are the reviewers' figures. A cover's figure comes from the CI run named in section 5 unless the entry names another run. R23 and R24 concern the wiring of the drawn core and are left to the layout work, which relays the core: here the layout script only follows the schematic's new sizes, and LVS of mt_vga stays clean.
+The channel of the CI run of commit 3fbd43d was reviewed at conditions that its testbenches did not reach: the trim near its full range, the input common mode at the ends of the pin table's 0.9 ± 0.05 V, and the drawn core's wire resistance (R21 to R31). A second review of the repair plan followed (R32 to R36). Each finding is listed below with its failing case, the fix and its cover. The failing cases are the reviewers' figures. A cover's figure comes from the CI run named in section 5 unless the entry names another run. R23 and R24 concern the wiring of the drawn core and were repaired by the layout work that followed, which relaid the core and drew the DAC and the comparator; their covers come from the CI runs of commits 57ed2a6 and afbfaa9 and from records/rc_record.txt.
 
 .. list-table::
    :header-rows: 1
@@ -177,14 +177,14 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
      - im3_input_ends_hot (ss, ff; 1.62 V, 85 C, 0.95 V, ±25 mV): -48.2 dBc worst (ff, +25 mV), -49.7 dBc at ss. im3_input_ends_cold (ss; 1.62 V, -40 C, 0.85 and 0.95 V, ±25 mV): -47.96 dBc worst (0.95 V, +25 mV). vga_tail_margin_input_ends (ss; 1.62 and 1.98 V, -40 C, 0.85 V, ±25 mV): 0.106 V worst (1.98 V, -25 mV), 0.114 V at 1.62 V. The points come from `make crossings` extended to vcm_in and vos_in_mv, and the note on crossed corners, section 6, lists what was left out and why.
    * - R23
      - serious
-     - Wire resistance of the drawn core, which the capacitance-only extraction cannot show: with resistance extracted, code 4 read 14.65 dB against 15.83 and the noise at ss, 85 C 8.35 nV/√Hz.
-     - Left to the layout work that relays the core. Not repaired here.
-     - none yet. The channel figures of this record come from the capacitance-only extraction.
+     - Wire resistance of the drawn core, which the capacitance-only extraction cannot show: with resistance extracted, code 4 read 14.65 dB against 15.83 and the noise at ss, 85 C 8.35 nV/√Hz, with a systematic offset of +1.16 mV.
+     - The core was relaid (see the notes on the relayout for wire resistance and on the core's floorplan): each switch between its two resistor heads in its section's row, switches as stacks of fingers of at most 10 µm, sp, sn, tp and tn on metal4 and metal5 spines tapped at the same height by both heads of each resistor, and the tail resistors on a 2 µm ground bus that carries the vss port, where the replica in mt_vga_bias is grounded too. `make rc-record` extracts every drawn block with resistance (Magic's extresist) and runs the tone testbench at tt and the noise testbench at ss and 85 C against the capacitance-only netlists. Magic adds the poly contacts of each resistor head, whose end resistance the kit's res_high_po model already holds, so the record also runs each netlist with those contacts at 1 mOhm and judges that run.
+     - RCFIG
    * - R24
      - medium
      - Gradients not cancelled in the drawn core: loads side by side, five tail resistors a side in one row, injection units 11.8 µm apart.
-     - Left to the layout work that relays the core. Not repaired here.
-     - none yet
+     - Loads drawn as four columns A B B A, each tail resistor as ten columns of two bars in series (the schematic splits loads and tail resistors into the same bars with their totals kept exactly), and each injection unit with one finger in each row of the array (see the note on the core's floorplan).
+     - signoff/mt_vga.toml: DRC clean, LVS match, vga_noise 6.70 nV/√Hz worst (ss, 85 C), area 16,127 µm², wiring 1,174 fF. The channel's rows all met with the relaid core (README section 2).
    * - R25
      - medium
      - At ss and 85 C the input noise was 37 nV/√Hz at 10 kHz and 12.0 µVrms from 10 kHz to 1.92 MHz, and the DAC reference gave 47 % of it at 10 kHz.

@@ -128,7 +128,7 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | im3 | two tones at 1.0 and 1.2 MHz leveled to 400 mVppd each at the input common mode vcm_in, trimmed against vos_in_mv (0.9 V and 15 mV unless the row sets them), fitted in Python | im3_dbc, tone_vppd, im2_dbc, iip2_dbm, compression_db, and out_cm_v and vga_tail_margin_v from its operating point |
 | trim | whole channel with mt_ctrl in d_cosim from its operating point, rst_n released after 10 µs, ±15 mV of input offset, mismatch | offset_before_mv, offset_after_mv, code, vbn_kick_mv, vdac_kick_mv |
 | trim_range | DAC at full magnitude of each sign | range_mv, gain_v_per_v, cm_shift_mv (largest move of the output common mode) |
-| comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, searched from an inner bracket, mismatch | offset_mv, channel_cm_v, decision_ns, idle_ua |
+| comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, searched from an inner bracket, each trial stopped once the comparator has decided, mismatch | offset_mv, channel_cm_v, decision_ns, idle_ua |
 | loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
 | startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
 | model (command) | block runs of mt_vga and mt_integ for the Verilog-A model's parameters, the model's .ac, and the ac testbench on the channel at the same corner | the parameters, model_hp_khz, transistor_hp_khz, hp_error_pct |
@@ -136,31 +136,20 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | sar_reset (command) | mt_ctrl in Icarus, every output bit checked after reset asserted from unknown states, tests/ctrl/sar_reset.sv | unknown_outputs, checked_bits |
 | sar_flow (command) | mt_ctrl through the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast corners, 5 % derate, flow/sar_flow.py | route_violations, slack_slow_ns, slack_fast_ns, derate_pct |
 | vga (signoff/mt_vga.toml) | the drawn core alone at 16 dB with its bias and the next stage as load, .noise at 1 MHz | vn_1mhz_nv |
+| trim_range (signoff/mt_dac.toml) | the trim_range testbench with the drawn DAC the only extracted block, at -40 and 85 C | range_mv |
+| comparator (signoff/mt_comp.toml) | the comparator testbench with the drawn comparator the only extracted block, mismatch | offset_mv |
 
 d_cosim outputs sit at 0 V at every operating point, so every testbench but trim drives the control nets from static sources at the buffer inputs and reads each buffered net back. The tone, ac, noise, im3 and loops testbenches find the DAC code by a successive-approximation search on operating points with the integrator in reset.
 
 ### CI time
 
-CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit 55e38f7 on a clean clone, with an empty HOME and no other simulation on the machine, took 29.4 minutes of wall time and 192 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`. The table gives each testbench's share of `signoff run signoff/mastertrim.toml`, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. CITIME The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
 
-| testbench | runs | minutes |
-|---|---|---|
-| trim | 60 | 116.0 |
-| comparator | 90 | 26.3 |
-| im3 | 25 | 18.5 |
-| ac | 36 | 8.4 |
-| noise | 13 | 7.2 |
-| sar_flow (command) | 1 | 4.7 |
-| tone | 3 | 4.6 |
-| model (command) | 3 | 4.5 |
-| trim_range | 15 | 2.6 |
-| loops | 3 | 0.9 |
-| startup, sar_bench, sar_reset | 5 | 0.1 |
-| sum | 254 | 193.8 |
+CITABLE
 
-The sum exceeds the run's 191.9 CPU minutes because it counts the waiting of runs while signoff/mt_vga.toml shared the cores at the start. After the rows, the planted faults took 199 s, most of it the model testbench at tt, ss and ff one after the other for the fault on the model row (196 s), and signoff/mt_vga.toml ran beside signoff/mastertrim.toml (its rows 46 s, DRC 35 s).
+The four configurations run side by side. The channel configuration runs the comparator and trim_range testbenches with every drawn block extracted, for the channel's rows, and the block configurations run them again with their block the only extracted one, for the locked block rows. After the channel's rows, its planted faults took FAULTS s, most of it the model testbench at ss for the fault on the model row.
 
-Three CI runs before it were over the budget, each with the same figures to within 0.3 %: that of commit 29c5449 took 39.2 minutes and 253 CPU minutes, that of commit ac1f821 32.3 and 225, and that of commit 39a74ce 30.9 and 198. In that order the channel testbenches' limit of direct Newton iterations went from 2000 to 100, the tone testbench's step cap from 2 to 10 ns and the transient and ac testbenches' solver to KLU, and then the model testbench's transfer curve went from a DC sweep to an input ramp and the two configurations came to run side by side (see the notes on the iteration limit of the operating points and on the CI time budget). The next CI run, of commit b6df45a, whose decks are the same as far as ngspice sees them, took 32.8 minutes and 212 CPU minutes with the same figures, because the machine's speed under full load varies by about 10 % from run to run: the budget is met in one run and missed in the next, and is not held reliably. The trim row alone takes 60 % of the CPU time. On a machine of 2 cores CI would take well over 90 minutes.
+Before the layout work, the CI run of commit 55e38f7 took 29.4 minutes and 192 CPU minutes, and the run of commit b6df45a, whose decks are the same as far as ngspice sees them, 32.8 and 212, because the machine's speed under full load varies by about 10 % from run to run. The comparator trials that stop once the comparator has decided then took that testbench's 90 runs from 38.2 to 21.6 minutes, and the block decks of the model testbench, with the channel fixture's nodesets, from 5.8 to 4.2 minutes (see the notes on the CI time budget, the comparator testbench's run time and the model testbench's run time). The trim row alone takes about 60 % of the channel configuration's time. On a machine of 2 cores CI would take well over 90 minutes.
 
 Six channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration: gain_step, curves, trim_power_up, trim_static, rejection and gain_codes, each through its make target in section 3. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
 
