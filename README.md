@@ -62,7 +62,7 @@ The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, t
 | the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 28.2 mV | ff, 85 C, 1.62 V | met | extracted blocks |
 | DAC range of the drawn DAC alone at -40 and 85 C (mt_dac configuration) | ≥ 25 mV | 29.3 mV | ss, 85 C | met | extracted layout |
 | comparator offset sigma, 30 mismatch samples | ≤ 5 mV | 2.36 mV | ff | met | extracted blocks |
-| the same for the drawn comparator alone (mt_comp configuration) | ≤ 5 mV | MTCOMP | MTCOMPWHERE | met | extracted layout |
+| the same for the drawn comparator alone (mt_comp configuration) | ≤ 5 mV | 2.75 mV | ff | met | extracted layout |
 | gain error of the five codes at typical | ≤ 0.5 dB | 0.03 dB | tt | met | extracted blocks |
 | gain error of the five codes | ≤ 1.5 dB | 0.07 dB | ff | met | extracted blocks |
 | OTA phase margin | ≥ 60° | 93.0° | ss | met | extracted blocks |
@@ -143,11 +143,29 @@ d_cosim outputs sit at 0 V at every operating point, so every testbench but trim
 
 ### CI time
 
-CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. CITIME The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit afbfaa9 on a clean clone, with an empty HOME and no other simulation on the machine, took 33.5 minutes of wall time and 240.6 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`, so CI is over both halves of the budget. The run of commit 57ed2a6, with the same testbenches and circuit, took 32.1 and 220.5. The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
 
-CITABLE
+| configuration | testbench | runs | minutes |
+|---|---|---|---|
+| mastertrim | trim | 60 | 132.9 |
+| mastertrim | im3 | 25 | 27.2 |
+| mastertrim | comparator | 90 | 26.1 |
+| mastertrim | ac | 36 | 13.0 |
+| mastertrim | noise | 13 | 11.3 |
+| mastertrim | tone | 3 | 5.8 |
+| mastertrim | sar_flow (command) | 1 | 5.2 |
+| mastertrim | model (command) | 3 | 4.4 |
+| mastertrim | trim_range | 15 | 3.6 |
+| mastertrim | loops | 3 | 1.1 |
+| mastertrim | startup, sar_bench, sar_reset | 5 | 0.1 |
+| mt_comp | comparator | 90 | 32.7 |
+| mt_dac | trim_range | 6 | 4.2 |
+| mt_vga | vga | 6 | 3.2 |
+| sum | | 356 | 270.8 |
 
-The four configurations run side by side. The channel configuration runs the comparator and trim_range testbenches with every drawn block extracted, for the channel's rows, and the block configurations run them again with their block the only extracted one, for the locked block rows. After the channel's rows, its planted faults took FAULTS s, most of it the model testbench at ss for the fault on the model row.
+The sum exceeds the run's 240.6 CPU minutes because it counts the waiting of runs while the four configurations shared the cores.
+
+The four configurations run side by side. The channel configuration runs the comparator and trim_range testbenches with every drawn block extracted, for the channel's rows, and the block configurations run them again with their block the only extracted one, for the locked block rows. After the channel's rows, its planted faults took 149 s, most of it the model testbench at ss for the fault on the model row.
 
 Before the layout work, the CI run of commit 55e38f7 took 29.4 minutes and 192 CPU minutes, and the run of commit b6df45a, whose decks are the same as far as ngspice sees them, 32.8 and 212, because the machine's speed under full load varies by about 10 % from run to run. The comparator trials that stop once the comparator has decided then took that testbench's 90 runs from 38.2 to 21.6 minutes, and the block decks of the model testbench, with the channel fixture's nodesets, from 5.8 to 4.2 minutes (see the notes on the CI time budget, the comparator testbench's run time and the model testbench's run time). The trim row alone takes about 60 % of the channel configuration's time. On a machine of 2 cores CI would take well over 90 minutes.
 
