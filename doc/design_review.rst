@@ -289,6 +289,8 @@ Every figure of sections 2 and 4 comes from the CI run of commit 3fbd43d on 2026
 
 Every figure of section 3 comes from the CI run of commit 55e38f7 on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, 29.4 minutes of wall time and 192 CPU minutes on 8 cores, both from `/usr/bin/time -v`), unless the entry names another run. Its `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS, with mt_dac and mt_comp on the pending list as blocks not drawn yet, and caught all five planted faults. The CI runs of commits 29c5449, ac1f821 and 39a74ce ended the same way with the same figures (within 0.3 %, and the model's cubic term within 0.2 % after the change of its transfer curve) and took 39.2, 32.3 and 30.9 minutes and 253, 225 and 198 CPU minutes (see the note on the CI time budget).
 
+The covers of R23 and R24 come from the CI runs of commits 57ed2a6 and afbfaa9 on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME), in which the channel's 271 figures were alike and the three drawn blocks were extracted in every channel testbench. The run of afbfaa9 ended SIGNOFF PASS in all four configurations in 33.5 minutes and 240.6 CPU minutes. The run of 57ed2a6 (32.1 minutes, 220.5 CPU minutes) ended SIGNOFF FAIL in signoff/mt_comp.toml on a testbench error that afbfaa9 fixed.
+
 6 Planted faults
 ================
 

@@ -11,6 +11,7 @@ CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores, read f
 | b6df45a | the KLU option moved into one include file; the decks ngspice reads are the same | 32.8 min | 212 min | both SIGNOFF PASS, the 271 figures equal to those of the run of 55e38f7 |
 | dd137ff | comparator trials that stop once the comparator has decided (see the note on the comparator testbench's run time) | 34.1 min, not a clean figure | 186 min | both SIGNOFF PASS, the 271 figures equal to those of the run of b6df45a |
 | 57ed2a6 | the model testbench's block decks with nodesets; the relaid VGA core, the drawn DAC and comparator extracted in the channel, and their own configurations signoff/mt_dac.toml and signoff/mt_comp.toml | 32.1 min | 220.5 min | mastertrim, mt_vga and mt_dac SIGNOFF PASS; mt_comp SIGNOFF FAIL, because one run at tt stopped in the comparator testbench's outer bracket (see below) |
+| afbfaa9 | the comparator testbench's lower bracket edges composed correctly | 33.5 min | 240.6 min | all four configurations SIGNOFF PASS, the channel's 271 figures equal to those of the run of 57ed2a6 |
 
 ## Where the time went
 
@@ -72,3 +73,5 @@ After that run the model testbench's block decks got the channel fixture's nodes
 The run of 57ed2a6 had the machine to itself. Its rows' runs summed to 215.8 minutes for the channel configuration (trim 128.1, im3 25.4, comparator 21.6, ac 12.2, noise 9.3, sar_flow 5.2, tone 5.1, model 4.2, trim_range 3.9, loops 0.7), 24.8 for the comparator configuration's 90 runs, 3.2 for the DAC configuration's 6 and 2.3 for the core's 6. The two new configurations add about 28 minutes of runs, and the channel's own testbenches grew with the drawn DAC and comparator extracted, so CI took 32.1 minutes of wall time and 220.5 CPU minutes, over both halves of the budget.
 
 The comparator configuration failed on one run: its trip point lay below -4.56 mV, where the search moves its bracket outward, and the testbench's list of lower edges had been composed as one number, because ngspice's compose reads "-a -b" as a difference. No sample of the channel configuration had ever reached that path. The list is now composed positive and negated (commit afbfaa9), and all 90 runs of the comparator configuration then gave a figure (`signoff sim signoff/mt_comp.toml comparator --corner tt,ss,ff --samples 30 -j 8`).
+
+The run of afbfaa9 passed in all four configurations and took 33.5 minutes and 240.6 CPU minutes, 20 CPU minutes more than the run of 57ed2a6 for the same channel testbenches, in which the comparator configuration stopped its runs early. Its rows' runs summed to 230.7 minutes for the channel configuration and 32.7, 4.2 and 3.2 for the comparator, DAC and core configurations. Holding the budget now needs about a fifth less work. The trim row (132.9 minutes) and the operating points at -40 C (see the note on them) are where it lies, and neither was cut here without moving figures.
