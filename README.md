@@ -143,7 +143,7 @@ d_cosim outputs sit at 0 V at every operating point, so every testbench but trim
 
 ### CI time
 
-CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit afbfaa9 on a clean clone, with an empty HOME and no other simulation on the machine, took 33.5 minutes of wall time and 240.6 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`, so CI is over both halves of the budget. The run of commit 57ed2a6, with the same testbenches and circuit, took 32.1 and 220.5. The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit afbfaa9 on a clean clone, with an empty HOME and no other simulation on the machine until its last two minutes, when `make rc-record` started beside its planted faults, took 33.5 minutes of wall time and 240.6 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`, so CI is over both halves of the budget. The run of commit 57ed2a6, with the same testbenches and circuit, took 32.1 and 220.5. The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|

@@ -28,7 +28,7 @@ Each head of a res_high_po resistor is joined through its poly contacts (152 Ohm
 
 Identical heads do not get the same contact resistance. In the build of b1e7822 the join between the two bars of a column of the loads and tail resistors came out at 11.6 Ohm in some columns and 21.4 Ohm in others, and the lower heads of the loads at 17.9 Ohm to the outn port against 12.1 Ohm to the outp port, although they are drawn alike. The operating point of the tone testbench with no input offset gave 1.28 mV of systematic offset with these contacts, and 0.06 mV with every head contact at 1 mOhm and the rest of the extraction kept.
 
-The record therefore repeats each run with the poly contacts of the resistor heads at 1 mOhm (the last two columns). Its verdicts still judge the extraction as the commands above give it.
+The record therefore repeats each run with the poly contacts of the resistor heads at 1 mOhm ('heads once'), and the record is met when that run is. It prints the extraction as the commands above give it beside it, with its own verdicts, for each drawn block alone and for all three together.
 
 ## 3 Attempts
 
