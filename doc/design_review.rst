@@ -179,7 +179,7 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
      - serious
      - Wire resistance of the drawn core, which the capacitance-only extraction cannot show: with resistance extracted, code 4 read 14.65 dB against 15.83 and the noise at ss, 85 C 8.35 nV/√Hz, with a systematic offset of +1.16 mV.
      - The core was relaid (see the notes on the relayout for wire resistance and on the core's floorplan): each switch between its two resistor heads in its section's row, switches as stacks of fingers of at most 10 µm, sp, sn, tp and tn on metal4 and metal5 spines tapped at the same height by both heads of each resistor, and the tail resistors on a 2 µm ground bus that carries the vss port, where the replica in mt_vga_bias is grounded too. `make rc-record` extracts every drawn block with resistance (Magic's extresist) and runs the tone testbench at tt and the noise testbench at ss and 85 C against the capacitance-only netlists. Magic adds the poly contacts of each resistor head, whose end resistance the kit's res_high_po model already holds, so the record also runs each netlist with those contacts at 1 mOhm and judges that run.
-     - records/rc_record.txt of commit f4c89fb, mt_vga with resistance against the capacitance-only channel (tone at tt, noise at ss and 85 C), with the heads counted once: gain of codes 0 to 4 within 0.084 dB (limit 0.1), noise +0.071 nV/√Hz (limit 0.2), systematic output offset 0.059 mV (limit 0.2). With the extraction as Magic gives it, codes 3 and 4 lose 0.126 and 0.127 dB and miss by 0.027 dB, the noise rises by 0.105 nV/√Hz and the offset is 0.19 mV in that build and 1.28 mV in the build of b1e7822 (see the note on the relayout for wire resistance). The record for the drawn DAC and comparator, alone and with the core, was started at commit 5b20e9d and had not ended when this record was written.
+     - records/rc_record.txt of commit f4c89fb, mt_vga with resistance against the capacitance-only channel (tone at tt, noise at ss and 85 C), with the heads counted once: gain of codes 0 to 4 within 0.084 dB (limit 0.1), noise +0.071 nV/√Hz (limit 0.2), systematic output offset 0.059 mV (limit 0.2). With the extraction as Magic gives it, codes 3 and 4 lose 0.126 and 0.127 dB and miss by 0.027 dB, the noise rises by 0.105 nV/√Hz and the offset is 0.19 mV in that build and 1.28 mV in the build of b1e7822 (see the note on the relayout for wire resistance). `make rc-record` with all three drawn blocks was started at commit 5b20e9d and had not ended when this record was written. Of its finished runs, mt_comp alone with resistance moved the gains by 0.0001 dB, the noise by less than 0.0001 nV/√Hz and the offset by less than 0.0001 mV, both as Magic extracts it and with the heads once, and mt_vga as Magic extracts it lost 0.128 and 0.129 dB at codes 3 and 4 with -0.36 mV of offset. The runs of mt_dac, of mt_vga with the heads once and of all three together had not ended.
    * - R24
      - medium
      - Gradients not cancelled in the drawn core: loads side by side, five tail resistors a side in one row, injection units 11.8 µm apart.
