@@ -132,8 +132,6 @@ while high - low > 0.08e-3 | low_known < 0.5 | high_known < 0.5
   save v(comp_inp) v(comp_inn) v(clk) v(latch_p) v(latch_n) v(vdd_comp) i(vsupply)
   stop when time > 2.2n when i(vsupply) > -10u
   tran 0.1n 7.7n 0 20p
-  let decision = 0
-  let current = 1
   let outdiff = v(latch_p) - v(latch_n)
   let last = length(time) - 1
   let stopped = time[last] lt 7.6n

@@ -359,9 +359,9 @@ def main():
     for name, blocks in sets:
         rows, _ = judge(figures["c"], figures[f"rc_{name}"])
         heads_rows, heads_missed = judge(figures["c"], figures[f"heads_{name}"])
-        title = "every drawn block" if name == "all" else name
-        lines += ["", f"# {title} with resistance, the other drawn blocks capacitance only"
-                  if name != "all" else f"# {title} with resistance"]
+        heading = ("# every drawn block with resistance" if name == "all"
+                   else f"# {name} with resistance, the other drawn blocks capacitance only")
+        lines += ["", heading]
         lines += table(rows, heads_rows)
         missed += [f"{name}: {label}" for label in heads_missed]
     (ROOT / args.out).write_text("\n".join(lines) + "\n")
