@@ -177,17 +177,19 @@ gain-step: build
 	        --out $(RECORD_OUT)/gain_step_$$corner.txt || status=1; \
 	done; cp $(RECORD_OUT)/gain_step_tt.txt $(RECORD_OUT)/gain_step_ss.txt records/; exit $$status
 
-# The trim from a supply ramp from zero, and the static search's code at the
-# same offset. Each target copies its own records, so run and commit one
-# before the other.
+# The trim from a supply ramp from zero, at ramps of 1 and 10 us, and the
+# static search's code at the same offset. Each target copies its own
+# records, so run and commit one before the other.
+POWER_UP_RAMPS := 1us 10us
+POWER_UP       := $(foreach ramp,$(POWER_UP_RAMPS),$(CORNERS:%=trim_power_up_%_$(ramp).txt))
+
 .PHONY: trim-power-up trim-static
 trim-power-up: build
 	@mkdir -p $(RECORD_OUT)
-	status=0; for corner in $(CORNERS); do \
-	    $(PYTHON) tools/record.py trim_power_up --corner $$corner \
-	        --out $(RECORD_OUT)/trim_power_up_$$corner.txt || status=1; \
-	done; for corner in $(CORNERS); do cp $(RECORD_OUT)/trim_power_up_$$corner.txt records/; done; \
-	exit $$status
+	printf '%s\n' $(POWER_UP:.txt=) | xargs -P $(RECORD_JOBS) -I{} sh -c \
+	    'set -- $$(echo $$0 | tr _ " "); $(PYTHON) tools/record.py trim_power_up --corner $$4 \
+	        --at ramp=$${5%s} --out $(RECORD_OUT)/$$0.txt' {}; \
+	status=$$?; for record in $(POWER_UP); do cp $(RECORD_OUT)/$$record records/; done; exit $$status
 
 trim-static: build
 	@mkdir -p $(RECORD_OUT)

@@ -3,10 +3,11 @@ Mastertrim power-up trim testbench: supply ramp from zero, then the SAR trim wit
 * trim_power_up.sp       SAR trim from a supply ramp from zero
 * ----------------------------------------------------------------------------
 
-* Every node starts at 0 V (uic) and vdd ramps up in 10 us. rst_n is released
-* 50 us after vdd is up, the shortest time the pins allow, so the 16 dB search
-* starts about 76 us after vdd is up. The logic levels come from the bridges
-* at the full supply from the start, while the control buffers follow vdd.
+* Every node starts at 0 V (uic) and vdd ramps up in ramp, 10 us unless the
+* record sets it. rst_n is released 50 us after vdd is up, the shortest time
+* the pins allow, so the 16 dB search starts about 76 us after vdd is up. The
+* logic levels come from the bridges at the full supply from the start, while
+* the control buffers follow vdd.
 .param vcm_in       = 0.9
 .param source_noise = 1
 .param vos_in_mv    = 15
@@ -28,7 +29,10 @@ set num_threads=1
 alter @vdd[pwl] = [ 0 0 $&ramp $&supply ]
 save vdd outp outn trim_done xchan.xcore.vbn xchan.xcore.vdac xchan.xcore.vtail xchan.xcore.dac0 xchan.xcore.dac1 xchan.xcore.dac2 xchan.xcore.dac3 xchan.xcore.dac4 xchan.xcore.dac5 xchan.xcore.gsel0 xchan.xcore.gsel3
 let stop = release + 40u
-tran 5n $&stop 0 50n uic
+* The held servo amplifier's way out of a low start depends on the path the
+* ramp takes, and a coarse step can hide a state that a fine one keeps, so
+* the step is capped at 10 ns all through.
+tran 5n $&stop 0 10n uic
 
 let vout = v(outp) - v(outn)
 

@@ -68,18 +68,18 @@ C {lab_pin.sym} 900 -100 0 1 {name=l50 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 940 -130 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -100 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {matches M5} 860 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -100 0 0 {name=M13 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -70 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 -100 0 1 {name=l56 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1300 -130 0 0 {name=l57 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1300 -100 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {clamp, frees a low output in reset} 1220 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -100 0 0 {name=M14 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 -70 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 -100 0 1 {name=l62 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1660 -130 0 0 {name=l63 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1660 -100 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {matches M13} 1580 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=MK1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -130 0 0 {name=l55 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1260 -100 0 1 {name=l56 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1300 -70 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -100 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {start-up, pulls xn down while both outputs are low} 1220 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -100 0 0 {name=MK2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -130 0 0 {name=l61 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1620 -100 0 1 {name=l62 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1660 -70 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 -100 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {matches MK1} 1580 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M7 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l67 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 -100 0 1 {name=l68 sig_type=std_logic lab=vbn}
@@ -110,3 +110,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=C2 model=cap_mim_m3_1 W=40 
 C {lab_pin.sym} 1640 170 0 0 {name=l93 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1640 230 0 0 {name=l94 sig_type=std_logic lab=outn}
 T {Miller, sets unity gain} 1580 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MD1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l97 sig_type=std_logic lab=su}
+C {lab_pin.sym} 180 500 0 1 {name=l98 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 220 530 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 500 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {lvt, holds su low while outp is up} 140 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 500 0 0 {name=MD2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 470 0 0 {name=l101 sig_type=std_logic lab=su}
+C {lab_pin.sym} 540 500 0 1 {name=l102 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 580 530 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 500 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {matches MD1, on outn} 500 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 500 0 0 {name=MDP W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 470 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 500 0 1 {name=l106 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 940 530 0 0 {name=l107 sig_type=std_logic lab=su}
+C {lab_pin.sym} 940 500 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {0.5 uA into su, a tenth of M9} 860 545 0 0 0.2 0.2 {}
