@@ -127,4 +127,4 @@ C {lab_pin.sym} 940 470 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 500 0 1 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 530 0 0 {name=l107 sig_type=std_logic lab=su}
 C {lab_pin.sym} 940 500 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {0.5 uA into su, a tenth of M9} 860 545 0 0 0.2 0.2 {}
+T {about 1 uA into su from vbp} 860 545 0 0 0.2 0.2 {}
