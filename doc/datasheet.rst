@@ -78,7 +78,7 @@ The channel has the modes below.
 3 Power-up sequence and timing
 ==============================
 
-rst_n must be held low for at least 50 µs after vdd is up, so that the filtered bias lines settle. The DAC's sink and source lines have no precharge and settle on their own: 76 µs after the supply is up, when the 16 dB search starts with rst_n released at its minimum, the DAC's output current was within 0.1 of a step of its final value at ss, 85 C, 1.62 V, the slowest point, in a scratch testbench of commit bafd735 (see the note on the settling of the DAC lines), and the trim from a supply ramp from zero lands on the static search's code at every corner (table below). The input must be quiet during the trim, because the search trims the DAC to whatever the VGA puts out. The release of rst_n passes through a two-flop synchroniser, and the search starts on the second rising edge of clk after the release. gsel then moves to gain code 0 with the DAC at mid-code, and the first strobe starts on the next falling edge, half a period later, when the VGA has settled for more than nine of its time constants.
+rst_n must be held low for at least 50 µs after vdd is up, so that the filtered bias lines settle. The DAC's sink and source lines have no precharge and settle on their own: 76 µs after the supply is up, when the 16 dB search starts with rst_n released at its minimum, the DAC's output current was within 0.1 of a step of its final value at ss, 85 C, 1.62 V, the slowest point, in a scratch testbench of commit bafd735 (see the note on the settling of the DAC lines), and the trim from a supply ramp from zero of 1 or 10 µs lands on the static search's code at every corner (table below). While rst_n is low the servo amplifier is held in reset, and a start-up branch in mt_ota brings it out of a state with its outputs low, which a supply ramp can leave: from outputs at 0.3 V and cmc at vdd its output common mode settles within 50 mV of vcmi within 3.2 µs at every corner at both supply and both temperature ends (`signoff sim signoff/mastertrim.toml servo_start --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-40,85`, commit 400e7c7, the circuit of commit 2e754ed; see the note on the held servo amplifier stuck low). The input must be quiet during the trim, because the search trims the DAC to whatever the VGA puts out. The release of rst_n passes through a two-flop synchroniser, and the search starts on the second rising edge of clk after the release. gsel then moves to gain code 0 with the DAC at mid-code, and the first strobe starts on the next falling edge, half a period later, when the VGA has settled for more than nine of its time constants.
 
 Each gain code takes six clock periods, one for each bit from the sign bit down. The trial code changes on a rising edge, the comparator is strobed through the low half-period, and its decision is read on the next rising edge. The codes are trimmed in the order 0, 1, 2, 3, 4 and stored. trim_done rises 30 periods after the search started, the strobe stops, and gsel and the DAC take the pins' code and its stored value. The servo is released two periods later unless servo_hold is high.
 
@@ -102,7 +102,7 @@ The timing at 1 MHz is given below.
      - sar_bench; 31.5 µs in the trim testbench
    * - supply ramp from zero to trim_done, rst_n released 50 µs after the ramp
      - 81.5 µs
-     - `make trim-power-up` at tt, ss and ff (commit cf97978): code 47 at each corner, the static search's code at the same +15 mV (`make trim-static`, commit fef81b5)
+     - `make trim-power-up` at tt, ss and ff with ramps of 1 and 10 µs and a 10 ns step cap (commit 2e754ed): code 47 at each corner and ramp, the static search's code at the same +15 mV (`make trim-static`, commit 2e754ed)
    * - clear of the servo after the trim and after a gain change
      - 2 µs
      - sar_bench

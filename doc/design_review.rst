@@ -239,12 +239,17 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
      - medium
      - The 16 dB search starts about 76 µs after the supply is up, so a lower pole on vdac leaves it short, and the trim testbench, which starts from an operating point, would not show it.
      - vdac and the source line settle within the reset time with a budget: the worst error 76 µs after the supply is 0.096 of a step (ss, 85 C, 1.62 V) against a quarter step (see the note on the settling of the DAC lines). The trim from a supply ramp from zero with rst_n released at its 50 µs minimum is recorded (benches/trim_power_up.sp, `make trim-power-up`).
-     - records/trim_power_up_*.txt (commit cf97978): code 47 at tt, ss and ff, the code of the static search at the same offset (records/trim_static_*.txt, commit fef81b5); vdac 0.025 mV from its final value at the release; trim_done 81.5 µs after the supply.
+     - records/trim_power_up_*.txt (commit 2e754ed, ramps of 1 and 10 µs, 10 ns step cap): code 47 at tt, ss and ff, the code of the static search at the same offset (records/trim_static_*.txt, same commit); vdac 0.017 mV from its final value at the release; trim_done 81.5 µs after the supply.
    * - R36
      - minor
      - The model testbench's block runs include spice/mt_servo.spice, so a slip there moves the model with the channel.
      - The model-row fault is planted in spice/mt_channel_core.spice (R27).
      - See R27.
+   * - R37
+     - serious
+     - Held servo OTA started with its outputs at 0.3 V stayed 666 mV below vcmi at ss, -40 C.
+     - A start-up branch in mt_ota pulls the first stage down while both outputs are low.
+     - servo_start rows: COVER
 
 4 Crossed corners
 =================

@@ -106,7 +106,7 @@ The make targets are listed below.
 | `make sar` | builds and runs the Icarus testbench and reset test of mt_ctrl into build/sar |
 | `make flow` | runs mt_ctrl through the stock OpenROAD flow at its slow and fast corners into build/flow |
 | `make gain-step` | the channel's gain step with the servo running at tt and ss, into records/gain_step_tt.txt and gain_step_ss.txt |
-| `make trim-power-up` | the trim at each corner from a supply ramp from zero with rst_n released at its 50 µs minimum (benches/trim_power_up.sp), into records/trim_power_up_*.txt |
+| `make trim-power-up` | the trim at each corner from supply ramps from zero of 1 and 10 µs, with rst_n released at its 50 µs minimum and a 10 ns step cap (benches/trim_power_up.sp), into records/trim_power_up_CORNER_RAMP.txt, RECORD_JOBS runs side by side |
 | `make trim-static` | the static search's code at the same offset and corners (benches/trim_static.sp), into records/trim_static_*.txt; run and commit it apart from trim-power-up |
 | `make rejection` | IIP2 from the im3 testbench with and without offset, and CMRR and PSRR at 1 MHz with mismatch (benches/rejection.sp), into records/iip2.txt and records/rejection.txt |
 | `make gain-codes` | IM3 at 400 mVppd a tone and the 1 dB compression point of every gain code at each corner (benches/gain_codes.sp), into records/gain_codes.txt |
@@ -131,6 +131,7 @@ Every testbench is a plain ngspice deck in benches/ and runs the whole channel a
 | comparator | mt_comp trip point against the VGA's output impedance at the VGA's output common mode, searched from an inner bracket, each trial stopped once the comparator has decided, mismatch | offset_mv, channel_cm_v, decision_ns, idle_ua |
 | loops | double injection at the port pairs of mt_channel_core, trimmed against 15 mV | ota_pm_deg, cmfb_pm_deg, servo_pm_deg, ota_tail_margin_v, vga_tail_margin_v |
 | startup | mt_bias and the tail reference from two dead states with the supply up and on a 1 ms ramp | iref_ua, startup_off_ua, vga_ref_ua |
+| servo_start | the integrator in reset, 15 mV at the input, the servo OTA's outputs started at 0.3 V and cmc at vdd, 150 µs with a 10 ns step cap | ota_cm_error_mv (largest distance of its output common mode from vcmi over the last 60 µs), ota_cm_mean_mv, ota_cm_settle_us |
 | model (command) | block runs of mt_vga and mt_integ for the Verilog-A model's parameters, the model's .ac, and the ac testbench on the channel at the same corner | the parameters, model_hp_khz, transistor_hp_khz, hp_error_pct |
 | sar_bench (command) | mt_ctrl in Icarus around a behavioural channel with seeded comparator noise, tests/ctrl/sar_bench.sv | failures, cases |
 | sar_reset (command) | mt_ctrl in Icarus, every output bit checked after reset asserted from unknown states, tests/ctrl/sar_reset.sv | unknown_outputs, checked_bits |
