@@ -180,15 +180,15 @@ gain-step: build
 # The trim from a supply ramp from zero, at ramps of 1 and 10 us, and the
 # static search's code at the same offset. Each target copies its own
 # records, so run and commit one before the other.
-POWER_UP_RAMPS := 1us 10us
-POWER_UP       := $(foreach ramp,$(POWER_UP_RAMPS),$(CORNERS:%=trim_power_up_%_$(ramp).txt))
+POWER_UP_RAMPS := 1u 10u
+POWER_UP       := $(foreach ramp,$(POWER_UP_RAMPS),$(CORNERS:%=trim_power_up_%_$(ramp)s.txt))
 
 .PHONY: trim-power-up trim-static
 trim-power-up: build
 	@mkdir -p $(RECORD_OUT)
-	printf '%s\n' $(POWER_UP:.txt=) | xargs -P $(RECORD_JOBS) -I{} sh -c \
-	    'set -- $$(echo $$0 | tr _ " "); $(PYTHON) tools/record.py trim_power_up --corner $$4 \
-	        --at ramp=$${5%s} --out $(RECORD_OUT)/$$0.txt' {}; \
+	for ramp in $(POWER_UP_RAMPS); do for corner in $(CORNERS); do echo $$corner $$ramp; done; done | \
+	xargs -P $(RECORD_JOBS) -n 2 sh -c '$(PYTHON) tools/record.py trim_power_up --corner $$0 \
+	    --at ramp=$$1 --out $(RECORD_OUT)/trim_power_up_$$0_$$1s.txt'; \
 	status=$$?; for record in $(POWER_UP); do cp $(RECORD_OUT)/$$record records/; done; exit $$status
 
 trim-static: build

@@ -27,7 +27,8 @@ vsn srcn 0 {vcm_in - vos_in_mv * 1m / 2}
 .control
 set num_threads=1
 save xchan.ota_op xchan.ota_on xchan.cmc xchan.xcore.vcmi
-* The 10 ns cap is the step with which the reported cycle kept running.
+* A coarser step can carry the run out of a low state that a 10 ns step
+* keeps, so the step is capped at 10 ns.
 tran 10n 150u 0 10n
 
 * ----------------------------------------------------------------------------
