@@ -107,11 +107,11 @@ The timing at 1 MHz is given below.
      - 2 µs
      - sar_bench
    * - servo settled to 1 mV after its release, trimmed against ±15 mV, at tt / ss / ff
-     - 57 to 59 / 54 to 83 / 40 to 49 µs
-     - model, `make settling` (commit 060d3ee)
+     - 58 / 54 to 83 / 42 to 47 µs
+     - model, `make settling` (commit a2ee4e6)
    * - servo settled to 1 mV after a gain change from code 0 to 4, ±15 mV at the input, at tt / ss / ff
-     - 59 to 61 / 56 to 85 / 42 to 51 µs
-     - model, `make settling` (commit 060d3ee)
+     - 60 / 56 to 85 / 44 to 49 µs
+     - model, `make settling` (commit a2ee4e6)
    * - the same on the transistors with 20 mV at the input, at tt / ss
      - 77.0 / 79.5 µs
      - `make gain-step` (commit 3d19173)

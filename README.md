@@ -35,7 +35,7 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots; its tables come from the CI run of commit 55e38f7, before the layout work. The table below gives the worst value of each row over the corners, from the CI runs of commits 57ed2a6 and afbfaa9 on 2026-12-21, which gave the channel configuration's 33 figures alike. The source column says what was simulated. `extracted blocks` marks a channel testbench with the three drawn blocks, the VGA core mt_vga, the trim DAC mt_dac and the comparator mt_comp, as their extracted layouts (capacitance only) and every other block as its schematic with estimated wire loads. Each drawn block's wire resistance is held outside CI by `make rc-record` (records/rc_record.txt).
+The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots; its tables come from the CI run of commit 55e38f7, before the layout work. The table below gives the worst value of each row over the corners, from the CI run of commit 4104f6c on 2026-12-21. The source column says what was simulated. `extracted blocks` marks a channel testbench with the three drawn blocks, the VGA core mt_vga, the trim DAC mt_dac and the comparator mt_comp, as their extracted layouts (capacitance only) and every other block as its schematic with estimated wire loads. Each drawn block's wire resistance is held outside CI by `make rc-record` (records/rc_record.txt).
 
 | figure | limit | worst | where | status | source |
 |---|---|---|---|---|---|
@@ -46,17 +46,17 @@ The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, t
 | noise of the drawn core alone with its bias and load (mt_vga configuration) | ≤ 8 nV/√Hz | 6.70 nV/√Hz | ss, 85 C | met | extracted layout |
 | upper -3 dB frequency, 16 dB | ≥ 3 MHz | 17.3 MHz | ss, 85 C | met | extracted blocks |
 | high-pass corner, 16 dB | 1.5 to 6 kHz | 2.19 to 4.07 kHz | ss, 85 C; ff, -40 C | met | extracted blocks |
-| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 2.17 to 4.16 kHz | ss; ff | met | extracted blocks |
+| the same over 10 mismatch samples a corner | 1.5 to 6 kHz | 2.03 to 4.10 kHz | ss, sample 10; ff, sample 6 | met | extracted blocks |
 | IM3, two tones of 400 mVppd at the output, trimmed against 15 mV | ≤ -45 dBc | -48.4 dBc | ss | met | extracted blocks |
 | IM3 at 1.62 and 1.98 V and -40 and 85 C at each corner (own row) | ≤ -45 dBc | -48.4 dBc | ss, -40 C, 1.62 V | met | extracted blocks |
 | IM3 at 1.62 V, 85 C, input common mode 0.95 V, ±25 mV trimmed, ss and ff (own row) | ≤ -45 dBc | -48.2 dBc | ff, +25 mV | met | extracted blocks |
 | IM3 at 1.62 V, -40 C, input common mode 0.85 and 0.95 V, ±25 mV trimmed, ss (own row) | ≤ -45 dBc | -48.0 dBc | 0.95 V, +25 mV | met | extracted blocks |
 | IM3 (stretch) | ≤ -55 dBc | -48.4 dBc | ss | missed | extracted blocks |
 | level of each tone in the IM3 run | 0.392 to 0.408 Vppd | 0.4000 Vppd | every corner | met | extracted blocks |
-| output offset after trim, servo held, ±15 mV, 10 mismatch samples a sign | ≤ 40 mV | 7.9 mV | ff, -15 mV, sample 3 | met | extracted blocks |
-| the same against one DAC step plus three comparator sigmas (own row) | ≤ 16 mV | 7.9 mV | ff, -15 mV, sample 3 | met | extracted blocks |
-| supply current, trimmed against 15 mV | ≤ 600 µA | 545.6 µA | tt | met | extracted blocks |
-| supply current, DAC at full magnitude (own row) | ≤ 600 µA | 562.0 µA | tt | met | extracted blocks |
+| output offset after trim, servo held, ±15 mV, 10 mismatch samples a sign | ≤ 40 mV | 8.0 mV | ff, +15 mV, sample 9 | met | extracted blocks |
+| the same against one DAC step plus three comparator sigmas (own row) | ≤ 16 mV | 8.0 mV | ff, +15 mV, sample 9 | met | extracted blocks |
+| supply current, trimmed against 15 mV | ≤ 600 µA | 546.7 µA | tt | met | extracted blocks |
+| supply current, DAC at full magnitude (own row) | ≤ 600 µA | 563.1 µA | tt | met | extracted blocks |
 | model f_hp against the transistors' at the same corner | ≤ 10 % | 1.21 % | ss | met | model against extracted blocks |
 | DAC range at the input, 16 dB | ≥ 25 mV | 29.3 mV | ff | met | extracted blocks |
 | the same at 1.62 and 1.98 V and -40 and 85 C (own row) | ≥ 25 mV | 28.2 mV | ff, 85 C, 1.62 V | met | extracted blocks |
@@ -65,18 +65,19 @@ The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, t
 | the same for the drawn comparator alone (mt_comp configuration) | ≤ 5 mV | 2.75 mV | ff | met | extracted layout |
 | gain error of the five codes at typical | ≤ 0.5 dB | 0.03 dB | tt | met | extracted blocks |
 | gain error of the five codes | ≤ 1.5 dB | 0.07 dB | ff | met | extracted blocks |
-| OTA phase margin | ≥ 60° | 93.0° | ss | met | extracted blocks |
+| OTA phase margin | ≥ 60° | 92.9° | ss | met | extracted blocks |
 | CMFB phase margin | ≥ 45° | 63.9° | ss | met | extracted blocks |
 | servo loop phase margin, 16 dB | ≥ 60° | 87.0° | ss | met | extracted blocks |
 | VGA tails above saturation at 1.62 and 1.98 V and -40 and 85 C, trimmed against 15 mV (own row) | ≥ 0.1 V | 0.151 V | ss, -40 C, 1.98 V | met | extracted blocks |
 | the same with the input at 0.85 V and ±25 mV trimmed, ss, -40 C (own row) | ≥ 0.1 V | 0.106 V | 1.98 V, -25 mV | met | extracted blocks |
 | bias reference current after start-up | ≥ 5 µA | 6.60 µA | ss | met | schematic |
+| held servo OTA's output common mode from vcmi, last 60 µs of 150 µs from outputs at 0.3 V and cmc at vdd (own rows, also ss at 1.98 V) | ≤ 50 mV | 1.59 mV | ff | met | extracted blocks |
 | mt_ctrl testbench failures | 0 | 0 of 253 cases | | met | RTL in Icarus |
 | mt_ctrl unknown outputs after reset | 0 | 0 of 9711 bits | | met | RTL in Icarus |
 | mt_ctrl violations after routing | 0 | 0 | | met | stock OpenROAD flow |
 | mt_ctrl slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.691 and 0.211 ns | | met | stock OpenROAD flow |
 
-The three drawn blocks are DRC clean in the kit's KLayout deck and Magic's full rules and match their schematics in LVS, each in its own configuration (signoff/mt_vga.toml, signoff/mt_dac.toml, signoff/mt_comp.toml). Their sizes are given below, from the same CI runs.
+The three drawn blocks are DRC clean in the kit's KLayout deck and Magic's full rules and match their schematics in LVS, each in its own configuration (signoff/mt_vga.toml, signoff/mt_dac.toml, signoff/mt_comp.toml). Their sizes are given below, from the same CI run.
 
 | block | area | wiring capacitance | layout |
 |---|---|---|---|
@@ -84,7 +85,7 @@ The three drawn blocks are DRC clean in the kit's KLayout deck and Magic's full 
 | mt_dac | 31,082 µm² | 3,920 fF | doc/mt_dac_layout.png |
 | mt_comp | 2,196 µm² | 163 fF | doc/mt_comp_layout.png |
 
-Records too long for CI are kept with the commit and command that made them in records/ and model/results/: the wire resistance of each drawn block, the trim from a supply ramp from zero and the static search's code, the channel's gain step with the servo running at tt and ss, IIP2, CMRR and PSRR, IM3 and compression of every gain code, the output common mode at the supply ends, and on the model the servo settling at three corners and a long two-tone spectrum. The records other than the wire resistance were made before the layout work, at the commits in their headers.
+Records too long for CI are kept with the commit and command that made them in records/ and model/results/: the wire resistance of each drawn block, the trim from a supply ramp from zero and the static search's code, the channel's gain step with the servo running at tt and ss, IIP2, CMRR and PSRR, IM3 and compression of every gain code, the output common mode at the supply ends, and on the model the servo settling at three corners and a long two-tone spectrum. The trim from a supply ramp, the static search's code and the model's runs were made with the three blocks drawn and the servo's start-up branch in place. The wire resistance record covers the relaid VGA core alone, and the other records were made before the layout work. Each header names its commit.
 
 ## 3 Use
 
