@@ -190,7 +190,9 @@ def long_spectrum(parameters, out):
                                     SPECTRUM_START, SPECTRUM_STOP, SPECTRUM_STEP)
     result = two_tone_im3(frequency, amplitude, f1, f2)
 
-    summary = [provenance("spectrum", parameters).rstrip(),
+    # one header for both files, read before either is written
+    header = provenance("spectrum", parameters).rstrip()
+    summary = [header,
                f"# two tones at 1.0 and 1.2 MHz, gain code 4, servo running, no input offset",
                f"# rectangular FFT of {SPECTRUM_START * 1e6:g} to {SPECTRUM_STOP * 1e6:g} us, "
                f"{1 / (SPECTRUM_STOP - SPECTRUM_START) / 1e3:g} kHz bins",
@@ -201,7 +203,7 @@ def long_spectrum(parameters, out):
     Path(f"{out}.txt").write_text("\n".join(summary) + "\n")
 
     reference = result["a1"]
-    rows = [provenance("spectrum", parameters).rstrip(), "frequency_hz,level_dbc"]
+    rows = [header, "frequency_hz,level_dbc"]
     for hz, level in zip(frequency, amplitude):
         if 0 < hz <= SPECTRUM_TOP_HZ:
             rows.append(f"{hz:.0f},{20 * math.log10(max(level, 1e-30) / reference):.2f}")
