@@ -604,7 +604,7 @@ The model has the pins below. Every control level is a voltage against vss.
 6.1 Parameters and their sources
 --------------------------------
 
-The model testbench (the command bench model of signoff/mastertrim.toml) takes every parameter from block simulations at the corner it runs at, with the drawn core of mt_vga extracted. The mt_vga runs hold the core with its bias leaves (mt_vga_bias, mt_bias), the servo in reset as its load, the DAC at zero magnitude, the comparator and 2 pF a side, and drive it through 500 Ω and 2 pF a side. Each parameter comes from the block simulation given below.
+The model testbench (the command bench model of signoff/mastertrim.toml) takes every parameter from block simulations at the corner it runs at. Its block decks and its channel run include the same cell netlist from signoff. At commit 4104f6c that netlist holds the drawn blocks mt_vga, mt_dac and mt_comp as their extracted layouts (capacitance only) and mt_vga_bias, mt_bias, mt_ota, mt_cmfb and mt_integ as their schematics with estimated wire loads. The mt_vga runs hold the core with its bias leaves (mt_vga_bias, mt_bias), the servo in reset as its load, the DAC at zero magnitude, the comparator and 2 pF a side, and drive it through 500 Ω and 2 pF a side. Each parameter comes from the block simulation given below.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +649,7 @@ The injection gates are biased at the level that mt_servo gives them, because k 
 6.2 Servo corner against the transistors
 ----------------------------------------
 
-The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at code 4) and takes its corner 3 dB below the gain at 1 MHz, as the ac testbench does. It then runs the ac testbench's deck on the whole channel at the same corner and temperature, trimmed against 15 mV. The figures from the CI run named in section 4 are given below, with A·k/(2π·R·C) at code 4 for comparison.
+The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at code 4) and takes its corner 3 dB below the gain at 1 MHz, as the ac testbench does. It then runs the ac testbench's deck on the whole channel at the same corner and temperature, trimmed against 15 mV. The figures that it printed at commit 4104f6c, stored in model/parameters_tt.txt, _ss and _ff by `make model-parameters`, are given below, with A·k/(2π·R·C) at code 4 for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -661,22 +661,22 @@ The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at
      - difference (%)
      - A·k/(2π·R·C) (kHz)
    * - tt (1.8 V, 27 C)
-     - 2.917
-     - 2.941
-     - 0.83
+     - 2.916
+     - 2.940
+     - 0.81
      - 3.06
    * - ss (1.62 V, -40 C)
-     - 2.431
-     - 2.461
+     - 2.430
+     - 2.460
      - 1.21
      - 2.55
    * - ff (1.98 V, 85 C)
-     - 3.657
-     - 3.686
-     - 0.79
+     - 3.656
+     - 3.683
+     - 0.73
      - 3.84
 
-The transistors' corner lies about 4 % and the model's about 5 % below the formula's value at every corner, because of the injection filter's pole. The parameters printed at the three corners in the same run are given below.
+The transistors' corner lies about 4 % and the model's about 5 % below the formula's value at every corner, because of the injection filter's pole. The parameters printed at the three corners in the same runs are given below. The noise testbench's figures in the table come from the CI run named in section 4, which ran before the start-up branch of mt_ota and the drawn DAC and comparator. The parameter sets keep the DAC code of the noise run but not the residual that it leaves.
 
 .. list-table::
    :header-rows: 1
@@ -687,13 +687,13 @@ The transistors' corner lies about 4 % and the model's about 5 % below the formu
      - ss
      - ff
    * - gain of codes 0 to 4 (V/V)
-     - 1.001, 1.587, 2.519, 3.990, 6.339
-     - 0.998, 1.583, 2.514, 3.987, 6.346
-     - 1.008, 1.593, 2.520, 3.990, 6.346
+     - 0.996, 1.585, 2.519, 3.990, 6.338
+     - 0.992, 1.581, 2.514, 3.987, 6.345
+     - 1.003, 1.592, 2.521, 3.990, 6.346
    * - poles (MHz)
-     - 22.7, 106.4
-     - 20.8, 105.1
-     - 25.5, 107.5
+     - 21.6, 107.8
+     - 19.8, 106.8
+     - 24.3, 108.3
    * - injection ratio k
      - 0.06337
      - 0.06335
@@ -709,15 +709,15 @@ The transistors' corner lies about 4 % and the model's about 5 % below the formu
    * - white noise (nV/√Hz), flicker at 1 Hz (µV/√Hz)
      - 5.41, 1.17
      - 4.82, 1.19
-     - 5.69, 1.23
+     - 5.69, 1.22
    * - model noise at 1 MHz against the noise testbench at the corner's temperature (nV/√Hz)
      - 5.53 / 5.54
      - 4.97 / 4.96
      - 5.82 / 5.84
-   * - DAC code and residual of the noise run (mV)
-     - 47, 3.35
-     - 47, 2.73
-     - 47, 5.01
+   * - DAC code of the noise run
+     - 47
+     - 47
+     - 47
    * - cubic term (1/V²)
      - 0.086
      - 0.118
@@ -727,16 +727,16 @@ The transistors' corner lies about 4 % and the model's about 5 % below the formu
      - 1.014
      - 1.150
    * - DAC step at the output (mV)
-     - 6.12
+     - 6.13
      - 6.18
-     - 6.12
+     - 6.13
 
 6.3 Long runs
 -------------
 
-The long runs take the parameter sets that the model testbench printed at tt, ss and ff, stored in model/parameters_tt.txt, _ss and _ff by `make model-parameters` (commit 2988373). Their results are kept in model/results/ with the command and commit that made them, and are not part of CI.
+The long runs take the parameter sets that the model testbench printed at tt, ss and ff, stored in model/parameters_tt.txt, _ss and _ff by `make model-parameters` (commit 4104f6c). Their results are kept in model/results/ with the command and commit that made them, and are not part of CI.
 
-`make settling` releases the integrator after 10 µs in reset with +15 mV and -15 mV at the input, once with the DAC at zero magnitude and once trimmed. The trimmed runs apply the residual that the SAR search leaves with an ideal comparator and a DAC that is linear in the printed step. A third pair of runs starts at code 0 with its stored code, lets the servo settle for 3 ms, then moves to code 4 with its stored code and clears the integrator and the filter for 2 µs, as mt_ctrl does. Each run is followed for 2 ms after the event. The differential output offset after the event is given below at tt (model/results/settling.txt, commit 060d3ee), and the time to settle below 1 mV at each corner (settling_ss.txt and settling_ff.txt, same commit).
+`make settling` releases the integrator after 10 µs in reset with +15 mV and -15 mV at the input, once with the DAC at zero magnitude and once trimmed. The trimmed runs apply the residual that the SAR search leaves with an ideal comparator and a DAC that is linear in the printed step. A third pair of runs starts at code 0 with its stored code, lets the servo settle for 3 ms, then moves to code 4 with its stored code and clears the integrator and the filter for 2 µs, as mt_ctrl does. Each run is followed for 2 ms after the event. The differential output offset after the event is given below at tt (model/results/settling.txt, commit a2ee4e6), and the time to settle below 1 mV at each corner (settling_ss.txt and settling_ff.txt, same commit).
 
 .. list-table::
    :header-rows: 1
@@ -758,38 +758,38 @@ The long runs take the parameter sets that the model testbench printed at tt, ss
      - 272 / 181 µs
    * - release, trimmed (code 47)
      - +15 mV
-     - 3.13 mV
-     - 2.72 mV
-     - 0.44 mV
-     - 59 µs
-     - 54 / 49 µs
+     - 3.07 mV
+     - 2.67 mV
+     - 0.43 mV
+     - 58 µs
+     - 54 / 47 µs
    * - release, trimmed (code 15)
      - -15 mV
-     - 2.97 mV
-     - 2.58 mV
+     - 3.03 mV
+     - 2.63 mV
      - 0.42 mV
-     - 57 µs
-     - 83 / 40 µs
+     - 58 µs
+     - 83 / 42 µs
    * - code 0 to 4 (codes 34 to 47)
      - +15 mV
-     - 3.14 mV
-     - 2.83 mV
-     - 0.46 mV
-     - 61 µs
-     - 56 / 51 µs
+     - 3.08 mV
+     - 2.77 mV
+     - 0.45 mV
+     - 60 µs
+     - 56 / 49 µs
    * - code 0 to 4 (codes 28 to 15)
      - -15 mV
-     - 2.98 mV
-     - 2.68 mV
-     - 0.43 mV
-     - 59 µs
-     - 85 / 42 µs
+     - 3.04 mV
+     - 2.73 mV
+     - 0.44 mV
+     - 60 µs
+     - 85 / 44 µs
 
-The settling follows the residual that the search leaves, so it is longest where the residual is largest, at ss with -15 mV (3.72 mV at the release).
+The settling follows the residual that the search leaves, so it is longest where the residual is largest, at ss with -15 mV (3.73 mV at the release).
 
 The same gain step was run on the transistors by `make gain-step` at tt and ss (records/gain_step_tt.txt and gain_step_ss.txt, commit 3d19173), with 20 mV at the input so that the servo holds nearly a whole DAC step at 0 dB. The output offset was 4.5 and 3.6 mV 1 µs after the step at tt and ss, 4.0 and 3.3 mV after 10 µs, and fell below 1 mV after 77.0 and 79.5 µs.
 
-`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -51.6 dBc (model/results/spectrum.txt, commit 6036a51), against -51.6 dBc from the transistors at tt with no offset (records/iip2.txt) and -51.3 dBc with 15 mV trimmed (section 4). model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone.
+`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -51.5 dBc (model/results/spectrum.txt, commit 7c25a16), against -51.6 dBc from the transistors at tt with no offset (records/iip2.txt, commit e4830c8) and -51.3 dBc with 15 mV trimmed (section 4, and the im3 run of `make plots` at commit 680213c). model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone. Its header marks the tree as changed, because the run writes spectrum.txt first.
 
 6.4 Planted faults
 ------------------
