@@ -846,27 +846,27 @@ The model has no temperature or supply dependence of its own, and each corner ha
 7 Plots
 =======
 
-The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made at commit 060d3ee (`make plots`), whose circuit is that of the CI run. Its testbenches differ from the CI run's only in solver settings and step caps, which leave the figures as they are within 0.3 % (see the note on the CI time budget), and the runs' folders under build/ are not kept.
+The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made at commit 680213c (`make plots`), whose circuit is that of commit 4104f6c, with the start-up branch in mt_ota and with mt_vga, mt_dac and mt_comp drawn and extracted (capacitance only). That circuit is later than the one of the CI run named in section 4. The runs' folders under build/ are not kept.
 
 .. figure:: plots/gain.png
 
-   Gain of each code against frequency at tt, with the output common mode of each code (curves testbench, .ac on the channel with the drawn core extracted, 15 mV at the input trimmed).
+   Gain of each code against frequency at tt, with the output common mode of each code (curves testbench, .ac on the channel with the drawn blocks extracted, 15 mV at the input trimmed).
 
 .. figure:: plots/noise.png
 
-   Input-referred noise density at 16 dB at tt, source resistors noiseless (curves testbench, .noise, extracted core). It rises towards low frequencies, and the specification holds the value at 1 MHz.
+   Input-referred noise density at 16 dB at tt, source resistors noiseless (curves testbench, .noise, drawn blocks extracted). It rises towards low frequencies, and the specification holds the value at 1 MHz.
 
 .. figure:: plots/two_tone.png
 
-   Output spectrum of the im3 testbench at tt, two tones of 400 mVppd at 1.0 and 1.2 MHz at the output, 15 mV at the input trimmed, from a rectangular FFT of its 10 µs window (extracted core). The second-order products at 0.2 and 2.2 MHz read about -45 dBc (IIP2 25.5 dBm, section 4.3), and no row of the specification bounds them.
+   Output spectrum of the im3 testbench at tt, two tones of 400 mVppd at 1.0 and 1.2 MHz at the output, 15 mV at the input trimmed, from a rectangular FFT of its 10 µs window (drawn blocks extracted). The second-order products at 0.2 and 2.2 MHz read about -45 dBc (-45.5 dBc for the larger and IIP2 25.5 dBm in this run), and no row of the specification bounds them.
 
 .. figure:: plots/trim.png
 
-   Differential output during the trim at tt with +15 and -15 mV at the input (trim testbench, mt_ctrl in d_cosim, extracted core). The testbench starts from the channel's operating point and releases rst_n at 10 µs, the five gain codes are searched in turn, and 16 dB is applied at trim_done, 31.5 µs after the release.
+   Differential output during the trim at tt with +15 and -15 mV at the input (trim testbench, mt_ctrl in d_cosim, drawn blocks extracted). The testbench starts from the channel's operating point and releases rst_n at 10 µs, the five gain codes are searched in turn, and 16 dB is applied at trim_done, 31.5 µs after the release.
 
 .. figure:: plots/settling.png
 
-   Output offset on the model after the release of the integrator with 15 mV at the input, untrimmed and trimmed, and after a gain change from code 0 to code 4 with the stored codes and the servo cleared for 2 µs (`make settling`, parameters printed by the model testbench at tt).
+   Output offset on the model after the release of the integrator with 15 mV at the input, untrimmed and trimmed, and after a gain change from code 0 to code 4 with the stored codes and the servo cleared for 2 µs (`make settling` within `make plots`, parameters printed by the model testbench at tt at commit 4104f6c).
 
 8 Layout of the VGA core
 ========================
