@@ -789,7 +789,7 @@ The settling follows the residual that the search leaves, so it is longest where
 
 The same gain step was run on the transistors by `make gain-step` at tt and ss (records/gain_step_tt.txt and gain_step_ss.txt, commit 3d19173), with 20 mV at the input so that the servo holds nearly a whole DAC step at 0 dB. The output offset was 4.5 and 3.6 mV 1 µs after the step at tt and ss, 4.0 and 3.3 mV after 10 µs, and fell below 1 mV after 77.0 and 79.5 µs.
 
-`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -51.5 dBc (model/results/spectrum.txt, commit 7c25a16), against -51.6 dBc from the transistors at tt with no offset (records/iip2.txt, commit e4830c8) and -51.3 dBc with 15 mV trimmed (section 4, and the im3 run of `make plots` at commit 680213c). model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone. Its header marks the tree as changed, because the run writes spectrum.txt first.
+`make spectrum` drives two tones at 1.0 and 1.2 MHz at code 4 with the servo running and no input offset. Each tone is set to 400 mVppd at the output from the fitted gain and poles with the cubic term's compression added back. The run is 400 µs long, and a rectangular FFT of 200 to 400 µs on a 2 ns grid gives 5 kHz bins. Both tones read 0.400 Vppd and IM3 reads -51.5 dBc (model/results/spectrum.txt, commit f3924da), against -51.6 dBc from the transistors at tt with no offset (records/iip2.txt, commit e4830c8) and -51.3 dBc with 15 mV trimmed (section 4, and the im3 run of `make plots` at commit 680213c). model/results/spectrum.csv holds every bin up to 3 MHz in dBc against the 1.0 MHz tone.
 
 6.4 Planted faults
 ------------------
