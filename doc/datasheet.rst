@@ -11,7 +11,7 @@ Mastertrim differential baseband channel
 
 Mastertrim is one differential baseband channel, I or Q, for a direct-conversion UMTS receiver on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A source-degenerated VGA amplifies the mixer output by 0 to 16 dB in 4 dB steps. A DC-offset servo integrates the VGA's output offset and returns it through an injection pair of 1/16 of the input pair's transconductance at the VGA input, which sets a high-pass corner of about 3 kHz at 16 dB. At power-up a 6-bit current-steering trim DAC, searched by the SAR controller mt_ctrl through a StrongARM comparator, cancels the static offset of every gain code before the servo is released. The input-referred noise is below 8 nV/√Hz at 1 MHz at every corner.
 
-The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core, the trim DAC and the comparator are drawn as common-centroid layouts. The channel figures below were simulated with the first drawing of the VGA core extracted and the DAC and the comparator as schematics. README section 2 gives the worst figure of every row with all three blocks drawn and extracted, and records/rc_record.txt their wire resistance.
+The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core, the trim DAC and the comparator are drawn as common-centroid layouts. The channel figures of section 4 come from the CI run of commit 4104f6c, with all three blocks drawn and extracted (capacitance only), and records/rc_record.txt gives the effect of their wire resistance, which the sign-off does not extract.
 
 2 Pins and modes
 ================
@@ -121,7 +121,7 @@ A new code on gain[2:0] after the trim is taken on the next rising edge. The new
 4 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 55e38f7 on 2026-12-21 (`.ci/run` on a clean clone, 29.4 minutes on 8 cores), in which `signoff run signoff/mastertrim.toml` and `signoff run signoff/mt_vga.toml` both ended SIGNOFF PASS, unless the source column names a record or another run. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), and a row with a temperature, supply, input common-mode or offset list runs at each of those values at each corner it names. The channel testbenches simulate the drawn core of mt_vga as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads, which the source column calls extracted core. The gain code is 4 (16 dB) unless the row names another. A record's figures come from the commit and command in its header.
+The figures below come from the CI run of commit 4104f6c on 2026-12-21 (`.ci/run` on a clean clone, 19.6 minutes on 8 cores), unless the source column names a record or another run. In that run all four configurations (signoff/mastertrim.toml, signoff/mt_vga.toml, signoff/mt_dac.toml and signoff/mt_comp.toml) ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), and a row with a temperature, supply, input common-mode or offset list runs at each of those values at each corner it names. The channel testbenches simulate the three drawn blocks, the VGA core mt_vga, the trim DAC mt_dac and the comparator mt_comp, as their extracted layouts (capacitance only) and every other block as its schematic with estimated wire loads, which the source column calls extracted blocks. The comparator testbench contains the VGA core and the comparator only. The gain code is 4 (16 dB) unless the row names another. A record's figures come from the commit and command in its header.
 
 4.1 Rows of the specification
 -----------------------------
@@ -143,61 +143,61 @@ The rows of the specification are given below, with both temperature ends where 
      - 4.63 / 6.31
      - 4.96 / 6.77
      - 4.27 / 5.84
-     - extracted core
+     - extracted blocks
    * - upper -3 dB frequency at -40 / 85 C (MHz)
      - ≥ 3
-     - 21.8 / 20.5
-     - 19.6 / 18.4
-     - 24.8 / 23.4
-     - extracted core
+     - 20.3 / 19.0
+     - 18.8 / 17.3
+     - 23.0 / 21.4
+     - extracted blocks
    * - high-pass corner at -40 / 85 C (kHz)
      - 1.5 to 6
      - 3.11 / 2.79
      - 2.46 / 2.19
-     - 4.08 / 3.69
-     - extracted core
+     - 4.07 / 3.68
+     - extracted blocks
    * - IM3, two tones at 1.0 and 1.2 MHz of 400 mVppd each at the output, trimmed against 15 mV (dBc)
      - ≤ -45
      - -51.3
      - -48.4
      - -53.9
-     - extracted core
+     - extracted blocks
    * - level of each tone in the IM3 run (Vppd)
      - 0.392 to 0.408
      - 0.4000
      - 0.4000
      - 0.4000
-     - extracted core
+     - extracted blocks
    * - output offset after trim, servo held, ±15 mV at the input, largest of 10 mismatch samples a sign (mV)
      - ≤ 40
-     - 6.3
-     - 5.4
-     - 7.4
-     - extracted core
+     - 7.9
+     - 7.6
+     - 8.0
+     - extracted blocks
    * - supply current, trimmed against 15 mV (µA)
      - ≤ 600 at tt
-     - 545.6
-     - 419.3
-     - 728.9
-     - extracted core
+     - 546.7
+     - 420.2
+     - 730.4
+     - extracted blocks
    * - model f_hp against the transistors' at the same corner (%)
      - ≤ 10
-     - 0.83
+     - 0.81
      - 1.21
-     - 0.79
-     - model against extracted core
+     - 0.73
+     - model against extracted blocks
    * - input-referred noise at 1 MHz, 27 C, stretch (nV/√Hz)
      - ≤ 6
      - 5.54, met
      - 
      - 
-     - extracted core
+     - extracted blocks
    * - IM3, stretch (dBc)
      - ≤ -55
      - -51.3, missed
      - -48.4, missed
      - -53.9, missed
-     - extracted core
+     - extracted blocks
 
 The supply current is bound at typical only, and the tone testbench prints it at every corner.
 
@@ -221,114 +221,120 @@ The block limits named in the specification and the rows the project added are g
      - 29.8
      - 30.0
      - 29.3
-     - extracted core
+     - extracted blocks
    * - the same at the supply and temperature ends (mV)
      - ≥ 25
      - 28.7
      - 29.3
      - 28.2
-     - extracted core
+     - extracted blocks
    * - comparator offset sigma, 30 mismatch samples (mV)
      - ≤ 5
-     - 2.09
-     - 1.99
-     - 2.27
-     - extracted core
+     - 2.28
+     - 2.07
+     - 2.36
+     - extracted blocks
    * - largest gain error of the five codes at 1 MHz (dB)
      - ≤ 0.5 at tt, ≤ 1.5
      - 0.03
      - 0.07
      - 0.07
-     - extracted core
+     - extracted blocks
    * - OTA phase margin (°)
      - ≥ 60
      - 95.9
-     - 93.0
+     - 92.9
      - 99.9
-     - extracted core
+     - extracted blocks
    * - CMFB phase margin (°)
      - ≥ 45
-     - 65.1
+     - 65.0
      - 63.9
      - 64.5
-     - extracted core
+     - extracted blocks
    * - servo loop phase margin (°)
      - ≥ 60
      - 87.0
      - 87.0
      - 87.1
-     - extracted core
+     - extracted blocks
    * - bias reference current after start-up from a dead state (µA)
      - ≥ 5
      - 9.95
      - 6.60
      - 14.8
      - schematic
+   * - largest distance of the held servo OTA's output common mode from vcmi over the last 60 µs of a 150 µs run started with its outputs at 0.3 V and cmc at vdd, 15 mV at the input (mV)
+     - ≤ 50
+     - 0.71
+     - 0.56 / 0.62 at 1.98 V
+     - 1.59
+     - extracted blocks
    * - VGA tails above saturation at the supply and temperature ends, trimmed against 15 mV (V)
      - ≥ 0.1
      - 0.161
      - 0.151
      - 0.168
-     - extracted core
+     - extracted blocks
    * - the same at 1.62 and 1.98 V, -40 C, input common mode 0.85 V, ±25 mV trimmed (V)
      - ≥ 0.1
      - 
      - 0.106
      - 
-     - extracted core
+     - extracted blocks
    * - IM3 at the supply and temperature ends (dBc)
      - ≤ -45
-     - -48.7
+     - -48.8
      - -48.4
-     - -49.2
-     - extracted core
+     - -49.1
+     - extracted blocks
    * - IM3 at 1.62 V, 85 C, input common mode 0.95 V, ±25 mV trimmed (dBc)
      - ≤ -45
      - 
      - -49.7
      - -48.2
-     - extracted core
+     - extracted blocks
    * - IM3 at 1.62 V, -40 C, input common mode 0.85 and 0.95 V, ±25 mV trimmed (dBc)
      - ≤ -45
      - 
      - -48.0
      - 
-     - extracted core
+     - extracted blocks
    * - input-referred noise at 1 MHz, 85 C, ±25 mV trimmed (nV/√Hz)
      - ≤ 8
      - 6.39
      - 6.86
-     - 5.91
-     - extracted core
+     - 5.90
+     - extracted blocks
    * - input-referred noise from 10 kHz to 1.92 MHz, 85 C, ±25 mV trimmed (µVrms)
      - ≤ 11.1
      - 9.85
-     - 10.42
+     - 10.41
      - 9.28
-     - extracted core
+     - extracted blocks
    * - output offset after trim against one DAC step plus three comparator sigmas, same runs as the trim row (mV)
      - ≤ 16
-     - 6.3
-     - 5.4
-     - 7.4
-     - extracted core
+     - 7.9
+     - 7.6
+     - 8.0
+     - extracted blocks
    * - supply current with the DAC at full magnitude (µA)
      - ≤ 600 at tt
-     - 562.0
-     - 434.6
-     - 746.9
-     - extracted core
+     - 563.1
+     - 435.4
+     - 748.5
+     - extracted blocks
    * - high-pass corner over 10 mismatch samples (kHz)
      - 1.5 to 6
-     - 2.55 to 3.09
-     - 2.03 to 2.61
-     - 3.31 to 3.87
-     - extracted core
+     - 2.55 to 3.37
+     - 2.03 to 3.00
+     - 3.30 to 4.10
+     - extracted blocks
 
 4.3 Further figures
 -------------------
 
-The figures below are printed by the same testbenches or the records and carry no limit. The noise at the DAC's full magnitude was run with ±35 mV at the input (`signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit 2988373, the circuit of the CI run), which leaves about 5 mV untrimmed, 10 mV beyond the specified ±25 mV. Both signs agree to 0.0001 nV/√Hz. At ss its band figure exceeds the 11.1 µVrms that the band row holds at ±25 mV.
+The figures below are printed by the same testbenches or the records and carry no limit. The noise at the DAC's full magnitude was run with ±35 mV at the input (`signoff sim signoff/mastertrim.toml noise --corner C --at temp=85 --at vos_in_mv=35,-35`, commit 2988373, with the first drawing of the VGA core extracted and the DAC and the comparator as schematics), which leaves about 5 mV untrimmed, 10 mV beyond the specified ±25 mV. Both signs agree to 0.0001 nV/√Hz. At ss its band figure exceeds the 11.1 µVrms that the band row holds at ±25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -341,14 +347,14 @@ The figures below are printed by the same testbenches or the records and carry n
      - source
    * - gain of codes 0 to 4 at 1 MHz (dB)
      - 0.02, 3.97, 7.98, 11.99, 16.00
-     - -0.01, 3.93, 7.96, 11.98, 16.00
-     - 0.07, 4.01, 8.01, 12.00, 16.02
-     - extracted core
+     - -0.01, 3.93, 7.95, 11.98, 16.00
+     - 0.07, 4.01, 8.00, 12.00, 16.02
+     - extracted blocks
    * - output common mode at -40 / 85 C, trimmed against 15 mV (V)
      - 1.154 / 1.037
      - 1.014 / 0.907
      - 1.290 / 1.151
-     - extracted core
+     - extracted blocks
    * - output common mode at 1.62 and 1.98 V, -40 and 85 C, trimmed against 15 mV (V)
      - 0.883 to 1.307
      - 0.907 to 1.318
@@ -360,25 +366,25 @@ The figures below are printed by the same testbenches or the records and carry n
      - 0.85 to 0.86
      - records/headroom.txt
    * - largest move of the output common mode with the DAC at full magnitude, over the trim_range points (mV)
-     - 0.60
-     - 0.77
-     - 0.57
-     - extracted core
+     - 0.59
+     - 0.81
+     - 0.54
+     - extracted blocks
    * - in-band peaking of the servo loop (dB)
-     - 0.35 to 0.36
+     - 0.35 to 0.37
      - 0.35 to 0.36
      - 0.36 to 0.37
-     - extracted core
+     - extracted blocks
    * - injection gates' common mode less the input's, nominal / over 10 mismatch samples (mV)
-     - 0.7 to 1.0 / -9.0 to 4.1
-     - 0.6 to 0.8 / -10.0 to 3.3
-     - 0.8 to 1.7 / -7.4 to 5.7
-     - extracted core
+     - 0.7 to 1.0 / -9.3 to 11.7
+     - 0.6 to 0.8 / -10.1 to 12.7
+     - 0.8 to 1.7 / -7.9 to 11.8
+     - extracted blocks
    * - input-referred noise at 10 kHz, 85 C, trimmed against 15 / ±25 mV (nV/√Hz)
      - 20.5 / 29.1
      - 20.5 / 29.8
      - 20.8 / 28.4
-     - extracted core
+     - extracted blocks
    * - input-referred noise at 85 C at the DAC's full magnitude (codes 63 and 0), at 1 MHz (nV/√Hz) / from 10 kHz to 1.92 MHz (µVrms)
      - 6.57 / 10.80
      - 7.04 / 11.35
@@ -407,35 +413,35 @@ The figures below are printed by the same testbenches or the records and carry n
    * - source level beyond the small-signal gain in the IM3 runs (compression_db, dB)
      - 0.063 to 0.099
      - 0.067 to 0.108
-     - 0.057 to 0.099
-     - extracted core
+     - 0.058 to 0.099
+     - extracted blocks
    * - output offset before trim, ±15 mV at the input, 10 mismatch samples a sign (mV)
-     - -113.3 to 106.7
-     - -113.8 to 104.6
-     - -114.3 to 108.7
-     - extracted core
+     - -100.2 to 99.7
+     - -99.2 to 100.1
+     - -101.6 to 99.4
+     - extracted blocks
    * - DAC code after trim, +15 mV / -15 mV
-     - 44 to 50 / 13 to 17
-     - 44 to 50 / 14 to 17
-     - 43 to 51 / 13 to 17
-     - extracted core
+     - 45 to 49 / 13 to 16
+     - 45 to 49 / 13 to 17
+     - 45 to 49 / 12 to 16
+     - extracted blocks
    * - largest excursion of the DAC sink line during the trim, a spike of about 20 ns after a bit is released (mV)
-     - 4.96
-     - 3.66
-     - 6.35
-     - extracted core
+     - 5.94
+     - 4.62
+     - 7.42
+     - extracted blocks
    * - comparator decision time (ns)
-     - 1.7 to 3.0
-     - 3.4 to 5.5
-     - 1.3 to 2.5
-     - extracted core
+     - 2.0 to 3.4
+     - 4.6 to 6.0
+     - 1.6 to 3.0
+     - extracted blocks
    * - OTA tail above saturation (V)
      - 0.50
      - 0.40
      - 0.58
-     - extracted core
+     - extracted blocks
 
-The untrimmed input-referred offset, taken as the offset before trim over the 16 dB gain of the corner less the applied ±15 mV and averaged over the two signs of each sample, has a standard deviation of 1.19 mV over the 30 samples, and its largest value is 2.87 mV (ff, sample 8).
+The untrimmed input-referred offset, taken as the offset before trim over the 16 dB gain of the corner less the applied ±15 mV and averaged over the two signs of each sample, has a standard deviation of 0.43 mV over the 30 samples, and its largest value is 1.09 mV (ff, sample 5).
 
 IM3 at 400 mVppd a tone and the 1 dB compression point of the differential output amplitude at each gain code are given below (`make gain-codes`, records/gain_codes.txt, commit e4830c8). Each code is trimmed against 15 mV. At low gain the degeneration is large and the input swing for the same output is up to six times that at 16 dB, so the input pair's own curvature sets IM3 and compression. The specification binds IM3 at 16 dB only.
 
