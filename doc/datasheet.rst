@@ -877,7 +877,7 @@ The plots below are drawn by tools/plots.py from the output files of the testben
 8 Layout of the VGA core
 ========================
 
-The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 14,311 µm², and its extracted wiring adds 750 fF (the CI run named in section 4). The wire resistance is not extracted by the sign-off, and the plan review record lists it as open for the layout work, which relays the core. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
+The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 16,127 µm², and its extracted wiring adds 1,174 fF (the CI run named in section 4). The wire resistance is not extracted by the sign-off, and the plan review record lists it as open for the layout work, which relays the core. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
 
 .. figure:: mt_vga_layout.png
 
