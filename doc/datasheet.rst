@@ -11,7 +11,7 @@ Mastertrim differential baseband channel
 
 Mastertrim is one differential baseband channel, I or Q, for a direct-conversion UMTS receiver on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). A source-degenerated VGA amplifies the mixer output by 0 to 16 dB in 4 dB steps. A DC-offset servo integrates the VGA's output offset and returns it through an injection pair of 1/16 of the input pair's transconductance at the VGA input, which sets a high-pass corner of about 3 kHz at 16 dB. At power-up a 6-bit current-steering trim DAC, searched by the SAR controller mt_ctrl through a StrongARM comparator, cancels the static offset of every gain code before the servo is released. The input-referred noise is below 8 nV/√Hz at 1 MHz at every corner.
 
-The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core, the trim DAC and the comparator are drawn as common-centroid layouts. The channel figures of section 4 come from the CI run of commit 4104f6c, with all three blocks drawn and extracted (capacitance only), and records/rc_record.txt gives the effect of their wire resistance, which the sign-off does not extract.
+The channel contains the analog macro mt_channel (the VGA core mt_vga, its bias, the servo, the DAC, the comparator and the control buffers) and the logic block mt_ctrl. The VGA core, the trim DAC and the comparator are drawn as common-centroid layouts. The channel figures of section 4 come from the CI run of commit 4104f6c, with all three blocks drawn and extracted (capacitance only). The sign-off does not extract wire resistance. records/rc_record.txt gives its effect for the VGA core, and that of the DAC and the comparator has not been recorded.
 
 2 Pins and modes
 ================
@@ -682,7 +682,7 @@ The model testbench simulates the model in ngspice (.ac from 10 Hz to 100 MHz at
      - 0.73
      - 3.84
 
-The transistors' corner lies about 4 % and the model's about 5 % below the formula's value at every corner, because of the injection filter's pole. The parameters printed at the three corners in the same runs are given below. The noise testbench's figures in the table come from the CI run named in section 4, which ran before the start-up branch of mt_ota and the drawn DAC and comparator. The parameter sets keep the DAC code of the noise run but not the residual that it leaves.
+The transistors' corner lies about 4 % and the model's about 5 % below the formula's value at every corner, because of the injection filter's pole. The parameters printed at the three corners in the same runs are given below. The noise testbench's figures in the table come from the CI run named in section 4. The parameter sets keep the DAC code of the noise run but not the residual that it leaves.
 
 .. list-table::
    :header-rows: 1
@@ -877,7 +877,7 @@ The plots below are drawn by tools/plots.py from the output files of the testben
 8 Layout of the VGA core
 ========================
 
-The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 16,127 µm², and its extracted wiring adds 1,174 fF (the CI run named in section 4). The wire resistance is not extracted by the sign-off, and the plan review record lists it as open for the layout work, which relays the core. The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
+The VGA core mt_vga is drawn by layout/mt_vga.tcl in Magic as a common-centroid array with dummies: the input pair of 16 units a side, the injection pair of one unit a side, the split tails, the degeneration array with its switches and the res_high_po loads. The CI run named in section 4 found it DRC clean and matching its schematic in LVS, and extracted it with capacitance only for every channel testbench. Its area is 16,127 µm², and its extracted wiring adds 1,174 fF (the CI run named in section 4). The wire resistance is not extracted by the sign-off. `make rc-record` extracts it with Magic's extresist and runs the tone and noise testbenches with it against the capacitance-only netlist (records/rc_record.txt). The planted fault tests/faults/vga_injection_gate.patch wires the gate of the inp side's injection unit to injn and must turn LVS, which it did.
 
 .. figure:: mt_vga_layout.png
 

@@ -35,7 +35,7 @@ The leaf cells are xschem schematics in cells/, the levels above are SPICE in sp
 
 ## 2 Results
 
-The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots; its tables come from the CI run of commit 55e38f7, before the layout work. The table below gives the worst value of each row over the corners, from the CI run of commit 4104f6c on 2026-12-21. The source column says what was simulated. `extracted blocks` marks a channel testbench with the three drawn blocks, the VGA core mt_vga, the trim DAC mt_dac and the comparator mt_comp, as their extracted layouts (capacitance only) and every other block as its schematic with estimated wire loads. Each drawn block's wire resistance is held outside CI by `make rc-record` (records/rc_record.txt).
+The datasheet (doc/datasheet.rst) gives every figure at each corner, the pins, the power-up sequence, the channel model and its parameters, and the plots; its tables come from the CI run of commit 4104f6c, with the three drawn blocks extracted. The table below gives the worst value of each row over the corners, from the CI run of commit 4104f6c on 2026-12-21. The source column says what was simulated. `extracted blocks` marks a channel testbench with the three drawn blocks, the VGA core mt_vga, the trim DAC mt_dac and the comparator mt_comp, as their extracted layouts (capacitance only) and every other block as its schematic with estimated wire loads. Each drawn block's wire resistance is held outside CI by `make rc-record` (records/rc_record.txt).
 
 | figure | limit | worst | where | status | source |
 |---|---|---|---|---|---|
