@@ -852,7 +852,7 @@ The model has no temperature or supply dependence of its own, and each corner ha
 7 Plots
 =======
 
-The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made at commit 680213c (`make plots`), whose circuit is that of commit 4104f6c, with the start-up branch in mt_ota and with mt_vga, mt_dac and mt_comp drawn and extracted (capacitance only). That circuit is later than the one of the CI run named in section 4. The runs' folders under build/ are not kept.
+The plots below are drawn by tools/plots.py from the output files of the testbenches and the model runs that `make plots` starts at tt. They were made at commit 680213c (`make plots`), whose circuit is that of commit 4104f6c, with the start-up branch in mt_ota and with mt_vga, mt_dac and mt_comp drawn and extracted (capacitance only). It is the circuit of the CI run named in section 4. The runs' folders under build/ are not kept.
 
 .. figure:: plots/gain.png
 
