@@ -145,31 +145,32 @@ d_cosim outputs sit at 0 V at every operating point, so every testbench but trim
 
 ### CI time
 
-CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit afbfaa9 on a clean clone, with an empty HOME and no other simulation on the machine until its last two minutes, when `make rc-record` started beside its planted faults, took 33.5 minutes of wall time and 240.6 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`, so CI is over both halves of the budget. The run of commit 57ed2a6, with the same testbenches and circuit, took 32.1 and 220.5. The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
+CI is budgeted at 30 minutes of wall time and 200 CPU minutes on 8 cores. The CI run of commit 9ae6770 on a clean clone, with an empty HOME and nothing else running on the machine, took 15.8 minutes of wall time and 113.5 CPU minutes, both read from `/usr/bin/time -v` around `.ci/run`. The table gives each testbench's share, as the sum over its runs of each run's time from the start of its deck to its last output file. Each run is one single-threaded ngspice or tool process, so this is close to its CPU time, but it also counts waiting while the 8 cores were shared.
 
 | configuration | testbench | runs | minutes |
 |---|---|---|---|
-| mastertrim | trim | 60 | 132.9 |
-| mastertrim | im3 | 25 | 27.2 |
-| mastertrim | comparator | 90 | 26.1 |
-| mastertrim | ac | 36 | 13.0 |
-| mastertrim | noise | 13 | 11.3 |
-| mastertrim | tone | 3 | 5.8 |
-| mastertrim | sar_flow (command) | 1 | 5.2 |
-| mastertrim | model (command) | 3 | 4.4 |
-| mastertrim | trim_range | 15 | 3.6 |
-| mastertrim | loops | 3 | 1.1 |
+| mastertrim | trim | 60 | 59.8 |
+| mastertrim | im3 | 25 | 13.1 |
+| mastertrim | comparator | 90 | 9.7 |
+| mastertrim | ac | 36 | 7.0 |
+| mastertrim | noise | 13 | 4.6 |
+| mastertrim | servo_start | 4 | 3.5 |
+| mastertrim | tone | 3 | 3.0 |
+| mastertrim | sar_flow (command) | 1 | 2.5 |
+| mastertrim | model (command) | 3 | 2.1 |
+| mastertrim | trim_range | 15 | 1.7 |
+| mastertrim | loops | 3 | 0.5 |
 | mastertrim | startup, sar_bench, sar_reset | 5 | 0.1 |
-| mt_comp | comparator | 90 | 32.7 |
-| mt_dac | trim_range | 6 | 4.2 |
-| mt_vga | vga | 6 | 3.2 |
-| sum | | 356 | 270.8 |
+| mt_comp | comparator | 90 | 12.0 |
+| mt_dac | trim_range | 6 | 1.6 |
+| mt_vga | vga | 6 | 1.0 |
+| sum | | 360 | 122.2 |
 
-The sum exceeds the run's 240.6 CPU minutes because it counts the waiting of runs while the four configurations shared the cores.
+The sum exceeds the run's 113.5 CPU minutes because it counts the waiting of runs while the four configurations shared the cores.
 
-The four configurations run side by side. The channel configuration runs the comparator and trim_range testbenches with every drawn block extracted, for the channel's rows, and the block configurations run them again with their block the only extracted one, for the locked block rows. After the channel's rows, its planted faults took 149 s, most of it the model testbench at ss for the fault on the model row.
+The four configurations run side by side. The channel configuration runs the comparator and trim_range testbenches with every drawn block extracted, for the channel's rows, and the block configurations run them again with their block the only extracted one, for the locked block rows. After the channel's rows, its planted faults took 57 s, most of it the model testbench at ss for the fault on the model row.
 
-Before the layout work, the CI run of commit 55e38f7 took 29.4 minutes and 192 CPU minutes, and the run of commit b6df45a, whose decks are the same as far as ngspice sees them, 32.8 and 212, because the machine's speed under full load varies by about 10 % from run to run. The comparator trials that stop once the comparator has decided then took that testbench's 90 runs from 38.2 to 21.6 minutes, and the block decks of the model testbench, with the channel fixture's nodesets, from 5.8 to 4.2 minutes (see the notes on the CI time budget, the comparator testbench's run time and the model testbench's run time). The trim row alone takes about 60 % of the channel configuration's time. On a machine of 2 cores CI would take well over 90 minutes.
+The budget holds on this machine and not on a machine half as fast. The CI run of commit afbfaa9, with the same testbenches except servo_start, took 33.5 minutes and 240.6 CPU minutes on the machine of the earlier runs, where the trim testbench's 60 runs took 132.9 minutes against 59.8 here. Before the layout work, the CI run of commit 55e38f7 took 29.4 minutes and 192 CPU minutes there, and the run of commit b6df45a, whose decks are the same as far as ngspice sees them, 32.8 and 212, because that machine's speed under full load varied by about 10 % from run to run. The comparator trials that stop once the comparator has decided then took that testbench's 90 runs from 38.2 to 21.6 minutes, and the block decks of the model testbench, with the channel fixture's nodesets, from 5.8 to 4.2 minutes (see the notes on the CI time budget, the comparator testbench's run time and the model testbench's run time). The trim row alone takes more than half of the channel configuration's time. On a machine of 2 cores CI would take about an hour.
 
 Six channel testbenches run outside CI, through records/records.toml, which adds them to the channel configuration: gain_step, curves, trim_power_up, trim_static, rejection and gain_codes, each through its make target in section 3. gain_step (benches/gain_step.sp) settles the servo at 0 dB with 20 mV at the input and steps the pins to 16 dB as mt_ctrl does on a gain change, and curves (benches/curves.sp) writes the gain of each code against frequency and the noise density for the datasheet.
 
@@ -179,4 +180,4 @@ The planted fault tests/faults/startup_open.patch moves the start-up device's so
 
 ## 5 Open items
 
-signoff/pending is empty: every row of the four configurations is met. The IM3 stretch row is missed and printed: -48.4 dBc at ss against -55 dBc. CI does not hold its budget of 30 minutes and 200 CPU minutes on 8 cores with the three drawn blocks and their own configurations: the run of commit 57ed2a6 took 32.1 minutes and 220.5 CPU minutes (section 4). Of the channel run's operating points, many at -40 C still end in gmin stepping, and the four of trim_range at ff, 1.98 V, -40 C in source stepping, each of which ends in a true DC solution. At ff, 1.98 V, -40 C such an operating point of the im3 testbench leaves the comparator's SR latch between its states, where the channel draws about 90 µA more than with the latch set (see the note on operating points at -40 C).
+signoff/pending is empty: every row of the four configurations is met. The IM3 stretch row is missed and printed: -48.4 dBc at ss against -55 dBc. CI holds its budget of 30 minutes and 200 CPU minutes on 8 cores on the present machine (15.8 minutes and 113.5 CPU minutes in the run of commit 9ae6770), but took 32.1 to 33.5 minutes and 220.5 to 240.6 CPU minutes with the same testbenches on the machine of the earlier runs (section 4). Of the channel run's operating points, many at -40 C still end in gmin stepping, and the four of trim_range at ff, 1.98 V, -40 C in source stepping, each of which ends in a true DC solution. At ff, 1.98 V, -40 C such an operating point of the im3 testbench leaves the comparator's SR latch between its states, where the channel draws about 90 µA more than with the latch set (see the note on operating points at -40 C).
