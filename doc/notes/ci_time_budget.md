@@ -75,3 +75,5 @@ The run of 57ed2a6 had the machine to itself. Its rows' runs summed to 215.8 min
 The comparator configuration failed on one run: its trip point lay below -4.56 mV, where the search moves its bracket outward, and the testbench's list of lower edges had been composed as one number, because ngspice's compose reads "-a -b" as a difference. No sample of the channel configuration had ever reached that path. The list is now composed positive and negated (commit afbfaa9), and all 90 runs of the comparator configuration then gave a figure (`signoff sim signoff/mt_comp.toml comparator --corner tt,ss,ff --samples 30 -j 8`).
 
 The run of afbfaa9 passed in all four configurations and took 33.5 minutes and 240.6 CPU minutes, with `make rc-record` started beside its planted faults in its last two minutes, 20 CPU minutes more than the run of 57ed2a6 for the same channel testbenches, in which the comparator configuration stopped its runs early. Its rows' runs summed to 230.7 minutes for the channel configuration and 32.7, 4.2 and 3.2 for the comparator, DAC and core configurations. Holding the budget now needs about a fifth less work. The trim row (132.9 minutes) and the operating points at -40 C (see the note on them) are where it lies, and neither was cut here without moving figures.
+
+The run of 9ae6770, which adds the four servo_start runs, passed in all four configurations in 15.8 minutes and 113.5 CPU minutes on a different machine of 8 cores with nothing else running. Its rows' runs summed to 107.6 minutes for the channel configuration (trim 59.8, im3 13.1, comparator 9.7, ac 7.0, noise 4.6, servo_start 3.5, tone 3.0, sar_flow 2.5, model 2.1, trim_range 1.7, loops 0.5), 12.0 for the comparator configuration, 1.6 for the DAC configuration and 1.0 for the core's. The same trim runs took 2.2 times as long on the machine of the earlier runs, so the budget is held by this machine's speed and not by a cheaper run.
