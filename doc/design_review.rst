@@ -247,9 +247,9 @@ The channel of the CI run of commit 3fbd43d was reviewed at conditions that its 
      - See R27.
    * - R37
      - serious
-     - Held servo OTA started with outputs at 0.3 V stayed 666 mV below vcmi at ss, -40 C.
+     - Held servo OTA from outputs at 0.3 V stayed 666 mV below vcmi (ss, -40 C).
      - Start-up branch in mt_ota pulls the first stage down while both outputs are low.
-     - servo_start rows: 1.59 mV worst (CI of commit 4104f6c).
+     - servo_start rows: 1.59 mV worst (CI, 4104f6c).
 
 4 Crossed corners
 =================
